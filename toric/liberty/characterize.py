@@ -1,0 +1,372 @@
+# Driver characterisation
+
+import math
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from toric import kit
+from toric.liberty import arcs as arcs_module
+from toric.liberty import functions, netlist
+from toric.liberty.reader import Table
+from toric.spice import deck, header, runner
+from toric.spice.pool import Pool
+
+# Share of the swing that a slew spans (20 % to 80 %)
+SLEW_SHARE = 0.6
+SLEW_INDEX = (0.01, 1.5)
+FIRST_LOAD = 0.0005
+MAX_SLEW = 1.5
+GRID_POINTS = 8
+MAX_GRID_POINTS = 32
+BETWEEN_LIMIT_PCT = 1.5
+# Below this size an error is judged in ns, as sign-off judges 5 % or 2 ps
+ERROR_FLOOR_NS = 0.002 / 0.05
+# Conditions of the pin capacitance measurement
+PIN_SLEW = 0.1
+PIN_LOAD = 0.005
+# Loads of the probe that finds the largest load
+PROBE_LOADS = (0.02, 0.2)
+RETRIES = 3
+POINTS_PER_SESSION = 16
+SIMULATOR_OPTIONS = "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17"
+
+
+@dataclass(frozen=True, eq=False)
+class Job:
+    """One sensitised input edge of one arc of one cell."""
+    cell: str
+    pin: str
+    output: str
+    state: object
+    input_edge: str
+
+    @property
+    def output_edge(self):
+        positive = self.state.sense == "positive_unate"
+        return self.input_edge if positive else ("fall" if self.input_edge == "rise" else "rise")
+
+    @property
+    def key(self):
+        values = tuple(sorted(self.state.values.items()))
+        return (self.cell, self.pin, values, self.input_edge)
+
+
+@dataclass
+class CellResult:
+    cell: str
+    corner: object
+    output: str
+    function: str
+    arcs: list
+    slews: list
+    loads: list
+    tables: dict          # (pin, state index) -> kind -> array in ns
+    unconditional: dict   # pin -> kind -> array in ns
+    capacitance: dict     # pin -> {"rise": pF, "fall": pF}
+    between: dict         # table name -> worst error in %
+    largest_load: float = 0.0
+    transients: int = 0
+    seconds: float = 0.0
+    area: float = 0.0
+    notes: list = field(default_factory=list)
+
+
+def round_sig(value, digits=5):
+    if value == 0:
+        return 0.0
+    return float(f"{value:.{digits - 1}e}")
+
+
+def geometric(first, last, count):
+    return [round_sig(value) for value in np.geomspace(first, last, count)]
+
+
+def cell_area(cell):
+    library, _ = kit.library_of(cell)
+    path = kit.lef_path(library)
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and words[:1] == ["SIZE"]:
+            return round(float(words[1]) * float(words[3]), 6)
+        elif inside and words[:1] == ["END"] and words[1:2] == [cell]:
+            break
+    raise kit.KitError(f"{path} gives no SIZE for {cell}")
+
+
+class Characterizer:
+    def __init__(self, corner, pool=None, build=None, log=None):
+        self.corner = corner
+        self.build = Path(build or runner.BUILD)
+        self.pool = pool or Pool(build=self.build)
+        self.log = log or (lambda text: print(text, file=sys.stderr, flush=True))
+        self.header = header.write_header(corner.process, self.build / "headers")
+        self.points = {}
+        self.transients = 0
+
+    # Deck building
+
+    def _ports(self, cell_netlist):
+        return " ".join(port.lower() for port in cell_netlist.ports)
+
+    def _session_text(self, job, cell_netlist, netlist_path, items, margin):
+        vdd = self.corner.vdd
+        rising = job.input_edge == "rise"
+        output_rising = job.output_edge == "rise"
+        sides = "\n".join(f"vside_{pin.lower()} {pin.lower()} 0 {vdd if level else 0}"
+                          for pin, level in job.state.values.items())
+        blocks = []
+        for index, (slew, load, estimate) in enumerate(items):
+            tramp = slew / SLEW_SHARE * 1e-9
+            tstart = 5e-12
+            window = (estimate * 1e-9) / SLEW_SHARE
+            tstop = tstart + tramp + margin * (window + 50e-12)
+            tmax = max(min(tramp, window) / 50, 5e-14)
+            blocks.append(deck.render_template(
+                "arc_point.sp", index=index, slew=slew, load=load,
+                tstart=deck.spice_number(tstart), tramp=deck.spice_number(tramp),
+                cload=deck.spice_number(load * 1e-12), temp=self.corner.temp,
+                tstep=deck.spice_number(tmax), tstop=deck.spice_number(tstop), tmax=deck.spice_number(tmax),
+                output=job.output.lower(), edge="rise" if output_rising else "fall",
+                v50=deck.spice_number(0.5 * vdd), v20=deck.spice_number(0.2 * vdd),
+                v80=deck.spice_number(0.8 * vdd), tin=deck.spice_number(tstart + 0.5 * tramp),
+                slew_expr=(f"t80_{index} - t20_{index}" if output_rising else f"t20_{index} - t80_{index}")))
+        title = f"{job.cell} {job.pin} {job.input_edge} {job.state.when or 'no side inputs'} at {self.corner.name}"
+        return deck.render_template(
+            "arc_tran.sp", title=title, header=self.header, netlist=netlist_path, vdd=vdd,
+            vstart=0 if rising else vdd, vend=vdd if rising else 0, sides=sides,
+            pin=job.pin.lower(), ports=self._ports(cell_netlist), cell=job.cell,
+            output=job.output.lower(), options=SIMULATOR_OPTIONS, points="\n".join(blocks))
+
+    # Simulation
+
+    def _run_session(self, task, run_dir):
+        job, cell_netlist, netlist_path, items = task
+        margin = 4.0
+        for attempt in range(RETRIES + 1):
+            text = self._session_text(job, cell_netlist, netlist_path, items, margin)
+            expect = [f"{name}_{index}" for index in range(len(items)) for name in ("delay", "slew")]
+            try:
+                values = runner.run(text, expect, self.corner.temp, run_dir, build=self.build)
+            except runner.MeasureError:
+                if attempt == RETRIES:
+                    raise
+                margin *= 2
+                continue
+            self.transients += len(items)
+            return [(values[f"delay_{index}"] * 1e9, values[f"slew_{index}"] * 1e9) for index in range(len(items))]
+
+    def simulate(self, requests, label):
+        """requests: (job, slew, load, estimate) tuples; returns {(job.key, slew, load): (delay, slew)}."""
+        by_job = {}
+        for job, slew, load, estimate in requests:
+            if (job.key, slew, load) in self.points:
+                continue
+            by_job.setdefault(job.key, (job, []))[1].append((slew, load, estimate))
+        tasks = []
+        for job, items in by_job.values():
+            path, cell_netlist = netlist.write_netlist(job.cell, self.build / "netlists")
+            items = sorted(set(items))
+            for start in range(0, len(items), POINTS_PER_SESSION):
+                tasks.append((job, cell_netlist, path, items[start:start + POINTS_PER_SESSION]))
+        if tasks:
+            self.log(f"  {label}: {sum(len(task[3]) for task in tasks)} points in {len(tasks)} sessions")
+            results = self.pool.map(self._run_session, tasks, label=label)
+            for task, values in zip(tasks, results):
+                for (slew, load, _), value in zip(task[3], values):
+                    self.points[(task[0].key, slew, load)] = value
+        return self.points
+
+    # Load range
+
+    def _largest_load(self, jobs, estimates):
+        slew = SLEW_INDEX[0]
+        self.simulate([(job, slew, load, MAX_SLEW * 4) for job in jobs for load in PROBE_LOADS], "probe")
+        limits = []
+        for job in jobs:
+            (_, low), (_, high) = (self.points[(job.key, slew, load)] for load in PROBE_LOADS)
+            gain = (high - low) / (PROBE_LOADS[1] - PROBE_LOADS[0])
+            if gain <= 0:
+                raise runner.SpiceError(f"{job.cell} {job.pin}: output slew does not grow with load")
+            estimates[job.key] = (low - gain * PROBE_LOADS[0], gain)
+            limits.append((MAX_SLEW - estimates[job.key][0]) / gain)
+        guess = round_sig(min(limits), 4)
+
+        # refine once by secant on the slowest edge
+        self.simulate([(job, slew, guess, MAX_SLEW) for job in jobs], "probe at largest load")
+        worst = max(jobs, key=lambda job: self.points[(job.key, slew, guess)][1])
+        reached = self.points[(worst.key, slew, guess)][1]
+        high = self.points[(worst.key, slew, PROBE_LOADS[1])][1]
+        gain = (reached - high) / (guess - PROBE_LOADS[1])
+        return round_sig(guess + (MAX_SLEW - reached) / gain, 4)
+
+    # Grid and tables
+
+    def _jobs(self, cell):
+        output, function = functions.function_of(cell)
+        cell_arcs = arcs_module.enumerate_arcs(output, function)
+        jobs = [Job(cell, arc.pin, output, state, edge)
+                for arc in cell_arcs for state in arc.states for edge in ("rise", "fall")]
+        return output, function, cell_arcs, jobs
+
+    def _estimate(self, estimates, job, load):
+        offset, gain = estimates[job.key]
+        return max(offset + gain * load, 0.005)
+
+    def _grid_requests(self, jobs, estimates, slews, loads):
+        return [(job, s, c, self._estimate(estimates, job, c)) for job in jobs for s in slews for c in loads]
+
+    def _check_requests(self, jobs, estimates, slews, loads):
+        requests = []
+        for i, j in check_cells(len(slews), len(loads)):
+            s = round_sig((slews[i] + slews[i + 1]) / 2)
+            c = round_sig((loads[j] + loads[j + 1]) / 2)
+            requests += [(job, s, c, self._estimate(estimates, job, c)) for job in jobs]
+        return requests
+
+    def _table(self, job, slews, loads, position):
+        return np.array([[self.points[(job.key, s, c)][position] for c in loads] for s in slews])
+
+    def _group_tables(self, cell_arcs, jobs, slews, loads):
+        """Tables per (pin, state index) and the slowest state per pin."""
+        tables = {}
+        for job in jobs:
+            arc = next(arc for arc in cell_arcs if arc.pin == job.pin)
+            index = arc.states.index(job.state)
+            kinds = tables.setdefault((job.pin, index), {})
+            kinds[f"cell_{job.output_edge}"] = self._table(job, slews, loads, 0)
+            kinds[f"{job.output_edge}_transition"] = self._table(job, slews, loads, 1)
+        unconditional = {arc.pin: arcs_module.slowest([tables[(arc.pin, index)] for index in range(len(arc.states))])
+                         for arc in cell_arcs}
+        return tables, unconditional
+
+    def _between_errors(self, cell_arcs, jobs, slews, loads, tables, unconditional):
+        """Worst error of each table between points, in %, and the cells where it exceeds the limit."""
+        errors = {}
+        failing = set()
+        for i, j in check_cells(len(slews), len(loads)):
+            s = round_sig((slews[i] + slews[i + 1]) / 2)
+            c = round_sig((loads[j] + loads[j + 1]) / 2)
+            simulated = {}
+            for job in jobs:
+                arc = next(arc for arc in cell_arcs if arc.pin == job.pin)
+                index = arc.states.index(job.state)
+                delay, slew = self.points[(job.key, s, c)]
+                simulated.setdefault((job.pin, index), {})[f"cell_{job.output_edge}"] = delay
+                simulated[(job.pin, index)][f"{job.output_edge}_transition"] = slew
+            for arc in cell_arcs:
+                worst = {}
+                for index in range(len(arc.states)):
+                    for kind, value in simulated[(arc.pin, index)].items():
+                        worst[kind] = max(worst.get(kind, -math.inf), value)
+                simulated[(arc.pin, None)] = worst
+            for (pin, index), kinds in simulated.items():
+                source = unconditional[pin] if index is None else tables[(pin, index)]
+                for kind, value in kinds.items():
+                    table = Table(np.array(slews), np.array(loads), source[kind]).lookup(s, c)
+                    error = error_pct(table, value)
+                    name = table_name(pin, index, kind)
+                    errors[name] = max(errors.get(name, 0.0), error)
+                    if error > BETWEEN_LIMIT_PCT:
+                        failing.add((i, j))
+        return errors, failing
+
+    # Pin capacitance
+
+    def _capacitance(self, cell, cell_arcs, output):
+        tasks = []
+        for arc in cell_arcs:
+            state = arc.states[0]
+            for edge in ("rise", "fall"):
+                tasks.append((cell, arc.pin, output, state, edge))
+        results = self.pool.map(self._run_capacitance, tasks, label=f"{cell} pin capacitance")
+        capacitance = {}
+        for (_, pin, _, _, edge), value in zip(tasks, results):
+            capacitance.setdefault(pin, {})[edge] = value
+        return capacitance
+
+    def _run_capacitance(self, task, run_dir):
+        cell, pin, output, state, edge = task
+        return pin_capacitance(self.corner, cell, pin, output, state.values, edge, PIN_SLEW, PIN_LOAD,
+                               run_dir, self.header, self.build, self)
+
+    # Whole cell
+
+    def characterize(self, cell):
+        started = time.monotonic()
+        transients = self.transients
+        output, function, cell_arcs, jobs = self._jobs(cell)
+        self.log(f"{cell} at {self.corner.name}: {len(cell_arcs)} arcs, {len(jobs)} sensitised edges")
+
+        estimates = {}
+        largest = self._largest_load(jobs, estimates)
+        self.log(f"  largest load {largest} pF (output slew {MAX_SLEW} ns)")
+        slews = geometric(*SLEW_INDEX, GRID_POINTS)
+        loads = geometric(FIRST_LOAD, largest, GRID_POINTS)
+
+        # grow the grid until the check between points holds
+        while True:
+            self.simulate(self._grid_requests(jobs, estimates, slews, loads), f"{cell} grid {len(slews)}x{len(loads)}")
+            self.simulate(self._check_requests(jobs, estimates, slews, loads), f"{cell} between points")
+            tables, unconditional = self._group_tables(cell_arcs, jobs, slews, loads)
+            errors, failing = self._between_errors(cell_arcs, jobs, slews, loads, tables, unconditional)
+            worst = max(errors.values())
+            self.log(f"  grid {len(slews)}x{len(loads)}: worst error between points {worst:.3f} %")
+            if not failing:
+                break
+            new_slews = sorted(set(slews) | {round_sig(math.sqrt(slews[i] * slews[i + 1])) for i, _ in failing})
+            new_loads = sorted(set(loads) | {round_sig(math.sqrt(loads[j] * loads[j + 1])) for _, j in failing})
+            if len(new_slews) > MAX_GRID_POINTS or len(new_loads) > MAX_GRID_POINTS:
+                self.log(f"  grid limit of {MAX_GRID_POINTS} points reached; {worst:.3f} % stands")
+                break
+            slews, loads = new_slews, new_loads
+
+        capacitance = self._capacitance(cell, cell_arcs, output)
+        return CellResult(cell=cell, corner=self.corner, output=output, function=function, arcs=cell_arcs,
+                          slews=slews, loads=loads, tables=tables, unconditional=unconditional,
+                          capacitance=capacitance, between=errors, largest_load=largest,
+                          transients=self.transients - transients, seconds=time.monotonic() - started,
+                          area=cell_area(cell))
+
+
+def check_cells(count_1, count_2):
+    """Cells whose centres Toric checks: the diagonal and the last interval of both axes."""
+    cells = {(index, index) for index in range(min(count_1, count_2) - 1)}
+    cells |= {(count_1 - 2, j) for j in range(count_2 - 1)}
+    cells |= {(i, count_2 - 2) for i in range(count_1 - 1)}
+    return sorted(cells)
+
+
+def error_pct(table, simulated):
+    """Error of a table value in % of the simulated value, or of the floor where that is larger."""
+    return abs(table - simulated) / max(abs(simulated), ERROR_FLOOR_NS) * 100
+
+
+def table_name(pin, index, kind):
+    return f"{pin} {'any state' if index is None else f'state {index}'} {kind}"
+
+
+def pin_capacitance(corner, cell, pin, output, sides, edge, slew, load, run_dir, header_path, build, owner=None):
+    """Charge drawn from the input source over the ramp, divided by the swing, in pF."""
+    vdd = corner.vdd
+    path, cell_netlist = netlist.write_netlist(cell, Path(build) / "netlists")
+    tramp = slew / SLEW_SHARE * 1e-9
+    tstart = 5e-12
+    text = deck.render_template(
+        "pin_charge.sp", title=f"{cell} {pin} {edge} charge at {corner.name}", header=header_path,
+        netlist=path, vdd=vdd, vstart=0 if edge == "rise" else vdd, vend=vdd if edge == "rise" else 0,
+        sides="\n".join(f"vside_{name.lower()} {name.lower()} 0 {vdd if level else 0}" for name, level in sides.items()),
+        pin=pin.lower(), ports=" ".join(port.lower() for port in cell_netlist.ports), cell=cell,
+        output=output.lower(), cload=deck.spice_number(load * 1e-12), tstart=deck.spice_number(tstart),
+        tramp=deck.spice_number(tramp), tstop=deck.spice_number(tstart + tramp),
+        tmax=deck.spice_number(tramp / 200), temp=corner.temp, options=SIMULATOR_OPTIONS)
+    values = runner.run(text, ["charge"], corner.temp, run_dir, build=build)
+    if owner is not None:
+        owner.transients += 1
+    return abs(values["charge"]) / vdd * 1e12
