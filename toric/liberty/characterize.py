@@ -2,6 +2,7 @@
 
 import math
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -109,6 +110,11 @@ class Characterizer:
         self.header = header.write_header(corner.process, self.build / "headers")
         self.points = {}
         self.transients = 0
+        self._lock = threading.Lock()
+
+    def _count(self, runs):
+        with self._lock:
+            self.transients += runs
 
     # Deck building
 
@@ -159,7 +165,7 @@ class Characterizer:
                     raise
                 margin *= 2
                 continue
-            self.transients += len(items)
+            self._count(len(items))
             return [(values[f"delay_{index}"] * 1e9, values[f"slew_{index}"] * 1e9) for index in range(len(items))]
 
     def simulate(self, requests, label):
@@ -188,23 +194,18 @@ class Characterizer:
     def _largest_load(self, jobs, estimates):
         slew = SLEW_INDEX[0]
         self.simulate([(job, slew, load, MAX_SLEW * 4) for job in jobs for load in PROBE_LOADS], "probe")
-        limits = []
         for job in jobs:
-            (_, low), (_, high) = (self.points[(job.key, slew, load)] for load in PROBE_LOADS)
-            gain = (high - low) / (PROBE_LOADS[1] - PROBE_LOADS[0])
-            if gain <= 0:
-                raise runner.SpiceError(f"{job.cell} {job.pin}: output slew does not grow with load")
-            estimates[job.key] = (low - gain * PROBE_LOADS[0], gain)
-            limits.append((MAX_SLEW - estimates[job.key][0]) / gain)
-        guess = round_sig(min(limits), 4)
+            low, high = (self.points[(job.key, slew, load)][1] for load in PROBE_LOADS)
+            estimates[job.key] = slew_fit(PROBE_LOADS, (low, high), f"{job.cell} {job.pin} {job.input_edge}")
+        guess = round_sig(load_limit(estimates.values()), 4)
 
         # refine once by secant on the slowest edge
         self.simulate([(job, slew, guess, MAX_SLEW) for job in jobs], "probe at largest load")
-        worst = max(jobs, key=lambda job: self.points[(job.key, slew, guess)][1])
-        reached = self.points[(worst.key, slew, guess)][1]
-        high = self.points[(worst.key, slew, PROBE_LOADS[1])][1]
-        gain = (reached - high) / (guess - PROBE_LOADS[1])
-        return round_sig(guess + (MAX_SLEW - reached) / gain, 4)
+        reached = [self.points[(job.key, slew, guess)][1] for job in jobs]
+        worst = jobs[slowest_index(reached)]
+        offset, gain = slew_fit((PROBE_LOADS[1], guess),
+                                (self.points[(worst.key, slew, PROBE_LOADS[1])][1], max(reached)), worst.cell)
+        return round_sig((MAX_SLEW - offset) / gain, 4)
 
     # Grid and tables
 
@@ -273,7 +274,7 @@ class Characterizer:
                     error = error_pct(table, value)
                     name = table_name(pin, index, kind)
                     errors[name] = max(errors.get(name, 0.0), error)
-                    if error > BETWEEN_LIMIT_PCT:
+                    if exceeds(error):
                         failing.add((i, j))
         return errors, failing
 
@@ -293,8 +294,10 @@ class Characterizer:
 
     def _run_capacitance(self, task, run_dir):
         cell, pin, output, state, edge = task
-        return pin_capacitance(self.corner, cell, pin, output, state.values, edge, PIN_SLEW, PIN_LOAD,
-                               run_dir, self.header, self.build, self)
+        value = pin_capacitance(self.corner, cell, pin, output, state.values, edge, PIN_SLEW, PIN_LOAD,
+                                run_dir, self.header, self.build)
+        self._count(1)
+        return value
 
     # Whole cell
 
@@ -343,6 +346,27 @@ def check_cells(count_1, count_2):
     return sorted(cells)
 
 
+def slew_fit(loads, slews, what):
+    """Offset and gain of output slew against load through two points."""
+    gain = (slews[1] - slews[0]) / (loads[1] - loads[0])
+    if not gain > 0:
+        raise runner.SpiceError(f"{what}: output slew does not grow with load ({slews[0]} to {slews[1]} ns)")
+    return slews[0] - gain * loads[0], gain
+
+
+def load_limit(fits):
+    """The least load at which any edge reaches the largest slew."""
+    return min((MAX_SLEW - offset) / gain for offset, gain in fits)
+
+
+def slowest_index(values):
+    return max(range(len(values)), key=lambda index: values[index])
+
+
+def exceeds(error):
+    return error > BETWEEN_LIMIT_PCT
+
+
 def error_pct(table, simulated):
     """Error of a table value in % of the simulated value, or of the floor where that is larger."""
     return abs(table - simulated) / max(abs(simulated), ERROR_FLOOR_NS) * 100
@@ -352,7 +376,7 @@ def table_name(pin, index, kind):
     return f"{pin} {'any state' if index is None else f'state {index}'} {kind}"
 
 
-def pin_capacitance(corner, cell, pin, output, sides, edge, slew, load, run_dir, header_path, build, owner=None):
+def pin_capacitance(corner, cell, pin, output, sides, edge, slew, load, run_dir, header_path, build):
     """Charge drawn from the input source over the ramp, divided by the swing, in pF."""
     vdd = corner.vdd
     path, cell_netlist = netlist.write_netlist(cell, Path(build) / "netlists")
@@ -367,6 +391,4 @@ def pin_capacitance(corner, cell, pin, output, sides, edge, slew, load, run_dir,
         tramp=deck.spice_number(tramp), tstop=deck.spice_number(tstart + tramp),
         tmax=deck.spice_number(tramp / 200), temp=corner.temp, options=SIMULATOR_OPTIONS)
     values = runner.run(text, ["charge"], corner.temp, run_dir, build=build)
-    if owner is not None:
-        owner.transients += 1
     return abs(values["charge"]) / vdd * 1e12

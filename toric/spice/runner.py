@@ -17,7 +17,8 @@ NGSPICE = "ngspice"
 
 ANALYSIS = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 RESULT = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
-INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)\"?", re.IGNORECASE)
+# A .lib line with one word opens a section of a library file, so only the two-word form includes
+INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+\"?([^\s\"]+)\"?|^\s*\.lib\s+\"?([^\s\"]+)\"?\s+\w+", re.IGNORECASE)
 ERROR = re.compile(r"^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE)
 MEASURE = re.compile(r"^\s*meas\w*\s.*\bfailed!|^\s*error: measure\b", re.IGNORECASE)
 
@@ -71,7 +72,7 @@ def included_files(text, base):
             match = INCLUDE.match(line)
             if not match:
                 continue
-            path = Path(match.group(1))
+            path = Path(match.group(1) or match.group(2))
             if not path.is_absolute():
                 path = folder / path
             path = path.resolve()

@@ -1,0 +1,178 @@
+# Characteriser tests
+
+import pytest
+
+from toric import cli, kit
+from toric.kit import ROOT
+from toric.liberty import characterize, netlist
+from toric.liberty.reader import read_library
+from toric.spice import deck, header, runner
+
+CORNER = "tt_025C_1v80"
+HD_INV = "sky130_fd_sc_hd__inv_2"
+HDLL_INV = "sky130_fd_sc_hdll__inv_2"
+COMMITTED = ROOT / "libs" / CORNER
+
+
+# Netlists
+
+def test_hdll_cdl_becomes_model_instances():
+    text = netlist.cell_netlist(HDLL_INV).text
+    assert "XMMIN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 m=2 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28" in text
+    assert "XMMIP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=2 w=1.0 l=0.18" in text
+    for key in ("topography", "area=", "perim", "PININFO"):
+        assert key not in text
+
+
+def test_hd_netlist_is_taken_as_it_is():
+    cell = netlist.cell_netlist(HD_INV)
+    assert cell.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u" in cell.text
+
+
+def test_cdl_key_that_the_model_lacks_fails():
+    line = "MMIN1 Y A VGND VNB nfet_01v8 m=2 w=0.65 l=0.15 nokit=1"
+    with pytest.raises(netlist.NetlistError, match="nokit"):
+        netlist._convert_cdl_device(line, "test.cdl")
+    with pytest.raises(netlist.NetlistError, match="unknown CDL device"):
+        netlist._convert_cdl_device("MMIN1 Y A VGND VNB nokit_fet w=1 l=1", "test.cdl")
+
+
+def test_unknown_cells_fail():
+    with pytest.raises(kit.KitError):
+        netlist.cell_netlist("nokit__inv_2")
+    with pytest.raises(netlist.NetlistError, match="no subcircuit"):
+        netlist.cell_netlist("sky130_fd_sc_hd__nokit_1")
+
+
+def test_area_from_lef():
+    assert characterize.cell_area(HD_INV) == pytest.approx(1.38 * 2.72)
+    assert characterize.cell_area(HDLL_INV) == pytest.approx(1.84 * 2.72)
+
+
+# Decisions of the characteriser
+
+def test_between_limit_just_past():
+    assert not characterize.exceeds(characterize.BETWEEN_LIMIT_PCT * 0.999)
+    assert characterize.exceeds(characterize.BETWEEN_LIMIT_PCT * 1.001)
+
+
+def test_error_floor():
+    floor = characterize.ERROR_FLOOR_NS
+    assert characterize.error_pct(1.015, 1.0) == pytest.approx(1.5)
+    assert characterize.error_pct(0.0006, 0.0) == pytest.approx(0.0006 / floor * 100)
+    assert characterize.error_pct(-0.0104, -0.01) == pytest.approx(0.0004 / floor * 100)
+    assert characterize.error_pct(floor * 2 * 1.02, floor * 2) == pytest.approx(2.0)
+
+
+def test_check_cells_cover_diagonal_and_last_intervals():
+    cells = characterize.check_cells(4, 5)
+    assert cells == sorted({(0, 0), (1, 1), (2, 2), (2, 0), (2, 1), (2, 3), (0, 3), (1, 3)})
+
+
+def test_load_limit_takes_the_least_in_either_order():
+    fast, slow = (0.01, 5.0), (0.02, 10.0)
+    assert characterize.load_limit([fast, slow]) == pytest.approx((1.5 - 0.02) / 10.0)
+    assert characterize.load_limit([slow, fast]) == pytest.approx((1.5 - 0.02) / 10.0)
+    assert characterize.slowest_index([0.3, 0.9]) == 1
+    assert characterize.slowest_index([0.9, 0.3]) == 0
+
+
+def test_slew_that_does_not_grow_fails():
+    assert characterize.slew_fit((0.02, 0.2), (0.1, 1.0), "test") == pytest.approx((0.0, 5.0))
+    with pytest.raises(runner.SpiceError, match="does not grow"):
+        characterize.slew_fit((0.02, 0.2), (0.5, 0.5), "test")
+
+
+def test_command_rejects_unknown_cell_and_corner(capsys):
+    assert cli.main(["characterize", "--cells", "sky130_fd_sc_hd__nokit", "--quiet"]) == 1
+    assert "nokit" in capsys.readouterr().err
+    assert cli.main(["characterize", "--corner", "nokit_corner", "--quiet"]) == 1
+    assert "unknown corner" in capsys.readouterr().err
+
+
+# Second sources
+
+DIRECT_DECK = """* one inv_2 point, written apart from Toric's templates
+.lib {library} tt
+.include {netlist}
+vvpwr vpwr 0 1.8
+vin a 0 pwl(0 {start} 10p {start} {end_time} {end})
+xinv a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_2
+cload y 0 {load}p
+.control
+set num_threads=1
+set numdgt=11
+set temp = 25
+tran 0.02p {stop}
+meas tran tout when v(y)=0.9 {edge}=1
+meas tran t20 when v(y)=0.36 {edge}=1
+meas tran t80 when v(y)=1.44 {edge}=1
+let delay = tout - {middle}
+let slew = abs(t80 - t20)
+print delay
+print slew
+.endc
+.end
+"""
+
+
+@pytest.mark.ngspice
+def test_table_entry_against_direct_run(tmp_path):
+    library = read_library(COMMITTED / f"{HD_INV}.lib")
+    timing = library.cell(HD_INV).timing("Y", "A")
+    slew = timing.cell_rise.index_1[5]
+    load = timing.cell_rise.index_2[10]
+    path, _ = netlist.write_netlist(HD_INV, tmp_path)
+    ramp = slew / 0.6 * 1e-9
+    for input_edge, delay_table, slew_table in (("rise", timing.cell_fall, timing.fall_transition),
+                                                ("fall", timing.cell_rise, timing.rise_transition)):
+        rising = input_edge == "rise"
+        text = DIRECT_DECK.format(
+            library=kit.combined_dir() / "sky130.lib.spice", netlist=path, start=0 if rising else 1.8,
+            end=1.8 if rising else 0, end_time=10e-12 + ramp, load=load, stop=2e-9 + 2 * ramp,
+            edge="fall" if rising else "rise", middle=10e-12 + ramp / 2)
+        values = runner.run(text, ["delay", "slew"], 25, tmp_path / input_edge, build=tmp_path)
+        table_delay = delay_table.lookup(slew, load)
+        table_slew = slew_table.lookup(slew, load)
+        print(f"input {input_edge}: table {table_delay:.6f} ns, {table_slew:.6f} ns; "
+              f"direct {values['delay'] * 1e9:.6f} ns, {values['slew'] * 1e9:.6f} ns")
+        assert table_delay == pytest.approx(values["delay"] * 1e9, rel=0.01)
+        assert table_slew == pytest.approx(values["slew"] * 1e9, rel=0.01)
+
+
+def ac_capacitance(corner, cell, pin, output, edge, build):
+    """Mean AC input capacitance over the swing with the output held at its starting rail."""
+    path, cell_netlist = netlist.write_netlist(cell, build / "netlists")
+    biases = [round(index * corner.vdd / 36, 6) for index in range(37)]
+    text = deck.render_template(
+        "pin_ac.sp", title=f"{cell} {pin} AC capacitance", header=header.write_header(corner.process, build),
+        netlist=path, vdd=corner.vdd, sides="", output=output.lower(),
+        vhold=corner.vdd if edge == "rise" else 0, pin=pin.lower(),
+        ports=" ".join(port.lower() for port in cell_netlist.ports), cell=cell, count=len(biases),
+        last=len(biases) - 1, biases=" ".join(str(bias) for bias in biases), temp=corner.temp)
+    return runner.run(text, ["c_mean"], corner.temp, build / f"ac_{edge}", build=build)["c_mean"] * 1e12
+
+
+@pytest.mark.ngspice
+def test_pin_capacitance_against_ac_reading(tmp_path):
+    corner = kit.corner(CORNER)
+    models = header.write_header(corner.process, tmp_path)
+
+    # hold the output with a large load and a fast ramp, so the charge matches the AC reading
+    measured = {edge: characterize.pin_capacitance(corner, HD_INV, "A", "Y", {}, edge, 0.01, 10.0,
+                                                   tmp_path / edge, models, tmp_path) for edge in ("rise", "fall")}
+    reading = {edge: ac_capacitance(corner, HD_INV, "A", "Y", edge, tmp_path) for edge in ("rise", "fall")}
+    print("charge", measured, "AC", reading)
+    for edge in ("rise", "fall"):
+        assert measured[edge] == pytest.approx(reading[edge], rel=0.01)
+
+    # a swap of rise and fall would miss by more than the tolerance
+    assert abs(reading["rise"] - reading["fall"]) > 0.02 * reading["fall"]
+
+    # the committed Liberty holds the same measurement at its own conditions
+    pin = read_library(COMMITTED / f"{HD_INV}.lib").cell(HD_INV).pin("A")
+    for edge, stored in (("rise", pin.rise_capacitance), ("fall", pin.fall_capacitance)):
+        value = characterize.pin_capacitance(corner, HD_INV, "A", "Y", {}, edge, characterize.PIN_SLEW,
+                                             characterize.PIN_LOAD, tmp_path / f"lib_{edge}", models, tmp_path)
+        assert stored == pytest.approx(value, rel=1e-5)
