@@ -48,6 +48,10 @@ def characterize(arguments):
         grid = f"{len(result.slews)}x{len(result.loads)}"
         print(f"{result.cell:28} {result.corner.name:14} {len(result.arcs):>4} {states:>6} {grid:>7} "
               f"{max(result.between.values()):>9.3f} {result.transients:>10} {result.seconds:>8.1f}  {path}")
+    print("worst error between points, per table:")
+    for result, _ in rows:
+        for name, error in sorted(result.between.items()):
+            print(f"  {result.cell:28} {name:30} {error:.3f} %")
     total = sum(result.transients for result, _ in rows)
     print(f"total: {total} transients in {time.monotonic() - started:.1f} s on {pool.jobs} workers")
     return 0
