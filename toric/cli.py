@@ -35,7 +35,7 @@ def characterize(arguments):
             characterizer = Characterizer(known[name], pool=pool, build=build)
             for cell in arguments.cells:
                 result = characterizer.characterize(cell)
-                path = write_liberty(result, arguments.out, command)
+                path = write_liberty(result, arguments.out, command) if result.met else None
                 rows.append((result, path))
     finally:
         pool.close()
@@ -47,13 +47,19 @@ def characterize(arguments):
         states = sum(len(arc.states) for arc in result.arcs)
         grid = f"{len(result.slews)}x{len(result.loads)}"
         print(f"{result.cell:28} {result.corner.name:14} {len(result.arcs):>4} {states:>6} {grid:>7} "
-              f"{max(result.between.values()):>9.3f} {result.transients:>10} {result.seconds:>8.1f}  {path}")
+              f"{result.worst_between:>9.3f} {result.transients:>10} {result.seconds:>8.1f}  "
+              f"{path or 'not written: the check between points misses'}")
     print("worst error between points, per table:")
     for result, _ in rows:
         for name, error in sorted(result.between.items()):
             print(f"  {result.cell:28} {name:30} {error:.3f} %")
     total = sum(result.transients for result, _ in rows)
     print(f"total: {total} transients in {time.monotonic() - started:.1f} s on {pool.jobs} workers")
+    missed = [result.cell for result, path in rows if path is None]
+    if missed:
+        print(f"toric: error: {len(missed)} cells miss the check between points and were not written: "
+              f"{', '.join(missed)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -4,7 +4,7 @@ import math
 import sys
 import threading
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -73,7 +73,14 @@ class CellResult:
     transients: int = 0
     seconds: float = 0.0
     area: float = 0.0
-    notes: list = field(default_factory=list)
+
+    @property
+    def worst_between(self):
+        return max(self.between.values())
+
+    @property
+    def met(self):
+        return not exceeds(self.worst_between)
 
 
 def round_sig(value, digits=5):
@@ -159,13 +166,13 @@ class Characterizer:
             text = self._session_text(job, cell_netlist, netlist_path, items, margin)
             expect = [f"{name}_{index}" for index in range(len(items)) for name in ("delay", "slew")]
             try:
-                values = runner.run(text, expect, self.corner.temp, run_dir, build=self.build)
+                values = runner.run(text, expect, self.corner.temp, run_dir, build=self.build,
+                                    on_run=lambda: self._count(len(items)))
             except runner.MeasureError:
                 if attempt == RETRIES:
                     raise
                 margin *= 2
                 continue
-            self._count(len(items))
             return [(values[f"delay_{index}"] * 1e9, values[f"slew_{index}"] * 1e9) for index in range(len(items))]
 
     def simulate(self, requests, label):
@@ -268,6 +275,9 @@ class Characterizer:
                         worst[kind] = max(worst.get(kind, -math.inf), value)
                 simulated[(arc.pin, None)] = worst
             for (pin, index), kinds in simulated.items():
+                arc = next(arc for arc in cell_arcs if arc.pin == pin)
+                if index is not None and not conditional(arc):
+                    continue
                 source = unconditional[pin] if index is None else tables[(pin, index)]
                 for kind, value in kinds.items():
                     table = Table(np.array(slews), np.array(loads), source[kind]).lookup(s, c)
@@ -294,10 +304,8 @@ class Characterizer:
 
     def _run_capacitance(self, task, run_dir):
         cell, pin, output, state, edge = task
-        value = pin_capacitance(self.corner, cell, pin, output, state.values, edge, PIN_SLEW, PIN_LOAD,
-                                run_dir, self.header, self.build)
-        self._count(1)
-        return value
+        return pin_capacitance(self.corner, cell, pin, output, state.values, edge, PIN_SLEW, PIN_LOAD,
+                               run_dir, self.header, self.build, on_run=lambda: self._count(1))
 
     # Whole cell
 
@@ -338,6 +346,11 @@ class Characterizer:
                           area=cell_area(cell))
 
 
+def conditional(arc):
+    """Whether an arc gets a timing group per side state besides its unconditional one."""
+    return len(arc.states) > 1 or bool(arc.states[0].when)
+
+
 def check_cells(count_1, count_2):
     """Cells whose centres Toric checks: the diagonal and the last interval of both axes."""
     cells = {(index, index) for index in range(min(count_1, count_2) - 1)}
@@ -376,7 +389,7 @@ def table_name(pin, index, kind):
     return f"{pin} {'any state' if index is None else f'state {index}'} {kind}"
 
 
-def pin_capacitance(corner, cell, pin, output, sides, edge, slew, load, run_dir, header_path, build):
+def pin_capacitance(corner, cell, pin, output, sides, edge, slew, load, run_dir, header_path, build, on_run=None):
     """Charge drawn from the input source over the ramp, divided by the swing, in pF."""
     vdd = corner.vdd
     path, cell_netlist = netlist.write_netlist(cell, Path(build) / "netlists")
@@ -390,5 +403,5 @@ def pin_capacitance(corner, cell, pin, output, sides, edge, slew, load, run_dir,
         output=output.lower(), cload=deck.spice_number(load * 1e-12), tstart=deck.spice_number(tstart),
         tramp=deck.spice_number(tramp), tstop=deck.spice_number(tstart + tramp),
         tmax=deck.spice_number(tramp / 200), temp=corner.temp, options=SIMULATOR_OPTIONS)
-    values = runner.run(text, ["charge"], corner.temp, run_dir, build=build)
+    values = runner.run(text, ["charge"], corner.temp, run_dir, build=build, on_run=on_run)
     return abs(values["charge"]) / vdd * 1e12

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from toric.liberty.characterize import MAX_SLEW
+from toric.liberty.characterize import MAX_SLEW, conditional
 
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SUPPLIES = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
@@ -130,7 +130,7 @@ def liberty_text(result, command):
     ]
     for arc in result.arcs:
         _timing(lines, result, arc, result.unconditional[arc.pin])
-        if len(arc.states) > 1 or arc.states[0].when:
+        if conditional(arc):
             for index, state in enumerate(arc.states):
                 _timing(lines, result, arc, result.tables[(arc.pin, index)], state)
     lines += ["        }", "    }", "}"]

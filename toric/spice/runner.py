@@ -142,8 +142,11 @@ def parse_output(stdout, stderr, expect, temperature, deck=None):
     return values
 
 
-def run(text, expect, temperature, run_dir, build=None):
-    """Run one rendered deck in run_dir and return its results, from the cache where it holds them."""
+def run(text, expect, temperature, run_dir, build=None, on_run=None):
+    """Run one rendered deck in run_dir and return its results, from the cache where it holds them.
+
+    on_run is called whenever ngspice has really run, so callers can count simulations apart from cache hits.
+    """
     if "set num_threads=1" not in text:
         raise SpiceError("deck does not set num_threads=1")
     build = Path(build or BUILD)
@@ -168,6 +171,8 @@ def run(text, expect, temperature, run_dir, build=None):
     if done.returncode != 0:
         errors = [line.strip() for line in done.stderr.splitlines() if line.strip()]
         raise SpiceError(f"ngspice exited with {done.returncode}: " + " | ".join(errors[:3]), deck)
+    if on_run is not None:
+        on_run()
     values = parse_output(done.stdout, done.stderr, expect, temperature, deck)
 
     entry.parent.mkdir(parents=True, exist_ok=True)
