@@ -149,7 +149,7 @@ def ac_capacitance(corner, cell, pin, output, edge, build):
         "pin_ac.sp", title=f"{cell} {pin} AC capacitance", header=header.write_header(corner.process, build),
         netlist=path, vdd=corner.vdd, sides="", output=output.lower(),
         vhold=corner.vdd if edge == "rise" else 0, pin=pin.lower(),
-        ports=" ".join(port.lower() for port in cell_netlist.ports), cell=cell, count=len(biases),
+        ports=characterize.port_nodes(cell_netlist), cell=cell, count=len(biases),
         last=len(biases) - 1, biases=" ".join(str(bias) for bias in biases), temp=corner.temp)
     return runner.run(text, ["c_mean"], corner.temp, build / f"ac_{edge}", build=build)["c_mean"] * 1e12
 
@@ -160,8 +160,7 @@ def test_pin_capacitance_against_ac_reading(tmp_path):
     models = header.write_header(corner.process, tmp_path)
 
     # hold the output with a large load and a fast ramp, so the charge matches the AC reading
-    measured = {edge: characterize.pin_capacitance(corner, HD_INV, "A", "Y", {}, edge, 0.01, 10.0,
-                                                   tmp_path / edge, models, tmp_path) for edge in ("rise", "fall")}
+    measured = characterize.pin_capacitance(corner, HD_INV, "A", "Y", {}, 0.01, 10.0, tmp_path / "held", models, tmp_path)
     reading = {edge: ac_capacitance(corner, HD_INV, "A", "Y", edge, tmp_path) for edge in ("rise", "fall")}
     print("charge", measured, "AC", reading)
     for edge in ("rise", "fall"):
@@ -172,7 +171,6 @@ def test_pin_capacitance_against_ac_reading(tmp_path):
 
     # the committed Liberty holds the same measurement at its own conditions
     pin = read_library(COMMITTED / f"{HD_INV}.lib").cell(HD_INV).pin("A")
-    for edge, stored in (("rise", pin.rise_capacitance), ("fall", pin.fall_capacitance)):
-        value = characterize.pin_capacitance(corner, HD_INV, "A", "Y", {}, edge, characterize.PIN_SLEW,
-                                             characterize.PIN_LOAD, tmp_path / f"lib_{edge}", models, tmp_path)
-        assert stored == pytest.approx(value, rel=1e-5)
+    value = characterize.pin_capacitance(corner, HD_INV, "A", "Y", {}, characterize.PIN_SLEW,
+                                         characterize.PIN_LOAD, tmp_path / "lib", models, tmp_path)
+    assert (pin.rise_capacitance, pin.fall_capacitance) == pytest.approx((value["rise"], value["fall"]), rel=1e-5)

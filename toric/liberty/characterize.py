@@ -43,6 +43,7 @@ class Job:
     pin: str
     output: str
     state: object
+    state_index: int
     input_edge: str
 
     @property
@@ -125,15 +126,10 @@ class Characterizer:
 
     # Deck building
 
-    def _ports(self, cell_netlist):
-        return " ".join(port.lower() for port in cell_netlist.ports)
-
     def _session_text(self, job, cell_netlist, netlist_path, items, margin):
         vdd = self.corner.vdd
         rising = job.input_edge == "rise"
         output_rising = job.output_edge == "rise"
-        sides = "\n".join(f"vside_{pin.lower()} {pin.lower()} 0 {vdd if level else 0}"
-                          for pin, level in job.state.values.items())
         blocks = []
         for index, (slew, load, estimate) in enumerate(items):
             tramp = slew / SLEW_SHARE * 1e-9
@@ -153,8 +149,8 @@ class Characterizer:
         title = f"{job.cell} {job.pin} {job.input_edge} {job.state.when or 'no side inputs'} at {self.corner.name}"
         return deck.render_template(
             "arc_tran.sp", title=title, header=self.header, netlist=netlist_path, vdd=vdd,
-            vstart=0 if rising else vdd, vend=vdd if rising else 0, sides=sides,
-            pin=job.pin.lower(), ports=self._ports(cell_netlist), cell=job.cell,
+            vstart=0 if rising else vdd, vend=vdd if rising else 0, sides=side_sources(job.state.values, vdd),
+            pin=job.pin.lower(), ports=port_nodes(cell_netlist), cell=job.cell,
             output=job.output.lower(), options=SIMULATOR_OPTIONS, points="\n".join(blocks))
 
     # Simulation
@@ -219,8 +215,8 @@ class Characterizer:
     def _jobs(self, cell):
         output, function = functions.function_of(cell)
         cell_arcs = arcs_module.enumerate_arcs(output, function)
-        jobs = [Job(cell, arc.pin, output, state, edge)
-                for arc in cell_arcs for state in arc.states for edge in ("rise", "fall")]
+        jobs = [Job(cell, arc.pin, output, state, index, edge)
+                for arc in cell_arcs for index, state in enumerate(arc.states) for edge in ("rise", "fall")]
         return output, function, cell_arcs, jobs
 
     def _estimate(self, estimates, job, load):
@@ -245,9 +241,7 @@ class Characterizer:
         """Tables per (pin, state index) and the slowest state per pin."""
         tables = {}
         for job in jobs:
-            arc = next(arc for arc in cell_arcs if arc.pin == job.pin)
-            index = arc.states.index(job.state)
-            kinds = tables.setdefault((job.pin, index), {})
+            kinds = tables.setdefault((job.pin, job.state_index), {})
             kinds[f"cell_{job.output_edge}"] = self._table(job, slews, loads, 0)
             kinds[f"{job.output_edge}_transition"] = self._table(job, slews, loads, 1)
         unconditional = {arc.pin: arcs_module.slowest([tables[(arc.pin, index)] for index in range(len(arc.states))])
@@ -256,32 +250,22 @@ class Characterizer:
 
     def _between_errors(self, cell_arcs, jobs, slews, loads, tables, unconditional):
         """Worst error of each table between points, in %, and the cells where it exceeds the limit."""
+        axes = (np.array(slews), np.array(loads))
+        by_pin = {arc.pin: arc for arc in cell_arcs}
         errors = {}
         failing = set()
         for i, j in check_cells(len(slews), len(loads)):
             s = round_sig((slews[i] + slews[i + 1]) / 2)
             c = round_sig((loads[j] + loads[j + 1]) / 2)
-            simulated = {}
-            for job in jobs:
-                arc = next(arc for arc in cell_arcs if arc.pin == job.pin)
-                index = arc.states.index(job.state)
-                delay, slew = self.points[(job.key, s, c)]
-                simulated.setdefault((job.pin, index), {})[f"cell_{job.output_edge}"] = delay
-                simulated[(job.pin, index)][f"{job.output_edge}_transition"] = slew
-            for arc in cell_arcs:
-                worst = {}
-                for index in range(len(arc.states)):
-                    for kind, value in simulated[(arc.pin, index)].items():
-                        worst[kind] = max(worst.get(kind, -math.inf), value)
-                simulated[(arc.pin, None)] = worst
-            for (pin, index), kinds in simulated.items():
-                arc = next(arc for arc in cell_arcs if arc.pin == pin)
-                if index is not None and not conditional(arc):
-                    continue
-                source = unconditional[pin] if index is None else tables[(pin, index)]
-                for kind, value in kinds.items():
-                    table = Table(np.array(slews), np.array(loads), source[kind]).lookup(s, c)
-                    error = error_pct(table, value)
+
+            # pair each written table with its one-point simulation
+            simulated, slowest = self._group_tables(cell_arcs, jobs, [s], [c])
+            groups = [((pin, None), unconditional[pin], slowest[pin]) for pin in by_pin]
+            groups += [(key, tables[key], values) for key, values in simulated.items() if conditional(by_pin[key[0]])]
+
+            for (pin, index), source, values in groups:
+                for kind, value in values.items():
+                    error = error_pct(Table(*axes, source[kind]).lookup(s, c), float(value[0, 0]))
                     name = table_name(pin, index, kind)
                     errors[name] = max(errors.get(name, 0.0), error)
                     if exceeds(error):
@@ -291,21 +275,14 @@ class Characterizer:
     # Pin capacitance
 
     def _capacitance(self, cell, cell_arcs, output):
-        tasks = []
-        for arc in cell_arcs:
-            state = arc.states[0]
-            for edge in ("rise", "fall"):
-                tasks.append((cell, arc.pin, output, state, edge))
+        tasks = [(cell, arc.pin, output, arc.states[0]) for arc in cell_arcs]
         results = self.pool.map(self._run_capacitance, tasks, label=f"{cell} pin capacitance")
-        capacitance = {}
-        for (_, pin, _, _, edge), value in zip(tasks, results):
-            capacitance.setdefault(pin, {})[edge] = value
-        return capacitance
+        return {task[1]: value for task, value in zip(tasks, results)}
 
     def _run_capacitance(self, task, run_dir):
-        cell, pin, output, state, edge = task
-        return pin_capacitance(self.corner, cell, pin, output, state.values, edge, PIN_SLEW, PIN_LOAD,
-                               run_dir, self.header, self.build, on_run=lambda: self._count(1))
+        cell, pin, output, state = task
+        return pin_capacitance(self.corner, cell, pin, output, state.values, PIN_SLEW, PIN_LOAD,
+                               run_dir, self.header, self.build, on_run=lambda: self._count(2))
 
     # Whole cell
 
@@ -389,19 +366,26 @@ def table_name(pin, index, kind):
     return f"{pin} {'any state' if index is None else f'state {index}'} {kind}"
 
 
-def pin_capacitance(corner, cell, pin, output, sides, edge, slew, load, run_dir, header_path, build, on_run=None):
-    """Charge drawn from the input source over the ramp, divided by the swing, in pF."""
+def side_sources(values, vdd):
+    """Voltage sources that hold the side inputs at their state."""
+    return "\n".join(f"vside_{pin.lower()} {pin.lower()} 0 {vdd if level else 0}" for pin, level in values.items())
+
+
+def port_nodes(cell_netlist):
+    return " ".join(port.lower() for port in cell_netlist.ports)
+
+
+def pin_capacitance(corner, cell, pin, output, sides, slew, load, run_dir, header_path, build, on_run=None):
+    """Charge drawn from the input source over the ramp, divided by the swing, in pF, per input edge."""
     vdd = corner.vdd
     path, cell_netlist = netlist.write_netlist(cell, Path(build) / "netlists")
     tramp = slew / SLEW_SHARE * 1e-9
     tstart = 5e-12
     text = deck.render_template(
-        "pin_charge.sp", title=f"{cell} {pin} {edge} charge at {corner.name}", header=header_path,
-        netlist=path, vdd=vdd, vstart=0 if edge == "rise" else vdd, vend=vdd if edge == "rise" else 0,
-        sides="\n".join(f"vside_{name.lower()} {name.lower()} 0 {vdd if level else 0}" for name, level in sides.items()),
-        pin=pin.lower(), ports=" ".join(port.lower() for port in cell_netlist.ports), cell=cell,
-        output=output.lower(), cload=deck.spice_number(load * 1e-12), tstart=deck.spice_number(tstart),
+        "pin_charge.sp", title=f"{cell} {pin} charge at {corner.name}", header=header_path,
+        netlist=path, vdd=vdd, sides=side_sources(sides, vdd), pin=pin.lower(), ports=port_nodes(cell_netlist),
+        cell=cell, output=output.lower(), cload=deck.spice_number(load * 1e-12), tstart=deck.spice_number(tstart),
         tramp=deck.spice_number(tramp), tstop=deck.spice_number(tstart + tramp),
         tmax=deck.spice_number(tramp / 200), temp=corner.temp, options=SIMULATOR_OPTIONS)
-    values = runner.run(text, ["charge"], corner.temp, run_dir, build=build, on_run=on_run)
-    return abs(values["charge"]) / vdd * 1e12
+    values = runner.run(text, ["charge_rise", "charge_fall"], corner.temp, run_dir, build=build, on_run=on_run)
+    return {edge: abs(values[f"charge_{edge}"]) / vdd * 1e12 for edge in ("rise", "fall")}
