@@ -5,7 +5,7 @@ VENV = .venv
 CORNER = tt_025C_1v80
 PAIR = sky130_fd_sc_hd__inv_2 sky130_fd_sc_hdll__inv_2
 
-.PHONY: venv run test libs sample clean
+.PHONY: venv run test libs films sample clean
 
 $(VENV)/ready: pyproject.toml
 	rm -rf $(VENV)
@@ -26,10 +26,16 @@ test: venv
 # Every cell and corner built so far
 libs: run
 
+# Film, wire and MIM tables of every process into data/films/, and their report
+films: venv
+	$(VENV)/bin/toric films --out data/films
+	$(VENV)/bin/toric films --report --out data/films
+
 # The sample that CI rebuilds for [[rebuilt]]
 sample: venv
-	rm -rf build/libs
+	rm -rf build/libs build/films
 	$(VENV)/bin/toric characterize --corner $(CORNER) --cells $(PAIR) --out build/libs
+	$(VENV)/bin/toric films --process tt --only rnwell --out build/films
 
 clean:
 	rm -rf build $(VENV)

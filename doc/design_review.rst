@@ -19,7 +19,7 @@ First review
      - ``reset`` restores the deck's own temperature, so a temperature set before it is lost without an error. An n-well strip then reads 17000 Ω at both -40 and 125 °C.
      - high
      - Every deck sets the temperature after the last ``reset`` and right before each analysis. The runner compares every "Doing analysis at TEMP" line with the temperature asked for and raises ``SpiceError`` on a difference.
-     - Built. ``tests/test_spice.py::test_temperature_set_before_reset_fails`` runs an n-well strip with the temperature set before ``reset``, which must fail, and again with it set after. The film check against the model card's tc1 and tc2 comes with the film tables, which are not built yet.
+     - Built. ``tests/test_spice.py::test_temperature_set_before_reset_fails`` runs an n-well strip with the temperature set before ``reset``, which must fail, and again with it set after. The film session sets each temperature right before its ``op`` and ``ac`` and has no ``reset``. ``tests/test_films_report.py`` holds the n-well strip of the tt table at -40 and 125 °C to a hand calculation from the card's tc1 and tc2, and ``tests/test_films.py::test_extrapolation_is_marked`` does the same for a direct run at 150 °C. The film bench takes its first reading at the temperature of sign-off's own header.
    * - R2
      - A MOS decoupling capacitor on a driver output: the full-swing Ceq gives delays 15.6 % short on one edge and 23.4 % long on the other.
      - high
@@ -49,7 +49,7 @@ First review
      - Films whose model lacks end resistance or stray capacitance give 0/0 in a relative error.
      - medium
      - Rs and Rend are judged through the strip's whole resistance, stray C through its whole capacitance.
-     - Not built yet (film tables).
+     - Built. ``toric/verify/films.py`` judges every strip's whole resistance and capacitance, and a strip whose model has no capacitance against 1 aF. ``tests/test_films.py::test_missing_terms_are_zero`` shows that Rend of gate poly, n-well, li and metal 1 is below 1e-6 of the strip and that their stray C is exactly zero, and ``tests/test_films.py::test_error_figure`` shows that a zero term gives 0 and no NaN.
    * - R8
      - An acceptance row added to the locked limits fails the lock, and a locked row with no bench fails too.
      - medium
@@ -59,7 +59,7 @@ First review
      - res_xhigh_po changes by about 10 % with its voltage, which a linear network cannot follow.
      - medium
      - res_xhigh_po keeps its film table and report line and stays out of nets.
-     - Not built yet (net parser).
+     - Partly built. ``toric films`` tabulates res_xhigh_po and ``reports/films.md`` reports it. The net parser, whose error keeps it out of nets, is not built yet.
    * - R10
      - A grid grown only to sign-off's 5 % between points leaves nothing of the 5 % stage budget.
      - medium

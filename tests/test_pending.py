@@ -113,3 +113,37 @@ def test_list_is_printed(tmp_path, capsys):
         key, reason = row.split(None, 1)
         line = next(line for line in out.splitlines() if key in line)
         assert reason in line
+
+
+# Corner rows against the configuration
+def corner_project(tmp_path, rows, lib_corners=("tt",)):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "limits.toml").write_text(
+        '[[corner]]\nname = "tt"\nprocess = "tt"\n\n[[corner]]\nname = "ss"\nprocess = "ss"\n')
+    corners = "".join(f'\n[[corner]]\nname = "{name}"\nlib = ["libs/{name}/*.lib"]\n' for name in lib_corners)
+    (tmp_path / "signoff" / "toric.toml").write_text(f'include = "signoff/limits.toml"\n{corners}')
+    (tmp_path / "signoff" / "pending").write_text("".join(f"{row}\n" for row in rows))
+    return [str(tmp_path / "signoff" / "pending"), "--corners", str(tmp_path / "signoff" / "toric.toml")]
+
+
+@pytest.mark.parametrize("rows, lib_corners, passes", [
+    (["tool:liberty:ss/present   tool: not flagged"], ("tt",), True),
+    (["toric:liberty:ss/present   corner not characterised yet"], ("tt",), True),
+    ([], ("tt",), False),
+    (["tool:liberty:ss/present   tool: not flagged"], ("tt", "ss"), False),
+    (["tool:liberty:ss/present   tool: not flagged", "tool:liberty:ff/present   tool: not flagged"], ("tt",), False),
+    ([], ("tt", "ss"), True),
+])
+def test_corner_rows(tmp_path, capsys, rows, lib_corners, passes):
+    status = main(corner_project(tmp_path, rows, lib_corners))
+    out = capsys.readouterr().out
+    print(out.splitlines()[-1])
+    assert (status == 0) == passes
+
+
+@pytest.mark.parametrize("text", ['include = "signoff/nothere.toml"\n', "include = [\n", 'name = "x"\n'])
+def test_corner_check_fails_on_bad_configuration(tmp_path, capsys, text):
+    arguments = corner_project(tmp_path, ["tool:liberty:ss/present   tool: not flagged"])
+    (tmp_path / "signoff" / "toric.toml").write_text(text)
+    assert main(arguments) == 1
+    print(capsys.readouterr().out.splitlines()[-1])

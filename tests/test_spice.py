@@ -120,3 +120,19 @@ def test_render_needs_every_field():
         deck.render("a {{x}} {{y}}", x=1)
     with pytest.raises(deck.DeckError, match="no deck field"):
         deck.render("a {{x}}", x=1, z=2)
+
+
+# Header written by many workers at once
+def test_header_written_by_parallel_workers(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    from toric.spice.header import header_text, write_header
+
+    for attempt in range(20):
+        folder = tmp_path / f"attempt{attempt}"
+        with ThreadPoolExecutor(max_workers=8) as pool:
+            paths = list(pool.map(lambda _: write_header("tt", folder), range(8)))
+        assert len(set(paths)) == 1
+        assert paths[0].read_text() == header_text("tt")
+        assert sorted(path.name for path in folder.iterdir()) == ["header_tt.spice"]
+    print("20 rounds of 8 workers wrote one complete header each time")

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from toric import kit
 from toric.spice import runner
+from toric.films.table import DATA, TableError
 from toric.spice.pool import Pool, default_jobs
 
 FIRST_PAIR = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2"]
@@ -63,6 +64,62 @@ def characterize(arguments):
     return 0
 
 
+def films(arguments):
+    from toric.films import catalog
+    from toric.films.measure import jobs_for, measure, values_at, write_job
+    from toric.films.table import COLUMNS, TableError
+
+    for process in arguments.process:
+        if process not in catalog.PROCESSES:
+            raise kit.KitError(f"unknown process {process!r}; film tables are made for {', '.join(catalog.PROCESSES)}")
+    jobs = jobs_for(arguments.process, arguments.only)
+    build = Path(arguments.build)
+    if arguments.report:
+        from toric.report.films import write_report
+        report, plot = write_report(arguments.out, arguments.report_out, build / "reports" / "film_drift.png",
+                                    run_dir=build / "runs" / "report", build=build)
+        print(f"wrote {report} and {plot}")
+        return 0
+
+    pool = Pool(arguments.jobs, build=build, quiet=arguments.quiet)
+    started = time.monotonic()
+    try:
+        if arguments.temp is not None:
+            # values at given temperatures: interpolated inside the grid, a direct run outside it
+            items = [(job, temperature) for temperature in arguments.temp for job in jobs]
+            results = pool.map(lambda item, run_dir: values_at(item[0], item[1], run_dir, build, arguments.out),
+                               items, label="temperatures")
+            for (job, temperature), (row, extrapolated) in zip(items, results):
+                source = "direct run, EXTRAPOLATION of the models" if extrapolated else "interpolated table"
+                cells = "  ".join(f"{column} {row[column]:.6e}" for column in COLUMNS[job.kind])
+                print(f"{job.label:32} {temperature:>7g} C  {cells}  ({source})")
+            return 0
+        simulated = []
+        tables = pool.map(lambda job, run_dir: measure(job, catalog.GRID, run_dir, build,
+                                                       on_run=lambda: simulated.append(1)),
+                          jobs, label="sessions")
+    finally:
+        pool.close()
+    seconds = time.monotonic() - started
+    reference = catalog.GRID.index(catalog.REFERENCE)
+    print(f"{'table':32} {'R at 27 C, ohm':>14} {'Rend, ohm':>10} {'-40 C %':>8} {'125 C %':>8} {'C per um, fF':>12}  file")
+    for job, table in zip(jobs, tables):
+        path = write_job(job, table, arguments.out)
+        column = COLUMNS[job.kind][0]
+        values = table.values[column]
+        if job.kind == "mim":
+            print(f"{job.label:32} {'':>14} {'':>10} {'':>8} {'':>8} {values[reference] * 1e15:>12.4f}  {path}")
+            continue
+        cap = table.values[COLUMNS[job.kind][2]][reference] * 1e15
+        cold = (values[0] / values[reference] - 1) * 100
+        hot = (values[-1] / values[reference] - 1) * 100
+        print(f"{job.label:32} {values[reference]:>14.4f} {table.values['rend_ohm'][reference]:>10.3f} "
+              f"{cold:>8.3f} {hot:>8.3f} {cap:>12.5f}  {path}")
+    print(f"total: {len(jobs)} sessions of {len(catalog.GRID)} temperatures each ({len(simulated)} simulated, "
+          f"{len(jobs) - len(simulated)} from the cache) in {seconds:.1f} s on {pool.jobs} workers")
+    return 0
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="toric", description="Stage delay of sky130 drivers into RC nets")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -75,6 +132,19 @@ def build_parser():
     command.add_argument("--jobs", type=int, default=default_jobs(), help="ngspice runs at once")
     command.add_argument("--quiet", action="store_true", help="no progress lines")
     command.set_defaults(handler=characterize)
+
+    command = commands.add_parser("films", help="film, wire and MIM tables over temperature (use case 2)")
+    command.add_argument("--process", nargs="+", default=["tt", "ss", "ff"], help="processes to tabulate")
+    command.add_argument("--only", nargs="+", help="some films, wire layers (li, m1) or sky130_fd_pr__cap_mim_m3_1")
+    command.add_argument("--out", default=str(DATA), help="folder of PROCESS/NAME_wW.csv tables")
+    command.add_argument("--temp", nargs="+", type=float,
+                         help="print the values at these temperatures instead; outside -40 to 125 C by a direct run")
+    command.add_argument("--report", action="store_true", help="write the report from the tables in --out")
+    command.add_argument("--report-out", default=str(kit.ROOT / "reports" / "films.md"), help="where --report writes")
+    command.add_argument("--build", default=str(runner.BUILD), help="run folders and cache")
+    command.add_argument("--jobs", type=int, default=default_jobs(), help="ngspice runs at once")
+    command.add_argument("--quiet", action="store_true", help="no progress lines")
+    command.set_defaults(handler=films)
     return parser
 
 
@@ -82,7 +152,7 @@ def main(argv=None):
     arguments = build_parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (kit.KitError, runner.SpiceError, ValueError) as error:
+    except (kit.KitError, runner.SpiceError, ValueError, KeyError, TableError) as error:
         print(f"toric: error: {error}", file=sys.stderr)
         return 1
 

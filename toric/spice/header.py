@@ -1,5 +1,7 @@
 # Reduced model header per corner
 
+import os
+import threading
 from pathlib import Path
 
 from toric import kit
@@ -53,7 +55,8 @@ def write_header(process, folder):
     path = folder / f"header_{process}.spice"
     text = header_text(process)
     if not path.exists() or path.read_text() != text:
-        temporary = path.with_suffix(".tmp")
+        # Give each thread its own temporary file, because workers may write the same header at once
+        temporary = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
         temporary.write_text(text)
         temporary.replace(path)
     return path

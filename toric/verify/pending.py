@@ -2,6 +2,7 @@
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 DEFAULT_PATH = Path("signoff/pending")
@@ -61,10 +62,49 @@ def forbidden(rows):
     return [row for row in rows if is_accuracy(row[1])]
 
 
+def corner_key(key):
+    """The corner of a row that lists a whole corner as not characterised, or None."""
+    match = re.fullmatch(r"(?:toric|tool):liberty:([^/*:]+)/present", key)
+    return match.group(1) if match else None
+
+
+def read_corners(config):
+    """Every corner of a sign-off configuration and its included limits, and those that name a lib."""
+    config = Path(config)
+    try:
+        data = tomllib.loads(config.read_text(encoding="utf-8"))
+        included = data.get("include")
+        limits = tomllib.loads((config.parent.parent / included).read_text(encoding="utf-8")) if included else {}
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise PendingError(f"{config} or its include cannot be read: {error}") from None
+    corners = [entry["name"] for entry in limits.get("corner", []) + data.get("corner", []) if "name" in entry]
+    if not corners:
+        raise PendingError(f"{config} and its include name no corner")
+    with_lib = {entry["name"] for entry in data.get("corner", []) + limits.get("corner", []) if entry.get("lib")}
+    return list(dict.fromkeys(corners)), with_lib
+
+
+def corner_mismatches(rows, corners, with_lib):
+    """Corners with neither Liberty nor a pending row, and corners with both."""
+    listed = {corner_key(key) for _, key, _ in rows} - {None}
+    problems = []
+    for corner in corners:
+        if corner not in with_lib and corner not in listed:
+            problems.append(f"corner {corner} has no lib in the configuration and no pending row")
+        if corner in with_lib and corner in listed:
+            problems.append(f"corner {corner} has a lib and still stands in the pending list")
+    for corner in sorted(listed - set(corners)):
+        problems.append(f"pending row names corner {corner}, which the configuration does not have")
+    return problems
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    config = None
+    if len(argv) >= 2 and argv[-2] == "--corners":
+        config, argv = Path(argv[-1]), argv[:-2]
     if len(argv) > 1:
-        print("usage: python -m toric.verify.pending [PATH]", file=sys.stderr)
+        print("usage: python -m toric.verify.pending [PATH] [--corners CONFIG]", file=sys.stderr)
         return 1
     path = Path(argv[0]) if argv else DEFAULT_PATH
     print(f"pending: reading {path}")
@@ -78,12 +118,26 @@ def main(argv=None):
     for number, key, reason in rows:
         print(f"  {number:>4}  {key:<{width}}  {reason}")
     bad = forbidden(rows)
-    if not bad:
-        print(f"pending: {len(rows)} rows, none of arcs, reference or spec")
-        return 0
     for number, key, _ in bad:
         print(f"pending: accuracy row not allowed: {key} (line {number})")
-    return 1
+
+    # Every corner needs Liberty or a row, since signoff stops flagging a corner once a bench runs there
+    problems = []
+    if config is not None:
+        try:
+            corners, with_lib = read_corners(config)
+        except PendingError as error:
+            print(f"pending: error: {error}")
+            return 1
+        problems = corner_mismatches(rows, corners, with_lib)
+        for problem in problems:
+            print(f"pending: {problem}")
+        if not problems:
+            print(f"pending: each of {len(corners)} corners has Liberty or a pending row, not both")
+    if bad or problems:
+        return 1
+    print(f"pending: {len(rows)} rows, none of arcs, reference or spec")
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,1 @@
+# Film, wire and MIM tables over temperature (use case 2)

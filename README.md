@@ -2,7 +2,7 @@
 
 Toric (Temperature-Ordered RC Interconnect Calculator) computes the delay of one logic stage, a sky130 hd or hdll driver and the RC net that it drives, at any temperature from -40 to 125 °C. Its models come from its own ngspice runs on the SKY130A kit, and every number that it reports is held against transistor-level ngspice.
 
-This release characterises drivers into Liberty. `toric characterize` runs the kit's own cell netlists (the hd SPICE netlist, and the hdll CDL netlist turned into model instances) through ngspice with the continuous device models of `libs.tech/combined`, and writes one whole one-cell library per cell and corner, such as `libs/tt_025C_1v80/sky130_fd_sc_hd__inv_2.lib`. Each table starts on an 8 by 8 geometric grid and grows until Toric's own check between points (the centres of the diagonal and of the last interval of both axes) is within 1.5 %. The inv_2 pair at tt_025C_1v80 is built. The other cells, corners and use cases are listed in `signoff/pending`.
+This release characterises drivers into Liberty. `toric characterize` runs the kit's own cell netlists (the hd SPICE netlist, and the hdll CDL netlist turned into model instances) through ngspice with the continuous device models of `libs.tech/combined`, and writes one whole one-cell library per cell and corner, such as `libs/tt_025C_1v80/sky130_fd_sc_hd__inv_2.lib`. Each table starts on an 8 by 8 geometric grid and grows until Toric's own check between points (the centres of the diagonal and of the last interval of both axes) is within 1.5 %. The inv_2 pair at tt_025C_1v80 is built. `toric films` tabulates the sheet resistance, end resistance and stray capacitance of the kit's resistor films, the resistance and capacitance of li and metal 1 wires, and the MIM capacitance, over -40 to 125 °C. The other cells, corners and use cases are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ You need the tools of this machine kind on `PATH` (ngspice 45, OpenSTA's `sta`, 
 | `make run` | sets up `.venv` and characterises the inv_2 pair at tt_025C_1v80 into `libs/`, printing the arcs, grid, worst error between points, transient count and run time of each cell |
 | `make test` | sets up `.venv` and runs the tests, ngspice tests included |
 
-`make sample` rebuilds the inv_2 pair into `build/libs/`, which is what CI compares with the committed files. Simulation results are cached in `build/cache/` by the rendered deck, the SHA-256 of every file it includes and the ngspice version, so a second run of the same decks takes seconds.
+`make films` remeasures every film table and writes `reports/films.md`. `make sample` rebuilds the inv_2 pair into `build/libs/` and the n-well tables at tt into `build/films/`, which is what CI compares with the committed files. Simulation results are cached in `build/cache/` by the rendered deck, the SHA-256 of every file it includes and the ngspice version, so a second run of the same decks takes seconds.
 
 ## Characterising other cells
 
@@ -23,6 +23,29 @@ You need the tools of this machine kind on `PATH` (ngspice 45, OpenSTA's `sta`, 
 
 Cell names are the kit's full names. Corners are those of `signoff/toric.limits.toml`. `--jobs` sets the number of ngspice runs at once, each with one thread and its own run folder under `build/runs/`. Any ngspice error, failed measurement, non-zero exit or analysis at a temperature other than the one asked for stops the run with the deck's path.
 
+## Film tables
+
+```
+.venv/bin/toric films                      # every table of tt, ss and ff into data/films/
+.venv/bin/toric films --temp -55 61.5 --process tt --only rnwell
+.venv/bin/toric films --report             # reports/films.md and build/reports/film_drift.png
+```
+
+Each film is measured in one ngspice session per process. Two strips of 10 and 20 drawn squares at each width carry 1 V and are read with `op` at every temperature of a 5 °C grid from -40 to 125 °C, plus 27 °C as the reference for drift. Their difference gives the sheet resistance, so the ends cancel, and the rest of the short strip is the two ends together. Both ends of each strip also carry the same 1 MHz AC voltage, so the imaginary part of the AC current is the stray capacitance alone, which splits into a part per µm of drawn length and a part for both ends. Wires are segments of 10 and 20 µm of `res_generic_l1` or `res_generic_m1` and of `mcl1f` or `mcm1f`, whose parameters come from the kit's `libs.tech/ngspice/parameters/typical.spice`. The MIM capacitor is read at three plate sizes, which separate its area, edge and constant terms.
+
+| Film | Device | Widths (µm) |
+|---|---|---|
+| p+ poly | sky130_fd_pr__res_high_po | 0.35, 0.69, 1.0, 1.41, 2.85 |
+| gate poly | sky130_fd_pr__res_generic_po | 0.33, 1.0 |
+| 2 kΩ poly | sky130_fd_pr__res_xhigh_po | 0.35, 1.0 |
+| n-well | rnwell | 1.0, 2.0 |
+| local interconnect | sky130_fd_pr__res_generic_l1 | 0.17, 0.5 |
+| metal 1 | sky130_fd_pr__res_generic_m1 | 0.14, 0.5 |
+
+The tables are CSV files, one per process, film and width, such as `data/films/tt/res_high_po_w1.00.csv`, and their header names the command that wrote them. Each process has its own tables, because the poly and active CD of the process corner change the effective width of the resistors. Values between grid temperatures are interpolated linearly. A temperature outside -40 to 125 °C is never clamped. `toric films --temp` computes it with a direct ngspice run and marks it as an extrapolation of the models. res_xhigh_po has a table but is kept out of nets, because its resistance moves by about 10 % with its voltage.
+
+Sign-off holds the tables to `film_table_error_pct`, at most 0.5 %. Its bench, `toric/verify/films.py`, simulates every strip, wire segment and MIM plate with sign-off's own model header at the corner's temperature and at -37.5, 26, 28.5, 61.5 and 122.5 °C, and prints the worst difference from the interpolated table. A resistance is judged as the whole strip and a capacitance as the whole strip's capacitance, so a film whose model has no end resistance or stray capacitance never gives 0/0.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command, which judges what Toric builds: OpenSTA and Yosys read the Liberty, the function matches the transistors, every delay and slew table agrees with fresh ngspice runs, and the median error against the kit's own tables is within bounds.
@@ -31,4 +54,4 @@ The project needs the machine's `signoff` command, which judges what Toric build
 signoff run signoff/toric.toml
 ```
 
-The last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of unmet figures and of parts not built yet. CI (`.ci/run`) runs `make test`, rebuilds the sample, runs `signoff run` whole, prints the pending list and fails if that list holds a row of the checks arcs, reference or spec.
+The last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of unmet figures and of parts not built yet. CI (`.ci/run`) runs `make test`, rebuilds the sample, runs `signoff run` whole, prints the pending list and fails if that list holds a row of the checks arcs, reference or spec. It also fails unless every corner of the limits file has either Liberty or a row of its own in the list. signoff 1.6c flags a corner with no Liberty only while nothing else is judged at it, and the film bench now runs at every corner, so the rows of such corners start their reasons with `tool:`.
