@@ -67,7 +67,7 @@ def characterize(arguments):
 def films(arguments):
     from toric.films import catalog
     from toric.films.measure import jobs_for, measure, values_at, write_job
-    from toric.films.table import COLUMNS, TableError
+    from toric.films.table import COLUMNS
 
     for process in arguments.process:
         if process not in catalog.PROCESSES:
@@ -86,13 +86,14 @@ def films(arguments):
     try:
         if arguments.temp is not None:
             # values at given temperatures: interpolated inside the grid, a direct run outside it
-            items = [(job, temperature) for temperature in arguments.temp for job in jobs]
-            results = pool.map(lambda item, run_dir: values_at(item[0], item[1], run_dir, build, arguments.out),
-                               items, label="temperatures")
-            for (job, temperature), (row, extrapolated) in zip(items, results):
-                source = "direct run, EXTRAPOLATION of the models" if extrapolated else "interpolated table"
-                cells = "  ".join(f"{column} {row[column]:.6e}" for column in COLUMNS[job.kind])
-                print(f"{job.label:32} {temperature:>7g} C  {cells}  ({source})")
+            results = pool.map(lambda job, run_dir: values_at(job, arguments.temp, run_dir, build, arguments.out),
+                               jobs, label="tables")
+            for index, temperature in enumerate(arguments.temp):
+                for job, rows in zip(jobs, results):
+                    row, extrapolated = rows[index]
+                    source = "direct run, EXTRAPOLATION of the models" if extrapolated else "interpolated table"
+                    cells = "  ".join(f"{column} {row[column]:.6e}" for column in COLUMNS[job.kind])
+                    print(f"{job.label:32} {temperature:>7g} C  {cells}  ({source})")
             return 0
         simulated = []
         tables = pool.map(lambda job, run_dir: measure(job, catalog.GRID, run_dir, build,

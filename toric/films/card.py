@@ -1,6 +1,7 @@
 # Resistor model cards
 
 import ast
+import functools
 import math
 import operator
 import re
@@ -281,13 +282,20 @@ def kit_files():
 
 
 def read_files(files):
-    # Read Toric's header switches first, then the files in order
-    deck = parse_deck("\n".join(SWITCHES), "toric header switches")
-    for path in files:
-        path = Path(path)
+    # Parse each set of files once, keyed on their paths and modification times
+    paths = [Path(path) for path in files]
+    for path in paths:
         if not path.is_file():
             raise CardError(f"model file {path} is missing")
-        deck = parse_deck(path.read_text(errors="replace"), str(path), into=deck)
+    return _parsed(tuple((str(path), path.stat().st_mtime_ns) for path in paths))
+
+
+@functools.lru_cache(maxsize=8)
+def _parsed(stamped):
+    # Read Toric's header switches first, then the files in order
+    deck = parse_deck("\n".join(SWITCHES), "toric header switches")
+    for path, _ in stamped:
+        deck = parse_deck(Path(path).read_text(errors="replace"), path, into=deck)
     return deck
 
 

@@ -26,13 +26,13 @@ class Probe:
     capacitance: str   # ngspice expression of the capacitance, or None
 
 
-def strip_probe(key, film, width, squares):
+def strip_probe(key, film, width, squares, bias=catalog.BIAS_V):
     plus, minus = f"{key}a", f"{key}b"
     return Probe(key, (
-        f"v{key}a {plus} 0 dc {catalog.BIAS_V:g} ac 1",
+        f"v{key}a {plus} 0 dc {bias:g} ac 1",
         f"v{key}b {minus} 0 dc 0 ac 1",
         film.element(key, plus, minus, width, squares * width),
-    ), f"-{catalog.BIAS_V:g}/i(v{key}a)", f"-imag(i(v{key}a)+i(v{key}b))/{TWO_PI_F}")
+    ), f"-{bias:g}/i(v{key}a)", f"-imag(i(v{key}a)+i(v{key}b))/{TWO_PI_F}")
 
 
 def wire_probes(key, wire, width, length):
@@ -244,15 +244,23 @@ def write_job(job, table, folder):
     return write_table(table, table_path(job.process, job.kind, job.name, job.width, folder), notes)
 
 
-def values_at(job, temperature, run_dir, build, folder=None):
-    """One table row at a temperature: interpolated inside the grid, from a direct run outside it.
+def values_at(job, temperatures, run_dir, build, folder=None):
+    """Table rows at temperatures: interpolated inside the grid, from one direct run for those outside it.
 
-    Returns (row, extrapolated). Outside -40 to 125 C the row comes from ngspice at that very
+    Returns a list of (row, extrapolated). Outside -40 to 125 C a row comes from ngspice at that very
     temperature and is marked as an extrapolation of the models; it is never clamped.
     """
     table = read_expected(job.process, job.kind, job.name, job.width, folder or DATA)
-    try:
-        return table.at(temperature), False
-    except ExtrapolationError:
-        direct = measure(job, [float(temperature)], run_dir, build)
-        return {column: direct.values[column][0] for column in COLUMNS[job.kind]}, True
+    rows, outside = [], []
+    for temperature in temperatures:
+        try:
+            rows.append((table.at(temperature), False))
+        except ExtrapolationError:
+            rows.append(None)
+            outside.append(float(temperature))
+    if outside:
+        direct = measure(job, outside, run_dir, build)
+        for index in range(len(outside)):
+            position = rows.index(None)
+            rows[position] = ({column: direct.values[column][index] for column in COLUMNS[job.kind]}, True)
+    return rows

@@ -8,7 +8,7 @@ from matplotlib.figure import Figure
 
 from toric.films import catalog
 from toric.films.card import drift_pct, resistor_card
-from toric.films.measure import Probe, session_deck
+from toric.films.measure import Probe, session_deck, strip_probe
 from toric.films.table import TableError, film_strip, load_tables, mim_plate
 from toric.kit import ROOT
 from toric.spice import runner
@@ -147,9 +147,6 @@ def load_all(folder, processes):
     tables = {}
     for process in processes:
         tables[process] = load_tables(process, folder)
-        for table in tables[process].values():
-            if table.meta["process"] != process:
-                raise ReportError(f"{table.path} says process {table.meta['process']} but lies under {process}")
     return tables
 
 
@@ -207,11 +204,10 @@ def xhigh_parts(run_dir, build):
         for bias_index, bias in enumerate(biases):
             for squares in catalog.SQUARES:
                 key = f"x{width_index}b{bias_index}n{squares}"
+                strip = strip_probe(key, film, width, squares, bias)
                 plus, minus, current = f"{key}a", f"{key}b", f"(-i(v{key}a))"
-                lines = (f"v{key}a {plus} 0 dc {bias:g}", f"v{key}b {minus} 0 dc 0",
-                         film.element(key, plus, minus, width, squares * width))
                 # Read each head and the body from the subcircuit's inner nodes
-                reads = (("total", lines, f"{bias:g}/{current}"),
+                reads = (("total", strip.lines, strip.resistance),
                          ("head_plus", (), f"(v({plus})-v(x{key}.t1))/{current}"),
                          ("body", (), f"(v(x{key}.t1)-v(x{key}.t2))/{current}"),
                          ("head_minus", (), f"(v(x{key}.t2)-v({minus}))/{current}"))
