@@ -5,7 +5,7 @@ VENV = .venv
 CORNER = tt_025C_1v80
 PAIR = sky130_fd_sc_hd__inv_2 sky130_fd_sc_hdll__inv_2
 
-.PHONY: venv run test libs films sample clean
+.PHONY: venv run test libs films cases stage-report stage-speed sample clean
 
 $(VENV)/ready: pyproject.toml
 	rm -rf $(VENV)
@@ -16,15 +16,28 @@ $(VENV)/ready: pyproject.toml
 
 venv: $(VENV)/ready
 
-# Characterise the inv_2 pair into libs/ and print the summary
+# Characterise the inv_2 pair into libs/, then compute the example stage and check it against ngspice
 run: venv
 	$(VENV)/bin/toric characterize --corner $(CORNER) --cells $(PAIR) --out libs
+	$(VENV)/bin/toric stage examples/poly_fanout.toml --corner $(CORNER) --check
 
 test: venv
 	$(VENV)/bin/python -m pytest -v
 
 # Every cell and corner built so far
-libs: run
+libs: venv
+	$(VENV)/bin/toric characterize --corner $(CORNER) --cells $(PAIR) --out libs
+
+# Stage cases, and the stage report with every held-out and tune sink against ngspice
+cases: venv
+	$(VENV)/bin/python tests/cases/generate.py
+
+stage-report: venv
+	$(VENV)/bin/python -m toric.report.stage --corner $(CORNER)
+
+# Time per stage of Toric and of the reference
+stage-speed: venv
+	$(VENV)/bin/python -m toric.verify.stage_speed --corner $(CORNER)
 
 # Film, wire and MIM tables of every process into data/films/, and their report
 films: venv

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of Toric was reviewed twice before its parts were built. The first review gave findings R1 to R11, and the second gave the cases S1 to S3. This table keeps each finding with the fix that the design now carries and the test or run that covers it. A finding whose part is not built yet says so, and its rule stands in the reason of that part's row in ``signoff/pending`` until the part lands.
+The plan of Toric was reviewed twice before its parts were built. The first review gave findings R1 to R11, the second gave the cases S1 to S3, and a review of the stage design gave T1 to T6. Building the stage method found U1 to U3. This table keeps each finding with the fix that the design now carries and the test or run that covers it. A finding whose part is not built yet says so, and its rule stands in the reason of that part's row in ``signoff/pending`` until the part lands.
 
 First review
 ------------
@@ -29,17 +29,17 @@ First review
      - OpenSTA prints the far capacitor of its pi model as C1 and the near one as C2, and adds the pin capacitance of the edge, not the mean.
      - high
      - Toric names its capacitors near and far and matches them to C2 and C1. Sinks use ``rise_capacitance`` or ``fall_capacitance`` for their edge.
-     - Partly built. The Liberty files carry ``rise_capacitance`` and ``fall_capacitance`` apart, measured by ``tests/test_characterize.py::test_pin_capacitance_against_ac_reading``. The pi comparison comes with the SPEF writer, which is not built yet.
+     - Partly built. The Liberty files carry ``rise_capacitance`` and ``fall_capacitance`` apart, measured by ``tests/test_characterize.py::test_pin_capacitance_against_ac_reading``. ``toric/net/pimodel.py`` names the capacitors near and far, and each stage takes every sink's capacitance of the edge it sees (``toric/net/build.py::sink_capacitances``, covered by ``tests/test_net_files.py``). The pi comparison with OpenSTA comes with the SPEF writer, which is not built yet.
    * - R4
      - The stage bench computed tt temperatures while sign-off ran it at ss and ff, an error of about 70 % and 20 %.
      - high
      - Every bench computes at the corner that it is given, with that corner's Liberty and film tables. A row lists only corners whose Liberty is built.
-     - Not built yet (benches). Liberty is written per corner, and only tt_025C_1v80 is built.
+     - Built for the stage bench. ``toric/verify/stage.py`` takes the corner from SIGNOFF_CORNER, _PROCESS, _VDD and _TEMP and computes with that corner's Liberty and film tables, and both stage rows list ``corners = ["tt_025C_1v80"]`` with the reason, the one corner whose Liberty is built. ``tests/test_verify_stage.py`` fails the bench on each missing or garbled variable.
    * - R5
      - One session for all held-out cases makes every case pay for the slowest one, up to an hour on 2 cores.
      - high
      - Cases are grouped by stop time within a factor of four, each group in one session with its own step.
-     - Not built yet (stage bench).
+     - Built. ``toric/net/reference.py::group_stages`` groups by stop time within a factor of four and at most six stages, and each group is one session with at most 20,000 steps. ``tests/test_net_reference.py`` covers the ratio and the size just inside and just past, unsorted input and a lone 60 ns stage. The bench prints its sessions, transients and run time.
    * - R6
      - ``[[rebuilt]]`` compares a library's list of groups first, so a CI rebuild of inv_2 alone could never equal a committed library of six cells.
      - high
@@ -59,7 +59,7 @@ First review
      - res_xhigh_po changes by about 10 % with its voltage, which a linear network cannot follow.
      - medium
      - res_xhigh_po keeps its film table and report line and stays out of nets.
-     - Partly built. ``toric films`` tabulates res_xhigh_po and ``reports/films.md`` reports it. The net parser, whose error keeps it out of nets, is not built yet.
+     - Built. ``toric films`` tabulates res_xhigh_po and ``reports/films.md`` reports it. The net reader refuses it with the words "kept out of nets" (``tests/test_net_files.py::test_net_fault[xhigh poly]``).
    * - R10
      - A grid grown only to sign-off's 5 % between points leaves nothing of the 5 % stage budget.
      - medium
@@ -69,7 +69,7 @@ First review
      - A net with no resistance makes the pi model 0/0.
      - medium
      - Such a net is a lumped capacitor, and Ceff is its whole capacitance.
-     - Not built yet (stage delay).
+     - Built. ``toric/net/pimodel.py`` takes a net whose y2 and y3 vanish against y1 as lumped, and ``toric/net/ceff.py`` returns its whole capacitance at step 0, covered by ``tests/test_net_method.py`` and ``tests/test_stage.py``.
 
 Second review
 -------------
@@ -88,15 +88,88 @@ The second review read the plan only. Each case was checked by the shortest run 
    * - S1
      - A 10 µm by 10 µm MOS capacitor behind 30 kΩ. A linear capacitor equal to the window's charge average gives the rising delay 7.0 % short and the falling slew 5.8 % long against a transient, because charge averaging is right only for a constant current. Weighting C(V) by the time spent at each voltage (R·∫C/(V_end − V) dV) agrees within 0.1 %.
      - high
-     - In each window, the capacitance is C(V) averaged over time along the capacitor's own computed waveform, not uniformly over voltage, and is iterated with the solution until it settles.
-     - Not built yet (MOS capacitor, stage delay). The figures come from ``.venv/bin/python doc/review/moscap_rc.py`` (tt, 25 °C, one ngspice session). The rule stands in the pending rows ``unbuilt:moscap:cv`` and ``unbuilt:stage:delay``.
+     - Superseded by T2: the MOS capacitor enters the stage's time integration through its charge curve Q(V), so no window average is taken.
+     - Partly built. The integrator of ``toric/net/integrate.py`` takes a charge curve at any node and solves each step by Newton; ``tests/test_net_method.py`` holds a C(V) charged through a resistor to R·∫C(V)/(1 − V) dV. The MOS capacitor itself is not built yet and stands in the pending row ``unbuilt:moscap:cv``. The figures come from ``.venv/bin/python doc/review/moscap_rc.py`` (tt, 25 °C, one ngspice session).
    * - S2
      - A net with that capacitor has different capacitances per edge and window (493.8 fF rail to 50 % rising, 774.3 fF falling, 634.0 fF full swing in the same run), but one SPEF per net and temperature holds one value, so the 1 % pi check cannot hold on both edges.
      - high
-     - A net with a MOS capacitor gets one SPEF per edge and window, named so, each compared with Toric's pi model of the same edge and window.
+     - A net with a MOS capacitor gets one SPEF per edge, named so, each compared with Toric's pi model of the same edge.
      - Not built yet (SPEF writer). The rule stands in the pending row ``unbuilt:write:spef``.
    * - S3
      - The plan allowed a wider stage bound, up to 10 %, for a named class of arcs, so a class missing 5 % would pass and stay in the library.
      - high
      - No bound is widened. Every arc and stage figure holds 5 %, and an arc or cell whose model misses is left out of the written library and listed by name with its measured error until it passes.
-     - Built for Liberty: ``signoff/toric.toml`` sets no ``wider`` key, and arcs are judged at 5 % or 2 ps. The stage bench is not built yet, and the rule stands in the pending row ``unbuilt:stage:heldout``.
+     - Built. ``signoff/toric.toml`` sets no ``wider`` key, arcs are judged at 5 % or 2 ps, and both stage rows hold every held-out sink to 5 % with no class key.
+
+Review of the stage design
+--------------------------
+
+The stage sections were reviewed once more after they changed. T1 was run in ngspice on the kit's models, and T6 was found while writing stage cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - T1
+     - A real hd inv_2 sink behind 30 kΩ crosses 50 % at 86 ps where a linear 4.12 fF in its place crosses at 103 ps, because its pin draws its charge unevenly over the swing. A gate with real sinks could not pass with any pin capacitance.
+     - high
+     - The gate's reference drives each sink as its Liberty pin capacitance for the edge. The real-sink run is reported beside it and not gated.
+     - Built. ``toric/net/reference.py`` runs both references, ``reports/stage.md`` has the real-sink columns, and each set holds a lone sink behind 30 kΩ (``tests/test_stage_cases.py::test_set_requirements``).
+   * - T2
+     - A MOS capacitor behind 1 kΩ with a sink on a second branch: the sink crosses 50 % while the capacitor is at 0.64 V, so a window average taken on the capacitor's own waveform is 19 % long.
+     - high
+     - The net is integrated in time with the MOS capacitor's charge curve.
+     - Partly built: the integrator takes charge curves (see S1). The MOS capacitor comes with use case 3.
+   * - T3
+     - 30 kΩ straight at the driver output into 50 fF leaves a Ceff of a fraction of a femtofarad, below a load axis that begins at 0.5 fF, and a driver node with no capacitance.
+     - high
+     - Every load axis begins at zero load. Nodes without capacitance other than the driver node are eliminated before integration, and the driver node is kept because the source's element sits there.
+     - Built. ``toric/liberty/characterize.py::load_axis`` and its tests in ``tests/test_characterize.py``; the inv_2 pair was rebuilt with it and signoff passes it. ``tests/test_net_method.py`` computes the T3 net with Ceff inside the table, and each set holds stages with a resistor straight at the driver.
+   * - T4
+     - A held-out case written against the tt load axis leaves the ss table, whose axis ends at a third of the load.
+     - high
+     - One load axis per cell for all corners, fixed at tt_025C_1v80, and cases bounded by the resulting ``max_capacitance``.
+     - Partly built: cases are bounded by ``max_capacitance`` (``tests/test_stage_cases.py::test_every_stage_builds_within_max_capacitance``). The other corners come with their characterisation.
+   * - T5
+     - The driver's resistance moves the poles, so a net diagonalised once without it is wrong.
+     - medium
+     - The source's element is stamped at the driver node and the net is integrated per arc, edge and input slew.
+     - Built. ``tests/test_net_method.py`` holds one RC section behind 4.5 kΩ and behind 2.3 kΩ to its closed form.
+   * - T6
+     - The combined models set ``.option scale=1.0u``, so ``w=0.17u l=20u`` gives a li segment of 0.0145 Ω with no warning.
+     - high
+     - Every geometry is a plain number in µm, and the net reader refuses a suffix.
+     - Built. ``tests/test_net_segments.py`` holds one li and one metal 1 segment of a net to a direct ngspice ``op`` at 61.5 °C, and refuses ``w=0.17u l=20u`` naming the line.
+
+Found while building the stage method
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - U1
+     - The driver as a ramp behind one series resistance, fitted to the Liberty delay and slew at Ceff. Over the tune stages no resistance served both a net whose sinks sit behind tens of kilohms (the tail runs through the fully switched transistor, about 0.75 kΩ for the inv_2 pull-down) and a driver with a slow input (the current grows with the input). Sink errors reached 33 % with the resistance taken from the delay slope, and 12 % with a measured on-resistance or a tanh current curve.
+     - high
+     - ``toric characterize`` measures each driver's DC output current surface I(Vin, Vout) on a 19 by 19 grid beside its Liberty (``libs/CORNER/CELL.drive.csv``), and the source is a ramp on the input side that drives that surface, its start and length fitted to the Liberty delay and slew at Ceff.
+     - ``tests/test_drive.py`` holds the surface to a hand-written deck. Over the 100 tune stages (335 sinks) the worst error is 1.67 % on delay and 1.85 % on slew (``make stage-report``, written to ``reports/stage.md``).
+   * - U2
+     - Charge matching into the pi model: on a net with both a near branch and one behind tens of kilohms, the pi model's Ceff was 101 fF where the whole net's was 66 fF, and the near sinks came out 17 % slow.
+     - high
+     - Ceff is matched on the whole net's own time integration; the pi model only decides whether the net is lumped and is printed.
+     - ``tests/test_net_method.py`` holds the charge at the driver's 50 % to a second integrator.
+   * - U3
+     - sign-off runs ngspice with the kit's own settings (``libs.tech/ngspice/spinit``, ``set ngbehavior=hsa``), while Toric's runs read none. The hdll cells' CDL transistors then differ by up to 1.5 % in delay, and one held-out sink moved by 0.9 % between the two.
+     - high
+     - Every Toric run reads the kit's spinit through SPICE_USERINIT_DIR, or the caller's own where it sets the same behaviour, and the cache key includes it. The inv_2 pair was rebuilt; all 60 film tables came out byte-identical.
+     - ``tests/test_spice.py::test_runs_read_the_kit_settings`` and the two tests after it.

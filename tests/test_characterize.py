@@ -174,3 +174,23 @@ def test_pin_capacitance_against_ac_reading(tmp_path):
     value = characterize.pin_capacitance(corner, HD_INV, "A", "Y", {}, characterize.PIN_SLEW,
                                          characterize.PIN_LOAD, tmp_path / "lib", models, tmp_path)
     assert (pin.rise_capacitance, pin.fall_capacitance) == pytest.approx((value["rise"], value["fall"]), rel=1e-5)
+
+
+def test_load_axis_begins_at_zero_then_runs_geometrically():
+    loads = characterize.load_axis(0.3)
+    assert loads[0] == 0.0
+    assert loads[1] == characterize.FIRST_LOAD
+    assert loads[-1] == 0.3
+    assert len(loads) == characterize.GRID_POINTS
+    ratios = [high / low for low, high in zip(loads[1:], loads[2:])]
+    assert max(ratios) / min(ratios) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_load_axis_needs_a_largest_load_past_the_first():
+    with pytest.raises(ValueError):
+        characterize.load_axis(characterize.FIRST_LOAD)
+
+
+def test_midpoint_is_arithmetic_next_to_zero_and_geometric_elsewhere():
+    assert characterize.midpoint(0.0, 0.0005) == 0.00025
+    assert characterize.midpoint(0.001, 0.004) == 0.002

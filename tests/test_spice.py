@@ -41,6 +41,14 @@ def test_error_line_fails(tmp_path):
         runner.run(text, ["x"], 27, tmp_path / "run", build=tmp_path)
 
 
+def test_failed_measure_with_a_follow_on_error_is_a_measure_error(tmp_path):
+    # the let after the failed measure prints an error of its own; the run must still count as a short window
+    body = "r1 a 0 1k\nc1 a 0 1p\nv1 a 0 pwl(0 0 1n 1)\n"
+    text = small_deck("tran 1p 0.5n\nmeas tran tx when v(a)=0.9 rise=1\nlet x = tx * 2\nprint x", body=body)
+    with pytest.raises(runner.MeasureError, match="measurement failed"):
+        runner.run(text, ["x"], 27, tmp_path / "run", build=tmp_path)
+
+
 def test_failed_measure_fails(tmp_path):
     body = "r1 a 0 1k\nc1 a 0 1p\nv1 a 0 pwl(0 0 1n 1)\n"
     text = small_deck("tran 1p 0.5n\nmeas tran tx when v(a)=0.9 rise=1\nlet x = 1\nprint x", body=body)
@@ -136,3 +144,32 @@ def test_header_written_by_parallel_workers(tmp_path):
         assert paths[0].read_text() == header_text("tt")
         assert sorted(path.name for path in folder.iterdir()) == ["header_tt.spice"]
     print("20 rounds of 8 workers wrote one complete header each time")
+
+
+def test_runs_read_the_kit_settings(tmp_path, monkeypatch):
+    # the kit's spinit sets ngbehavior=hsa; ngspice reports the compatibility mode it runs in
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    assert any(line.replace(" ", "") == "setngbehavior=hsa" for line in runner.init_lines())
+    runner.run(small_deck("op\nlet va = v(a)\nprint va"), ["va"], 27, tmp_path / "run", build=tmp_path / "build")
+    log = (tmp_path / "run" / "ngspice.log").read_text()
+    print(log.splitlines()[:4])
+    assert "Compatibility modes selected: hs a" in log
+
+
+def test_a_given_init_without_the_kit_behavior_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "init"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set numdgt=10\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+    with pytest.raises(runner.SpiceError, match="ngbehavior"):
+        runner.run(small_deck("op\nlet va = v(a)\nprint va"), ["va"], 27, tmp_path / "run", build=tmp_path / "build")
+
+
+def test_a_given_init_with_the_kit_behavior_is_kept(tmp_path, monkeypatch):
+    folder = tmp_path / "init"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+    assert runner.init_folder(tmp_path / "build") == folder
+    values = runner.run(small_deck("op\nlet va = v(a)\nprint va"), ["va"], 27, tmp_path / "run", build=tmp_path / "build")
+    assert values["va"] == pytest.approx(1.0)

@@ -15,6 +15,7 @@ FIRST_PAIR = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2"]
 
 def characterize(arguments):
     from toric.liberty.characterize import Characterizer
+    from toric.liberty.drive import describe, write_drive
     from toric.liberty.functions import FunctionError, function_of
     from toric.liberty.writer import write_liberty
 
@@ -36,7 +37,10 @@ def characterize(arguments):
             characterizer = Characterizer(known[name], pool=pool, build=build)
             for cell in arguments.cells:
                 result = characterizer.characterize(cell)
-                path = write_liberty(result, arguments.out, command) if result.met else None
+                path = None
+                if result.met:
+                    path = write_liberty(result, arguments.out, command)
+                    write_drive(result, arguments.out, command)
                 rows.append((result, path))
     finally:
         pool.close()
@@ -54,8 +58,20 @@ def characterize(arguments):
     for result, _ in rows:
         for name, error in sorted(result.between.items()):
             print(f"  {result.cell:28} {name:30} {error:.3f} %")
-    total = sum(result.transients for result, _ in rows)
-    print(f"total: {total} transients in {time.monotonic() - started:.1f} s on {pool.jobs} workers")
+
+    # print the drive at mid-swing
+    print("output current at mid-swing, with the input at 0 V and at vdd (positive charges the output):")
+    print(f"  {'cell':28} {'corner':14} {'state':36} {'at 0 V mA':>10} {'at vdd mA':>10}")
+    for result, _ in rows:
+        for key, surface in result.drive.items():
+            at_low, at_high = surface.mid_swing()
+            print(f"  {result.cell:28} {result.corner.name:14} {describe(*key):36} {at_low * 1e3:>10.4f} "
+                  f"{at_high * 1e3:>10.4f}")
+
+    transients = sum(result.transients for result, _ in rows)
+    dc_sessions = sum(result.dc_sessions for result, _ in rows)
+    print(f"total: {transients} transients and {dc_sessions} DC sessions in {time.monotonic() - started:.1f} s "
+          f"on {pool.jobs} workers")
     missed = [result.cell for result, path in rows if path is None]
     if missed:
         print(f"toric: error: {len(missed)} cells miss the check between points and were not written: "
@@ -121,6 +137,82 @@ def films(arguments):
     return 0
 
 
+def stage(arguments):
+    from toric.net import check
+    from toric.net.compare import floor_seconds
+    from toric.net.stage import compute
+    from toric.net.stagefile import read_stage
+    from toric.spice.header import write_header
+
+    known = kit.load_corners()
+    if arguments.corner not in known:
+        raise kit.KitError(f"unknown corner {arguments.corner!r}; the limits file has {', '.join(known)}")
+    corner = known[arguments.corner]
+
+    # Read and compute every stage before any simulation
+    stages = [read_stage(path) for path in arguments.stages]
+    results = [compute(each, corner, arguments.libs, arguments.tables) for each in stages]
+
+    values = None
+    if arguments.check:
+        build = Path(arguments.build)
+        pool = Pool(arguments.jobs, build=build, quiet=arguments.quiet)
+        try:
+            header = write_header(corner.process, build / "headers")
+            values, runs = check.run(results, corner, header, pool, build, arguments.libs)
+        finally:
+            pool.close()
+
+    for result in results:
+        print_stage(result, values)
+    if values is not None:
+        floor = floor_seconds()
+        (delay, delay_at), (slew, slew_at) = check.figures(results, values, floor)
+        print(f"worst delay error {delay:.3f} %{' at ' + delay_at.label if delay_at else ''}; "
+              f"worst slew error {slew:.3f} %{' at ' + slew_at.label if slew_at else ''} "
+              f"(errors of {floor * 1e12:g} ps or less are not judged)")
+        for mode, run in runs.items():
+            print(f"reference {mode}: {len(run.groups)} sessions, {run.transients} transients, {run.seconds:.1f} s")
+    return 0
+
+
+def print_stage(result, values=None):
+    """One line for the stage, then one row per sink."""
+    stage, pi = result.stage, result.pi
+    ps = 1e12
+    print(f"stage {stage.name}: {stage.driver} {stage.input_pin} {stage.input_edge}, input slew {stage.slew_ns:g} ns, "
+          f"{result.corner.name} at {result.temperature:g} C")
+    source = result.thevenin
+    print(f"  pi model: near {pi.near * 1e15:.3f} fF, R {pi.resistance:.1f} ohm, far {pi.far * 1e15:.3f} fF; "
+          f"total C {result.total_capacitance * 1e15:.3f} fF")
+    print(f"  method: Ceff of the whole net {result.ceff * 1e15:.3f} fF after {result.ceff_steps} steps; Liberty at Ceff "
+          f"{result.driver.delay * ps:.2f} ps, slew {result.driver.slew * ps:.2f} ps; source ramp "
+          f"{source.ramp * ps:.2f} ps from {source.t0 * ps:.2f} ps into the cell's own output current surface; "
+          f"net integrated in time")
+    for flag in result.flags:
+        print(f"  flag: {flag}")
+    heading = (f"  {'sink':8} {'cell/pin':28} {'edge':4} {'toric d':>9} {'toric s':>9} {'2pole d':>9} {'2pole s':>9} "
+               f"{'d2m d':>9} {'d2m s':>9} {'elmore d':>9} {'elmore s':>9}")
+    if values is not None:
+        heading += f" {'spice d':>9} {'spice s':>9} {'err d %':>8} {'err s %':>8} {'cells d':>9} {'cells s':>9} {'err d %':>8}"
+    print(heading + "  (ps)")
+    for row in result.rows:
+        figures = [row.toric, row.two_pole, row.d2m, row.elmore]
+        line = f"  {row.node:8} {row.cell + '/' + row.pin:28} {row.edge:4} " + " ".join(
+            f"{figure.delay * ps:>9.2f} {figure.slew * ps:>9.2f}" for figure in figures)
+        if values is not None:
+            delay, slew = values["caps"][stage.name][row.node]
+            real_delay, real_slew = values["cells"][stage.name][row.node]
+            line += (f" {delay * ps:>9.2f} {slew * ps:>9.2f} {100 * (row.toric.delay / delay - 1):>8.2f} "
+                     f"{100 * (row.toric.slew / slew - 1):>8.2f} {real_delay * ps:>9.2f} {real_slew * ps:>9.2f} "
+                     f"{100 * (row.toric.delay / real_delay - 1):>8.2f}")
+        if row.two_pole.method != "two-pole":
+            line += f"  ({row.two_pole.method})"
+        for flag in row.flags:
+            line += f"  flag: {flag}"
+        print(line)
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="toric", description="Stage delay of sky130 drivers into RC nets")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -146,6 +238,17 @@ def build_parser():
     command.add_argument("--jobs", type=int, default=default_jobs(), help="ngspice runs at once")
     command.add_argument("--quiet", action="store_true", help="no progress lines")
     command.set_defaults(handler=films)
+
+    command = commands.add_parser("stage", help="delay and slew at every sink of a stage (use case 1)")
+    command.add_argument("stages", nargs="+", help="stage files (TOML)")
+    command.add_argument("--corner", default="tt_025C_1v80", help="corner of the limits file")
+    command.add_argument("--check", action="store_true", help="also run both ngspice references and print the errors")
+    command.add_argument("--libs", default=str(kit.ROOT / "libs"), help="folder of CORNER/CELL.lib")
+    command.add_argument("--tables", default=str(DATA), help="folder of the film tables")
+    command.add_argument("--build", default=str(runner.BUILD), help="run folders and cache")
+    command.add_argument("--jobs", type=int, default=default_jobs(), help="ngspice runs at once")
+    command.add_argument("--quiet", action="store_true", help="no progress lines")
+    command.set_defaults(handler=stage)
     return parser
 
 
@@ -154,6 +257,7 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (kit.KitError, runner.SpiceError, ValueError, KeyError, TableError) as error:
+        # NetError is a ValueError, so a bad net or stage lands here with its file and line
         print(f"toric: error: {error}", file=sys.stderr)
         return 1
 

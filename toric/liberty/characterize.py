@@ -4,14 +4,14 @@ import math
 import sys
 import threading
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from toric import kit
 from toric.liberty import arcs as arcs_module
-from toric.liberty import functions, netlist
+from toric.liberty import drive, functions, netlist
 from toric.liberty.reader import Table
 from toric.spice import deck, header, runner
 from toric.spice.pool import Pool
@@ -19,6 +19,8 @@ from toric.spice.pool import Pool
 # Share of the swing that a slew spans (20 % to 80 %)
 SLEW_SHARE = 0.6
 SLEW_INDEX = (0.01, 1.5)
+# The load axis begins at zero load, because a resistor straight at a driver leaves a Ceff of a
+# fraction of a femtofarad (review finding T3); the geometric part starts at FIRST_LOAD
 FIRST_LOAD = 0.0005
 MAX_SLEW = 1.5
 GRID_POINTS = 8
@@ -72,6 +74,8 @@ class CellResult:
     between: dict         # table name -> worst error in %
     largest_load: float = 0.0
     transients: int = 0
+    dc_sessions: int = 0
+    drive: dict = field(default_factory=dict)   # (pin, when) -> drive.Surface
     seconds: float = 0.0
     area: float = 0.0
 
@@ -92,6 +96,20 @@ def round_sig(value, digits=5):
 
 def geometric(first, last, count):
     return [round_sig(value) for value in np.geomspace(first, last, count)]
+
+
+def load_axis(largest, count=GRID_POINTS):
+    """Zero load, then geometric from FIRST_LOAD to the largest load, count points in all."""
+    if not largest > FIRST_LOAD:
+        raise ValueError(f"largest load {largest} pF is not above the first load {FIRST_LOAD} pF")
+    return [0.0] + geometric(FIRST_LOAD, largest, count - 1)
+
+
+def midpoint(low, high):
+    """The point that splits an interval of a geometric axis, arithmetic next to zero."""
+    if low <= 0:
+        return round_sig((low + high) / 2)
+    return round_sig(math.sqrt(low * high))
 
 
 def cell_area(cell):
@@ -118,11 +136,16 @@ class Characterizer:
         self.header = header.write_header(corner.process, self.build / "headers")
         self.points = {}
         self.transients = 0
+        self.dc_sessions = 0
         self._lock = threading.Lock()
 
     def _count(self, runs):
         with self._lock:
             self.transients += runs
+
+    def _count_dc(self):
+        with self._lock:
+            self.dc_sessions += 1
 
     # Deck building
 
@@ -284,19 +307,38 @@ class Characterizer:
         return pin_capacitance(self.corner, cell, pin, output, state.values, PIN_SLEW, PIN_LOAD,
                                run_dir, self.header, self.build, on_run=lambda: self._count(2))
 
+    # Output current surfaces
+
+    def _drive(self, cell, cell_arcs, output):
+        [surfaces] = self.pool.map(self._run_drive, [(cell, cell_arcs, output)], label=f"{cell} current surfaces")
+        for (pin, when), surface in surfaces.items():
+            at_low, at_high = surface.mid_swing()
+            self.log(f"  drive {drive.describe(pin, when)}: at an output of {surface.vdd / 2:g} V, "
+                     f"{at_low * 1e3:+.4f} mA with the input at 0 V and {at_high * 1e3:+.4f} mA at {surface.vdd:g} V")
+        return surfaces
+
+    def _run_drive(self, task, run_dir):
+        cell, cell_arcs, output = task
+        return drive.measure_surfaces(self.corner, cell, output, cell_arcs, run_dir, self.header, self.build,
+                                      SIMULATOR_OPTIONS, on_run=self._count_dc)
+
     # Whole cell
 
     def characterize(self, cell):
         started = time.monotonic()
         transients = self.transients
+        dc_sessions = self.dc_sessions
         output, function, cell_arcs, jobs = self._jobs(cell)
         self.log(f"{cell} at {self.corner.name}: {len(cell_arcs)} arcs, {len(jobs)} sensitised edges")
+
+        # measure the current surfaces first, since they take one short session and a bad cell fails here
+        surfaces = self._drive(cell, cell_arcs, output)
 
         estimates = {}
         largest = self._largest_load(jobs, estimates)
         self.log(f"  largest load {largest} pF (output slew {MAX_SLEW} ns)")
         slews = geometric(*SLEW_INDEX, GRID_POINTS)
-        loads = geometric(FIRST_LOAD, largest, GRID_POINTS)
+        loads = load_axis(largest)
 
         # grow the grid until the check between points holds
         while True:
@@ -309,7 +351,7 @@ class Characterizer:
             if not failing:
                 break
             new_slews = sorted(set(slews) | {round_sig(math.sqrt(slews[i] * slews[i + 1])) for i, _ in failing})
-            new_loads = sorted(set(loads) | {round_sig(math.sqrt(loads[j] * loads[j + 1])) for _, j in failing})
+            new_loads = sorted(set(loads) | {midpoint(loads[j], loads[j + 1]) for _, j in failing})
             if len(new_slews) > MAX_GRID_POINTS or len(new_loads) > MAX_GRID_POINTS:
                 self.log(f"  grid limit of {MAX_GRID_POINTS} points reached; {worst:.3f} % stands")
                 break
@@ -319,8 +361,8 @@ class Characterizer:
         return CellResult(cell=cell, corner=self.corner, output=output, function=function, arcs=cell_arcs,
                           slews=slews, loads=loads, tables=tables, unconditional=unconditional,
                           capacitance=capacitance, between=errors, largest_load=largest,
-                          transients=self.transients - transients, seconds=time.monotonic() - started,
-                          area=cell_area(cell))
+                          transients=self.transients - transients, dc_sessions=self.dc_sessions - dc_sessions,
+                          drive=surfaces, seconds=time.monotonic() - started, area=cell_area(cell))
 
 
 def conditional(arc):

@@ -1,6 +1,8 @@
 # Cell netlists from the kit
 
+import os
 import re
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -107,7 +109,8 @@ def write_netlist(cell, folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell}.spice"
     if not path.exists() or path.read_text() != netlist.text:
-        temporary = path.with_suffix(".tmp")
+        # give each writer its own temporary file, since workers may write the same cell at once
+        temporary = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
         temporary.write_text(netlist.text)
         temporary.replace(path)
     return path, netlist

@@ -10,6 +10,7 @@ import subprocess
 import threading
 from pathlib import Path
 
+from toric import kit
 from toric.kit import ROOT
 
 BUILD = ROOT / "build"
@@ -86,9 +87,58 @@ def included_files(text, base):
     return sorted(found)
 
 
-def cache_key(text, base):
+def init_lines():
+    """The kit's own ngspice settings (libs.tech/ngspice/spinit), which every run must read as sign-off's do.
+
+    The kit sets ngbehavior=hsa there, which changes how the cell transistors' nf and W are taken; a run
+    without it gives delays about 0.5 % off the kit's intended models with no warning.
+    """
+    path = kit.kit_dir() / "libs.tech" / "ngspice" / "spinit"
+    if not path.is_file():
+        raise SpiceError(f"the kit's ngspice settings {path} are missing")
+    lines = [line.strip() for line in path.read_text().splitlines()
+             if line.strip() and not line.lstrip().startswith("*")]
+    if not any(line.replace(" ", "").startswith("setngbehavior=") for line in lines):
+        raise SpiceError(f"{path} sets no ngbehavior")
+    return lines
+
+
+def init_folder(build):
+    """The folder of the .spiceinit that runs read (SPICE_USERINIT_DIR).
+
+    A caller that supplies its own (sign-off does, for its benches) keeps it; else a folder under build
+    holds the kit's settings.
+    """
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if given:
+        return Path(given)
+    folder = Path(build) / "spiceinit"
+    text = "\n".join(init_lines()) + "\n"
+    path = folder / ".spiceinit"
+    if not path.is_file() or path.read_text() != text:
+        folder.mkdir(parents=True, exist_ok=True)
+        temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}.tmp"
+        temporary.write_text(text)
+        temporary.replace(path)
+    return folder
+
+
+def init_text(build):
+    """The settings that a run reads, which must set the kit's ngbehavior."""
+    path = init_folder(build) / ".spiceinit"
+    if not path.is_file():
+        raise SpiceError(f"SPICE_USERINIT_DIR holds no .spiceinit ({path})")
+    text = path.read_text()
+    wanted = next(line for line in init_lines() if line.replace(" ", "").startswith("setngbehavior="))
+    if wanted.replace(" ", "") not in text.replace(" ", ""):
+        raise SpiceError(f"{path} does not carry the kit's '{wanted}'")
+    return text
+
+
+def cache_key(text, base, build=BUILD):
     digest = hashlib.sha256()
     digest.update(text.encode())
+    digest.update(init_text(build).encode())
     for path in included_files(text, base):
         digest.update(f"\n{path} {_file_hash(path)}".encode())
     digest.update(ngspice_version().encode())
@@ -106,10 +156,12 @@ def parse_output(stdout, stderr, expect, temperature, deck=None):
     lines = stdout.splitlines() + stderr.splitlines()
     measures = [line.strip() for line in lines if MEASURE.search(line)]
     errors = [line.strip() for line in lines if ERROR.search(line) and not MEASURE.search(line)]
+    # Report a failed measure first, so that a short window is rerun even when a later line that uses
+    # the missing value adds an error of its own
+    if measures:
+        raise MeasureError("measurement failed: " + " | ".join((measures + errors)[:5]), deck)
     if errors:
         raise SpiceError("ngspice reported: " + " | ".join(errors[:5]), deck)
-    if measures:
-        raise MeasureError("measurement failed: " + " | ".join(measures[:5]), deck)
 
     seen = [float(value) for value in ANALYSIS.findall(stdout)]
     if not seen:
@@ -152,7 +204,7 @@ def run(text, expect, temperature, run_dir, build=None, on_run=None):
     build = Path(build or BUILD)
     run_dir = Path(run_dir)
     expect = list(expect)
-    key = cache_key(text, run_dir)
+    key = cache_key(text, run_dir, build)
     entry = build / "cache" / f"{key}.json"
     if entry.is_file():
         stored = json.loads(entry.read_text())
@@ -164,7 +216,7 @@ def run(text, expect, temperature, run_dir, build=None, on_run=None):
     run_dir.mkdir(parents=True)
     deck = run_dir / "deck.sp"
     deck.write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(init_folder(build).resolve()))
     done = subprocess.run([NGSPICE, "-b", deck.name], cwd=run_dir, capture_output=True,
                           text=True, env=environment)
     (run_dir / "ngspice.log").write_text(done.stdout + "\n--- stderr\n" + done.stderr)

@@ -1,0 +1,26 @@
+* {{title}}
+.include {{header}}
+{{cells}}
+
+* supplies
+vvpwr vpwr 0 {{vdd}}
+vvpb vpb 0 {{vdd}}
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+
+* Every stage is its own circuit, its nodes and net subcircuit named with its own prefix.
+* Net geometries are plain numbers in um, because the models set .option scale=1.0u.
+{{stages}}
+
+.option {{options}}
+
+.control
+set num_threads=1
+set numdgt=11
+{{temperature}}
+tran {{step}} {{tstop}} 0 {{step}}
+* Each crossing is printed by meas itself, because a let on a failed measure is an error line of its
+* own and would hide that the window was too short.
+{{measures}}
+.endc
+.end

@@ -1,0 +1,171 @@
+# The driver's arc as its Liberty gives it, in seconds and farads
+
+import functools
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from toric.liberty.reader import LibertyError, read_library
+from toric.net.network import NetError
+
+NS = 1e-9
+PF = 1e-12
+
+
+class OutOfTable(NetError):
+    """An input slew or a load outside the driver's table; never extrapolated."""
+
+
+@dataclass(frozen=True)
+class DriverArc:
+    """One input edge of one timing group, with lookups in s and F that refuse to leave the table."""
+    cell: str
+    pin: str
+    output: str
+    input_edge: str
+    output_edge: str
+    delay_table: object      # Liberty table in ns over (ns, pF)
+    slew_table: object
+    vdd: float
+    max_capacitance: float   # F
+    max_transition: float    # s
+    when: str = None
+    drive: object = None     # the output's own current surface, driven from this input (thevenin.SurfaceDrive)
+
+    @property
+    def slew_range(self):
+        return self.delay_table.index_1[0] * NS, self.delay_table.index_1[-1] * NS
+
+    @property
+    def load_range(self):
+        return self.delay_table.index_2[0] * PF, self.delay_table.index_2[-1] * PF
+
+    def check(self, slew, load, what="stage"):
+        # compare in the table's own units, so that its first and last index pass exactly
+        slew_ns, load_pf = slew / NS, load / PF
+        index_1, index_2 = self.delay_table.index_1, self.delay_table.index_2
+        if not index_1[0] <= round(slew_ns, 12) <= index_1[-1]:
+            raise OutOfTable(f"{what}: input slew {slew_ns:.6g} ns is outside the table of {self.cell} "
+                             f"{self.pin} ({index_1[0]:g} to {index_1[-1]:g} ns)")
+        if not index_2[0] <= round(load_pf, 12) <= index_2[-1]:
+            raise OutOfTable(f"{what}: load {load_pf:.6g} pF is outside the table of {self.cell} "
+                             f"{self.pin} ({index_2[0]:g} to {index_2[-1]:g} pF)")
+
+    def delay(self, slew, load, what="stage"):
+        """Liberty delay in s at an input slew in s and a load in F."""
+        self.check(slew, load, what)
+        return self.delay_table.lookup(slew / NS, load / PF) * NS
+
+    def slew(self, slew, load, what="stage"):
+        """Liberty output slew (20 % to 80 %) in s."""
+        self.check(slew, load, what)
+        return self.slew_table.lookup(slew / NS, load / PF) * NS
+
+
+@functools.lru_cache(maxsize=64)
+def _read(path, stamp):
+    return read_library(Path(path))
+
+
+def library(path):
+    """A parsed Liberty file, read once for as long as the file is unchanged."""
+    path = Path(path)
+    try:
+        info = path.stat()
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read: {error}") from error
+    return _read(str(path.resolve()), (info.st_mtime_ns, info.st_size))
+
+
+def output_edge(timing_sense, input_edge):
+    if timing_sense == "positive_unate":
+        return input_edge
+    if timing_sense == "negative_unate":
+        return "fall" if input_edge == "rise" else "rise"
+    raise NetError(f"timing sense {timing_sense!r} needs a side state to fix the output edge")
+
+
+def driver_arc(library_path, cell, pin, input_edge, when=None, vdd=None):
+    """The arc of cell from pin for one input edge, from one Liberty file."""
+    if input_edge not in ("rise", "fall"):
+        raise NetError(f"input edge {input_edge!r} is neither rise nor fall")
+    try:
+        parsed = library(library_path)
+        liberty_cell = parsed.cell(cell)
+        outputs = [p for p in liberty_cell.pins.values() if p.direction == "output"]
+        if len(outputs) != 1:
+            raise NetError(f"{library_path}: {cell} has {len(outputs)} outputs, expected one")
+        output = outputs[0]
+        timing = liberty_cell.timing(output.name, pin, when)
+        edge = output_edge(timing.timing_sense, input_edge)
+        attributes = library_attributes(library_path, cell, output.name)
+        drive = drive_of(library_path, pin, when, input_edge, edge)
+        return DriverArc(
+            cell=cell, pin=pin, output=output.name, input_edge=input_edge, output_edge=edge,
+            delay_table=timing.table(f"cell_{edge}"), slew_table=timing.table(f"{edge}_transition"),
+            vdd=vdd if vdd is not None else parsed.nom_voltage,
+            max_capacitance=attributes["max_capacitance"] * PF, max_transition=attributes["max_transition"] * NS,
+            when=when, drive=drive)
+    except LibertyError as error:
+        raise NetError(str(error)) from error
+
+
+def liberty_path(corner_name, cell, folder):
+    """The one-cell Liberty file of a cell at a corner."""
+    path = Path(folder) / corner_name / f"{cell}.lib"
+    if not path.is_file():
+        raise NetError(f"{cell} has no Liberty at {corner_name} ({path} is missing)")
+    return path
+
+
+def drive_path(library_path):
+    """The drive curves that toric characterize writes beside a Liberty file."""
+    path = Path(library_path)
+    return path.with_name(path.stem + ".drive.csv")
+
+
+def drive_of(library_path, pin, when, input_edge, output_edge):
+    """The driver's own output current surface for one state, driven from its input, as the source's element."""
+    path = drive_path(library_path)
+    try:
+        info = path.stat()
+    except OSError as error:
+        raise NetError(f"{path}: no drive surface of {pin}: {error}") from error
+    return _drive(str(path.resolve()), (info.st_mtime_ns, info.st_size), pin, when, input_edge, output_edge)
+
+
+@functools.lru_cache(maxsize=64)
+def _drive(path, stamp, pin, when, input_edge, output_edge):
+    # one object per file, state and edge, so that fits made for it are found again in later stages
+    from toric.liberty import drive as drive_module
+    from toric.net.thevenin import SurfaceDrive
+
+    try:
+        surface = drive_module.drive_surface(Path(path), pin, when)
+    except (OSError, ValueError) as error:
+        raise NetError(f"{path}: no drive surface of {pin}: {error}") from error
+    return SurfaceDrive(surface, input_edge, output_edge)
+
+
+def pin_capacitance(library_path, cell, pin, edge):
+    """A sink pin's rise_capacitance or fall_capacitance in F, for the edge that the pin sees."""
+    try:
+        liberty_pin = library(library_path).cell(cell).pin(pin)
+    except LibertyError as error:
+        raise NetError(str(error)) from error
+    value = liberty_pin.rise_capacitance if edge == "rise" else liberty_pin.fall_capacitance
+    if value is None:
+        raise NetError(f"{library_path}: {cell} pin {pin} has no {edge}_capacitance")
+    return value * PF
+
+
+def library_attributes(path, cell, output):
+    """max_capacitance and max_transition of an output pin, read from the Liberty text."""
+    text = Path(path).read_text()
+    found = {}
+    for key in ("max_capacitance", "max_transition"):
+        match = re.search(rf"\b{key}\s*:\s*([-+0-9.eE]+)\s*;", text)
+        if not match:
+            raise NetError(f"{path}: {cell} pin {output} has no {key}")
+        found[key] = float(match.group(1))
+    return found

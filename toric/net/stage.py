@@ -1,0 +1,132 @@
+# Stage delay at one corner
+
+import math
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from toric.films.table import DATA
+from toric.kit import ROOT
+from toric.net import build, ceff, integrate, moments, pimodel, twopole
+from toric.net.driver import NS, PF, driver_arc, liberty_path
+from toric.net.network import NetError
+
+LIBS = ROOT / "libs"
+LN4 = math.log(4.0)
+
+
+@dataclass
+class Figure:
+    """Delay and slew of one sink by one method, in s."""
+    delay: float
+    slew: float
+    method: str = ""
+
+
+@dataclass
+class SinkRow:
+    node: str
+    cell: str
+    pin: str
+    edge: str               # the edge that the sink sees
+    toric: Figure
+    two_pole: Figure
+    d2m: Figure
+    elmore: Figure
+    flags: list = field(default_factory=list)
+
+
+@dataclass
+class StageResult:
+    stage: object
+    corner: object
+    temperature: float
+    arc: object
+    network: object
+    pi: object
+    ceff: float
+    ceff_steps: int
+    thevenin: object
+    driver: Figure          # Liberty delay and slew at Ceff
+    rows: list
+    total_capacitance: float
+    flags: list
+    seconds: float
+
+    stop_time: float = 0.0  # s, the reference's transient, from the Liberty delay and the Elmore delays alone
+
+
+def side_when(stage):
+    """The when string of the stage's side states, None for the unconditional group."""
+    if not stage.sides:
+        return None
+    return "&".join(pin if value else f"!{pin}" for pin, value in stage.sides.items())
+
+
+def default_max_transition(path):
+    match = re.search(r"\bdefault_max_transition\s*:\s*([-+0-9.eE]+)\s*;", Path(path).read_text())
+    if not match:
+        raise NetError(f"{path}: no default_max_transition")
+    return float(match.group(1)) * NS
+
+
+def compute(stage, corner, libs=LIBS, tables=DATA):
+    """Toric's delay and slew at every sink of a stage, with the two-pole, D2M and Elmore figures beside them."""
+    started = time.monotonic()
+    libs = Path(libs)
+    arc = driver_arc(liberty_path(corner.name, stage.driver, libs), stage.driver, stage.input_pin,
+                     stage.input_edge, when=side_when(stage), vdd=corner.vdd)
+    slew = stage.slew_ns * NS
+    arc.check(slew, arc.load_range[0], str(stage.path))
+
+    # Linear network with the sinks at their Liberty capacitance of the edge
+    network = build.stage_network(stage, corner.process, corner.name, corner.temp, arc.output_edge, libs, tables)
+
+    # Moments, pi model and Ceff
+    found = moments.moments(network)
+    pi = pimodel.pi_model(found.y1, found.y2, found.y3)
+    effective = ceff.effective_capacitance(arc, slew, pi, network, str(stage.path))
+    driver_delay = arc.delay(slew, effective.ceff, str(stage.path))
+    driver_slew = arc.slew(slew, effective.ceff, str(stage.path))
+
+    # Waveforms of the whole net behind the fitted source
+    indices = {sink.node: network.index(sink.node) for sink in stage.sinks}
+    waves = integrate.sink_waveforms(network, effective.thevenin, list(indices.values()))
+
+    # One row per sink
+    rows = []
+    for sink in stage.sinks:
+        index = indices[sink.node]
+        m1, m2, m3 = (float(found.m[order][index]) for order in range(3))
+        delay, sink_slew = waves.sinks[index]
+        pole_delay, pole_slew, method = twopole.two_pole(m1, m2, m3, driver_delay, driver_slew)
+        spread = math.sqrt(max(2.0 * m2 - m1 * m1, 0.0))
+        rows.append(SinkRow(
+            node=sink.node, cell=sink.cell, pin=sink.pin, edge=arc.output_edge,
+            toric=Figure(delay, sink_slew, "integrated"),
+            two_pole=Figure(pole_delay, pole_slew, method),
+            d2m=Figure(driver_delay + moments.d2m(m1, m2), twopole.peri_slew(driver_slew, LN4 * spread), "d2m"),
+            elmore=Figure(driver_delay + moments.elmore(m1), twopole.peri_slew(driver_slew, LN4 * moments.elmore(m1)),
+                          "elmore")))
+
+    # Give the reference a window from the tables and moments alone, so it does not move with the method
+    whole = min(found.y1, arc.load_range[1])
+    latest = max(moments.elmore(float(found.m[0][index])) for index in indices.values())
+    stop_time = slew / 0.6 + 3.0 * (arc.delay(slew, whole) + arc.slew(slew, whole)) + 5.0 * latest
+
+    # Flags as OpenSTA raises them
+    flags = []
+    total = found.y1
+    if total > arc.max_capacitance:
+        flags.append(f"max_capacitance {total / PF:.5g} > {arc.max_capacitance / PF:.5g} pF")
+    for row in rows:
+        limit = default_max_transition(liberty_path(corner.name, row.cell, libs))
+        if row.toric.slew > limit:
+            row.flags.append(f"max_transition {row.toric.slew / NS:.4g} > {limit / NS:.4g} ns")
+
+    return StageResult(stage=stage, corner=corner, temperature=corner.temp, arc=arc, network=network, pi=pi,
+                       ceff=effective.ceff, ceff_steps=effective.steps, thevenin=effective.thevenin,
+                       driver=Figure(driver_delay, driver_slew, "liberty at ceff"), rows=rows,
+                       total_capacitance=total, flags=flags, seconds=time.monotonic() - started,
+                       stop_time=stop_time)

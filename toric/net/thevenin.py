@@ -1,0 +1,367 @@
+# Thevenin ramp source fitted to a Liberty arc
+# Dartu, Menezes and Pileggi, "Performance computation for precharacterized CMOS gates with RC loads"
+
+import math
+from bisect import bisect_right
+from dataclasses import dataclass, replace
+
+import numpy as np
+from scipy.optimize import brentq
+
+from toric.net.network import NetError
+
+LN2 = math.log(2.0)
+LN4 = math.log(4.0)
+
+
+@dataclass(frozen=True)
+class Drive:
+    """A series element behind a voltage ramp: i = current * tanh(drop / (resistance * current)) for a
+    drop in V from the ramp to the node, or a plain resistor where current is infinite.
+    """
+    resistance: float    # ohm, at a small drop
+    current: float       # A, where the curve saturates
+
+    def __post_init__(self):
+        for name, value in (("resistance", self.resistance), ("current", self.current)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value) or value <= 0:
+                raise NetError(f"drive {name} {value!r} is not a positive number")
+        if math.isinf(self.resistance):
+            raise NetError("drive resistance is infinite")
+
+    @property
+    def linear(self):
+        return math.isinf(self.current)
+
+    def amps(self, drop):
+        if self.linear:
+            return drop / self.resistance
+        return self.current * math.tanh(drop / (self.resistance * self.current))
+
+    def slope(self, drop):
+        if self.linear:
+            return 1.0 / self.resistance
+        tanh = math.tanh(drop / (self.resistance * self.current))
+        return (1.0 - tanh * tanh) / self.resistance
+
+    def current_and_conductance(self, level, volt, vdd):
+        """Current per volt of swing into the node, and minus its derivative with the node voltage."""
+        drop = (level - volt) * vdd
+        return self.amps(drop) / vdd, self.slope(drop)
+
+    def bracket(self, level, free):
+        return (free, level) if free < level else (level, free)
+
+    def effective_resistance(self, vdd):
+        """A resistance for windows and estimates: the larger of the small-drop and the half-swing one."""
+        if self.linear:
+            return self.resistance
+        return max(self.resistance, 0.5 * vdd / self.amps(0.5 * vdd))
+
+
+@dataclass(frozen=True)
+class SurfaceDrive:
+    """The cell's own output current I(Vin, Vout), driven by a ramp on its input.
+
+    The ramp's level u runs from 0 to 1 as the input moves from its starting rail to the other one, and
+    the node's voltage v from 0 to 1 as the output moves towards its final rail, so the same code serves
+    both edges.
+    """
+    surface: object          # toric.liberty.drive.Surface
+    input_edge: str
+    output_edge: str
+
+    def __post_init__(self):
+        # Lay the surface out in the stage's own shares: rows by ramp level, columns by node voltage,
+        # currents per volt of swing towards the final rail
+        levels = self.surface.levels
+        vdd = self.surface.vdd
+        shares = [level / vdd for level in levels]
+        rows = [list(row) for row in self.surface.currents.tolist()]
+        if self.input_edge == "fall":
+            rows = rows[::-1]
+        if self.output_edge == "rise":
+            columns, sign = shares, 1.0
+        else:
+            columns, sign = [1.0 - share for share in shares[::-1]], -1.0
+            rows = [row[::-1] for row in rows]
+        object.__setattr__(self, "_shares", tuple(shares if self.input_edge == "rise" else
+                                                  [1.0 - share for share in shares[::-1]]))
+        object.__setattr__(self, "_columns", tuple(columns))
+        object.__setattr__(self, "_rows", tuple(tuple(sign * value / vdd for value in row) for row in rows))
+
+    def solve(self, level, free, gain):
+        """The node voltage v = free + gain * c(level, v), each piece of c solved exactly, with the row at
+        this level interpolated only where the search looks."""
+        shares, rows, columns = self._shares, self._rows, self._columns
+        top = len(shares) - 1
+        if level <= shares[0]:
+            low_row = high_row = rows[0]
+            across = 0.0
+        elif level >= shares[top]:
+            low_row = high_row = rows[top]
+            across = 0.0
+        else:
+            index = bisect_right(shares, level) - 1
+            across = (level - shares[index]) / (shares[index + 1] - shares[index])
+            low_row, high_row = rows[index], rows[index + 1]
+
+        last = len(columns) - 1
+        first_current = low_row[0] + (high_row[0] - low_row[0]) * across
+        if free + gain * first_current <= columns[0]:
+            return free + gain * first_current
+        last_current = low_row[last] + (high_row[last] - low_row[last]) * across
+        if free + gain * last_current >= columns[last]:
+            return free + gain * last_current
+        low, high = 0, last
+        low_current, high_current = first_current, last_current
+        while high - low > 1:
+            middle = (low + high) // 2
+            current = low_row[middle] + (high_row[middle] - low_row[middle]) * across
+            if columns[middle] - free - gain * current > 0:
+                high, high_current = middle, current
+            else:
+                low, low_current = middle, current
+        slope = (high_current - low_current) / (columns[high] - columns[low])
+        return (free + gain * (low_current - slope * columns[low])) / (1.0 - gain * slope)
+
+    def current_and_conductance(self, level, volt, vdd):
+        vin = level * vdd if self.input_edge == "rise" else (1.0 - level) * vdd
+        if self.output_edge == "rise":
+            current, slope = self.surface.lookup(vin, volt * vdd)
+            return current / vdd, -slope
+        current, slope = self.surface.lookup(vin, (1.0 - volt) * vdd)
+        return -current / vdd, -slope
+
+    def bracket(self, level, free):
+        # the current has stopped by the final rail and pushes the node up below the starting one
+        return min(free, 0.0), max(free, 1.0)
+
+    def effective_resistance(self, vdd):
+        """Half the swing over the current at mid-swing with the input switched, for windows and estimates."""
+        current, _ = self.current_and_conductance(1.0, 0.5, vdd)
+        if not current > 0:
+            raise NetError(f"the surface of {self.surface.pin} drives no current towards an output {self.output_edge}")
+        return 0.5 / current
+
+
+@dataclass(frozen=True)
+class Thevenin:
+    """The driver: a ramp that starts at t0 and rises from 0 to 1 over ramp seconds, and the drive through
+    which it charges the driver node. The ramp's start and length reproduce the table's delay and slew at load.
+    """
+    t0: float
+    ramp: float
+    drive: object            # Drive or SurfaceDrive
+    vdd: float
+    load: float = None
+    delay: float = None      # s, the table's at load
+    slew: float = None
+
+    @property
+    def resistance(self):
+        return self.drive.effective_resistance(self.vdd)
+
+    def current(self, level, volt):
+        """Current per volt of swing into the driver node at a source level and node voltage (shares)."""
+        return self.drive.current_and_conductance(level, volt, self.vdd)[0]
+
+    def conductance(self, level, volt):
+        """Minus the derivative of current() with the node voltage."""
+        return self.drive.current_and_conductance(level, volt, self.vdd)[1]
+
+
+def solve_node(thevenin, level, free, gain, guess):
+    """Current per volt of swing and node voltage that solve v = free + gain * current(level, v).
+
+    With gain zero this is the current at v = free. The root lies in the drive's bracket, so Newton is
+    kept inside it and falls back to bisection.
+    """
+    element, vdd = thevenin.drive, thevenin.vdd
+    if gain == 0.0:
+        return element.current_and_conductance(level, free, vdd)[0], free
+    low, high = element.bracket(level, free)
+    volt = min(max(guess, low), high)
+    previous = math.inf
+    for _ in range(200):
+        current, conductance = element.current_and_conductance(level, volt, vdd)
+        residual = volt - free - gain * current
+        if residual > 0:
+            high = volt
+        else:
+            low = volt
+        candidate = volt - residual / (1.0 + gain * conductance)
+
+        # Bisect where Newton leaves the bracket or stops halving the residual, as it can at a kink
+        if not low < candidate < high or abs(residual) > 0.5 * previous:
+            candidate = 0.5 * (low + high)
+        previous = abs(residual)
+        if abs(candidate - volt) <= 1e-14 or high - low <= 1e-14:
+            return element.current_and_conductance(level, candidate, vdd)[0], candidate
+        volt = candidate
+    raise NetError("the driver node's voltage has not converged within a step")
+
+
+# Steps of the lumped response in each fit, and the least ramp tried
+FIT_STEPS = 1000
+
+
+def fit(arc, slew, load, what="stage", drive=None):
+    """Fit the ramp to the arc's delay and slew at an input slew (s) and a lumped load (F), behind the drive.
+
+    Where even a step behind the drive is slower than the table's slew, the step is kept and the result says
+    so through a ramp of zero; the delay is still matched.
+    """
+    drive = drive or arc.drive
+    if drive is None:
+        raise NetError(f"{what}: {arc.cell} has no drive surface; run toric characterize")
+    if not isinstance(load, (int, float)) or not math.isfinite(load) or load <= 0:
+        raise NetError(f"{what}: source fit at load {load!r} F, which is not a positive capacitance")
+    delay = arc.delay(slew, load, what)
+    output_slew = arc.slew(slew, load, what)
+    if not output_slew > 0:
+        raise NetError(f"{what}: the table's output slew {output_slew!r} s at {load:.6g} F is not positive")
+    key = (id(drive), arc.vdd, delay, output_slew, load)
+    if key in FITS:
+        return replace(FITS[key][0], delay=delay, slew=output_slew)
+    probe = Thevenin(0.0, 0.0, drive, arc.vdd, load)
+
+    # Find the ramp length whose response has the table's slew, then shift it to the table's delay
+    def crossings(ramp):
+        return lumped_crossings(replace(probe, ramp=ramp), load)
+
+    # Start from the same guess every time, so that a stage's figures do not depend on what ran before it
+    ramp = ramp_for_slew(lambda value: crossings(value)[1], output_slew, output_slew / 0.6, what, load)
+    half = crossings(ramp)[0]
+    result = replace(probe, t0=delay - half, ramp=ramp, delay=delay, slew=output_slew)
+    if len(FITS) >= FIT_MEMORY:
+        FITS.clear()
+    FITS[key] = (result, drive)
+    return result
+
+
+def ramp_for_slew(slew_of, target, guess, what, load):
+    """The ramp length whose lumped response has the target slew.
+
+    The slew grows with the ramp and is nearly straight in it, so a few secant steps from a guess settle
+    it; where they do not, the root is bracketed and found by brentq. A step whose response is already
+    slower than the target gives a ramp of zero.
+    """
+    tolerance = SLEW_TOLERANCE * target
+    first = max(guess, 0.0)
+    first_error = slew_of(first) - target
+    second = first + max(0.05 * first, 0.1 * target)
+    second_error = slew_of(second) - target
+    for _ in range(SECANT_STEPS):
+        if abs(second_error) <= tolerance:
+            return second
+        if second_error == first_error:
+            break
+        third = second - second_error * (second - first) / (second_error - first_error)
+        if third <= 0.0:
+            break
+        first, first_error = second, second_error
+        second, second_error = third, slew_of(third) - target
+
+    # Bracket from zero upwards and let brentq finish
+    if slew_of(0.0) >= target:
+        return 0.0
+    upper = max(target / 0.6, second, first)
+    while slew_of(upper) < target:
+        upper *= 2
+        if upper > 1e3 * target:
+            raise NetError(f"{what}: no ramp gives the table's slew of {target:.6g} s at {load:.6g} F")
+    return brentq(lambda value: slew_of(value) - target, 0.0, upper, xtol=1e-17, rtol=1e-9)
+
+
+# Secant steps and tolerance of the ramp fit
+SECANT_STEPS = 8
+SLEW_TOLERANCE = 1e-7
+
+# Fits already made in this process, keyed by the drive's identity, which the stored drive keeps alive;
+# the table is emptied once it holds FIT_MEMORY fits
+FITS = {}
+FIT_MEMORY = 4096
+
+
+def lumped_crossings(thevenin, load, steps=FIT_STEPS):
+    """50 % time (from t0) and 20 % to 80 % time of the source into a lumped load, by BDF2 on a scalar."""
+    drive, vdd = thevenin.drive, thevenin.vdd
+    if not (isinstance(load, (int, float)) and math.isfinite(load) and load > 0):
+        raise NetError(f"lumped load {load!r} F is not a positive capacitance")
+    if not (isinstance(steps, int) and steps > 0):
+        raise NetError(f"step count {steps!r} is not a positive count")
+    window = thevenin.ramp + 3.0 * drive.effective_resistance(vdd) * load
+    fast = isinstance(drive, SurfaceDrive)
+    for _ in range(6):
+        step = aligned_step(window / steps, thevenin.ramp)
+        count = int(math.ceil(window / step))
+        times, volts = [0.0], [0.0]
+        previous = older = volt = 0.0
+        for n in range(1, count + 1):
+            t = n * step
+            level = min(t / thevenin.ramp, 1.0) if thevenin.ramp > 0 else 1.0
+            if n == 1:
+                weight, past = load / step, previous * load / step
+            else:
+                weight, past = 1.5 * load / step, (2.0 * previous - 0.5 * older) * load / step
+            if fast:
+                volt = drive.solve(level, past / weight, 1.0 / weight)
+            else:
+                volt = solve_node(thevenin, level, past / weight, 1.0 / weight, volt)[1]
+            older, previous = previous, volt
+            times.append(t)
+            volts.append(volt)
+        if volts[-1] >= 0.8:
+            return level_times(times, volts)
+        window *= 2
+    raise NetError("the source never brings a lumped load past 80 %")
+
+
+def aligned_step(step, ramp):
+    """The largest step no longer than step that puts the ramp's end on the grid."""
+    if ramp <= 0:
+        return step
+    return ramp / math.ceil(ramp / step)
+
+
+def level_times(times, volts):
+    def first(level):
+        for index in range(1, len(volts)):
+            if volts[index] >= level:
+                share = (level - volts[index - 1]) / (volts[index] - volts[index - 1])
+                return times[index - 1] + share * (times[index] - times[index - 1])
+        raise NetError(f"no crossing of {level:g}")
+    return first(0.5), first(0.8) - first(0.2)
+
+
+def source(thevenin, t):
+    """The open-circuit source voltage (0 to 1) at times t."""
+    t = np.asarray(t, dtype=float)
+    if thevenin.ramp == 0:
+        return np.where(t > thevenin.t0, 1.0, 0.0)
+    return np.clip((t - thevenin.t0) / thevenin.ramp, 0.0, 1.0)
+
+
+def response(thevenin, load, t):
+    """The voltage (0 to 1) across a lumped load (F) driven by the source, at times t (s)."""
+    t = np.asarray(t, dtype=float)
+    if load == 0:
+        return source(thevenin, t)
+    if not (isinstance(thevenin.drive, Drive) and thevenin.drive.linear):
+        raise NetError("the closed-form response holds for a linear drive only")
+    tau = thevenin.drive.resistance * load
+    return ramp_response(thevenin.ramp / tau, (t - thevenin.t0) / tau)
+
+
+def ramp_response(x, s):
+    """Response of one pole of unit time constant to a ramp of length x that starts at s = 0."""
+    s = np.asarray(s, dtype=float)
+    after = np.maximum(s, 0.0)
+    if x == 0:
+        return -np.expm1(-after)
+
+    # Take the rising part up to the ramp's end, then the decay towards 1
+    rising = (after + np.expm1(-after)) / x
+    settling = 1.0 - np.exp(-np.maximum(after - x, 0.0)) * -np.expm1(-x) / x
+    return np.where(after <= x, rising, settling)

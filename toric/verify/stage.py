@@ -1,0 +1,91 @@
+# Held-out stage bench
+
+import os
+import sys
+import time
+from pathlib import Path
+
+from toric.kit import ROOT, Corner
+from toric.net import check
+from toric.net.compare import floor_seconds
+from toric.net.network import NetError
+from toric.net.stage import compute
+from toric.net.stagefile import read_stage
+from toric.spice import runner
+from toric.spice.pool import Pool
+from toric.verify.films import BenchError, check_package, environment
+
+HELDOUT = ROOT / "tests" / "cases" / "heldout"
+
+
+def corner_from_environment():
+    """The corner that signoff gives the bench: its name, process, supply and temperature."""
+    name = environment("SIGNOFF_CORNER")
+    process = environment("SIGNOFF_PROCESS")
+    try:
+        vdd = float(environment("SIGNOFF_VDD"))
+        temperature = float(environment("SIGNOFF_TEMP"))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD {os.environ.get('SIGNOFF_VDD')!r} or SIGNOFF_TEMP "
+                         f"{os.environ.get('SIGNOFF_TEMP')!r} is not a number") from None
+    return Corner(name, process, vdd, temperature)
+
+
+def held_out_stages(folder=HELDOUT):
+    paths = sorted(Path(folder).glob("*.toml"))
+    if not paths:
+        raise BenchError(f"no stage files in {folder}")
+    return [read_stage(path) for path in paths]
+
+
+def main():
+    started = time.monotonic()
+    check_package()
+    corner = corner_from_environment()
+    header = Path(environment("SIGNOFF_HEADER"))
+    folder = Path(environment("SIGNOFF_DIR"))
+    if not header.is_file():
+        raise BenchError(f"SIGNOFF_HEADER {header} is missing")
+
+    # Compute every held-out stage at this corner
+    stages = held_out_stages()
+    results = [compute(stage, corner, ROOT / "libs") for stage in stages]
+    toric_seconds = time.monotonic() - started
+    print(f"stage bench at {corner.name}: {len(results)} stages computed in {toric_seconds:.2f} s", file=sys.stderr)
+
+    # Run the gate's reference with signoff's header
+    pool = Pool(build=folder, quiet=False)
+    try:
+        values, runs = check.run(results, corner, header, pool, folder, ROOT / "libs", modes=("caps",),
+                                 temperature_from_header=True)
+    finally:
+        pool.close()
+
+    # Judge every sink
+    floor = floor_seconds()
+    (delay, delay_at), (slew, slew_at) = check.figures(results, values, floor)
+    delays, slews = check.errors(results, values)
+    for item in delays:
+        print(f"  delay {item.label}: toric {item.value * 1e12:.3f} ps, ngspice {item.reference * 1e12:.3f} ps, "
+              f"{item.percent:.3f} %", file=sys.stderr)
+    for item in slews:
+        print(f"  slew {item.label}: toric {item.value * 1e12:.3f} ps, ngspice {item.reference * 1e12:.3f} ps, "
+              f"{item.percent:.3f} %", file=sys.stderr)
+    run = runs["caps"]
+    print(f"stage bench at {corner.name}: {len(delays)} sinks of {len(results)} stages, {len(run.groups)} sessions, "
+          f"{run.transients} transients, {run.seconds:.1f} s of references on {pool.jobs} workers, "
+          f"{time.monotonic() - started:.1f} s in all", file=sys.stderr)
+    for name, figure, where in (("delay", delay, delay_at), ("slew", slew, slew_at)):
+        text = where.label if where else f"every sink within {floor * 1e12:g} ps"
+        print(f"worst {name}: {figure:.4f} % at {text}", file=sys.stderr)
+    print(f"stage_delay_error_pct = {delay:.6g}")
+    print(f"stage_slew_error_pct = {slew:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, NetError, runner.SpiceError) as error:
+        print(f"stage bench: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,62 @@
+# Stage speed: Toric against its ngspice reference
+
+import argparse
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from toric import kit
+from toric.kit import ROOT
+from toric.net import check
+from toric.net.stage import compute
+from toric.net.stagefile import read_stage
+from toric.spice.header import write_header
+from toric.spice.pool import Pool
+
+CASES = ROOT / "tests" / "cases"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m toric.verify.stage_speed",
+                                     description="time per stage of Toric and of the gate's ngspice reference")
+    parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--set", default="heldout", choices=("heldout", "tune"))
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once (Toric itself uses one core)")
+    arguments = parser.parse_args(argv)
+
+    corner = kit.corner(arguments.corner)
+    stages = [read_stage(path) for path in sorted((CASES / arguments.set).glob("*.toml"))]
+    if not stages:
+        print(f"stage speed: no stage files in {CASES / arguments.set}", file=sys.stderr)
+        return 1
+
+    # Time Toric on every stage
+    started = time.perf_counter()
+    results = [compute(stage, corner, ROOT / "libs") for stage in stages]
+    toric_seconds = time.perf_counter() - started
+
+    # Time the reference from an empty cache
+    with tempfile.TemporaryDirectory(prefix="toric_speed_") as folder:
+        build = Path(folder)
+        header = write_header(corner.process, build / "headers")
+        pool = Pool(arguments.jobs, build=build, quiet=True)
+        try:
+            started = time.perf_counter()
+            _, runs = check.run(results, corner, header, pool, build, ROOT / "libs", modes=("caps",))
+            reference_seconds = time.perf_counter() - started
+        finally:
+            pool.close()
+
+    count = len(stages)
+    run = runs["caps"]
+    print(f"{count} stages of tests/cases/{arguments.set} at {corner.name}")
+    print(f"toric: {toric_seconds / count * 1e3:.2f} ms per stage ({toric_seconds:.2f} s in all, one core)")
+    print(f"reference: {reference_seconds / count * 1e3:.1f} ms per stage ({reference_seconds:.1f} s in all, "
+          f"{len(run.groups)} sessions, {run.transients} transients, {arguments.jobs} ngspice at once)")
+    print(f"ratio: the reference takes {reference_seconds / toric_seconds:.2f} times as long as Toric")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

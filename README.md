@@ -2,7 +2,7 @@
 
 Toric (Temperature-Ordered RC Interconnect Calculator) computes the delay of one logic stage, a sky130 hd or hdll driver and the RC net that it drives, at any temperature from -40 to 125 °C. Its models come from its own ngspice runs on the SKY130A kit, and every number that it reports is held against transistor-level ngspice.
 
-This release characterises drivers into Liberty. `toric characterize` runs the kit's own cell netlists (the hd SPICE netlist, and the hdll CDL netlist turned into model instances) through ngspice with the continuous device models of `libs.tech/combined`, and writes one whole one-cell library per cell and corner, such as `libs/tt_025C_1v80/sky130_fd_sc_hd__inv_2.lib`. Each table starts on an 8 by 8 geometric grid and grows until Toric's own check between points (the centres of the diagonal and of the last interval of both axes) is within 1.5 %. The inv_2 pair at tt_025C_1v80 is built. `toric films` tabulates the sheet resistance, end resistance and stray capacitance of the kit's resistor films, the resistance and capacitance of li and metal 1 wires, and the MIM capacitance, over -40 to 125 °C. The other cells, corners and use cases are listed in `signoff/pending`.
+This release computes stage delay (use case 1) and film tables over temperature (use case 2) on the inv_2 pair at tt_025C_1v80. `toric characterize` runs the kit's own cell netlists (the hd SPICE netlist, and the hdll CDL netlist turned into model instances) through ngspice with the continuous device models of `libs.tech/combined`, and writes one whole one-cell library per cell and corner, such as `libs/tt_025C_1v80/sky130_fd_sc_hd__inv_2.lib`, with the cell's DC output current surface beside it. Each table starts on an 8 by 8 grid whose load axis begins at zero load, and grows until Toric's own check between points (the centres of the diagonal and of the last interval of both axes) is within 1.5 %. `toric films` tabulates the sheet resistance, end resistance and stray capacitance of the kit's resistor films, the resistance and capacitance of li and metal 1 wires, and the MIM capacitance, over -40 to 125 °C. `toric stage` computes the delay and slew at every sink of a driver and its RC net. The other cells, corners and use cases are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -10,10 +10,10 @@ You need the tools of this machine kind on `PATH` (ngspice 45, OpenSTA's `sta`, 
 
 | Command | What it does |
 |---|---|
-| `make run` | sets up `.venv` and characterises the inv_2 pair at tt_025C_1v80 into `libs/`, printing the arcs, grid, worst error between points, transient count and run time of each cell |
+| `make run` | sets up `.venv`, characterises the inv_2 pair at tt_025C_1v80 into `libs/`, printing the arcs, grid, worst error between points, transient count and run time of each cell, and then runs the example stage `examples/poly_fanout.toml` with `--check` |
 | `make test` | sets up `.venv` and runs the tests, ngspice tests included |
 
-`make films` remeasures every film table and writes `reports/films.md`. `make sample` rebuilds the inv_2 pair into `build/libs/` and the n-well tables at tt into `build/films/`, which is what CI compares with the committed files. Simulation results are cached in `build/cache/` by the rendered deck, the SHA-256 of every file it includes and the ngspice version, so a second run of the same decks takes seconds.
+`make films` remeasures every film table and writes `reports/films.md`. `make sample` rebuilds the inv_2 pair into `build/libs/` and the n-well tables at tt into `build/films/`, which is what CI compares with the committed files. Every ngspice run reads the kit's own settings from `libs.tech/ngspice/spinit` (`set ngbehavior=hsa`, as sign-off's runs do), because without them the hdll cells' transistors differ by up to 1.5 % in delay. Simulation results are cached in `build/cache/` by the rendered deck, those settings, the SHA-256 of every file it includes and the ngspice version, so a second run of the same decks takes seconds.
 
 ## Characterising other cells
 
@@ -46,9 +46,26 @@ The tables are CSV files, one per process, film and width, such as `data/films/t
 
 Sign-off holds the tables to `film_table_error_pct`, at most 0.5 %. Its bench, `toric/verify/films.py`, simulates every strip, wire segment and MIM plate with sign-off's own model header at the corner's temperature and at -37.5, 26, 28.5, 61.5 and 122.5 °C, and prints the worst difference from the interpolated table. A resistance is judged as the whole strip and a capacitance as the whole strip's capacitance, so a film whose model has no end resistance or stray capacitance never gives 0/0.
 
+## Stage delay
+
+```
+.venv/bin/toric stage examples/poly_fanout.toml --corner tt_025C_1v80
+.venv/bin/toric stage tests/cases/tune/t0*.toml --corner tt_025C_1v80 --check --jobs 4
+```
+
+A stage is a driver cell, its switching input and input slew, and the RC net that it drives, written as a SPICE subcircuit of kit devices and a short TOML file. `doc/nets.rst` describes both files, the method and the output. Toric builds the net at the corner's temperature from the film tables, fits a ramp on the driver's input that drives the cell's own DC output current surface so that it reproduces the Liberty delay and slew at Ceff, finds Ceff by charge matching on the whole net, and integrates the whole net in time. Each sink's row shows Toric's delay and slew beside the two-pole, D2M and Elmore figures. With `--check` it also runs two ngspice references: the driver's transistor netlist driving the net with each sink as its Liberty pin capacitance (the gate's reference), and the same with the real sink cells (reported, not gated).
+
+| Command | What it does |
+|---|---|
+| `make cases` | rewrites `tests/cases/tune/` and `tests/cases/heldout/` from `tests/cases/generate.py`, whose seeds are fixed |
+| `make stage-report` | writes `reports/stage.md`: every held-out and tune sink against both references, and the worst and median error per driver and edge for each method |
+| `make stage-speed` | prints Toric's time per held-out stage, the reference's, and their ratio |
+
+Sign-off holds the held-out stages to `stage_delay_error_pct` and `stage_slew_error_pct`, each at most 5 %, at tt_025C_1v80, the one corner whose Liberty is built. Its bench, `toric/verify/stage.py`, computes every stage of `tests/cases/heldout/` at the corner that sign-off gives it and runs the gate's reference with sign-off's own model header, grouping stages whose stop times lie within a factor of four into one ngspice session each. A figure is the worst relative error among the sinks whose error is above 2 ps. The tune stages never enter these figures.
+
 ## Sign-off
 
-The project needs the machine's `signoff` command, which judges what Toric builds: OpenSTA and Yosys read the Liberty, the function matches the transistors, every delay and slew table agrees with fresh ngspice runs, and the median error against the kit's own tables is within bounds.
+The project needs the machine's `signoff` command, which judges what Toric builds: OpenSTA and Yosys read the Liberty, the function matches the transistors, every delay and slew table agrees with fresh ngspice runs, the median error against the kit's own tables is within bounds, and the film and stage benches hold their figures.
 
 ```
 signoff run signoff/toric.toml
