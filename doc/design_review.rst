@@ -159,7 +159,7 @@ Found while building the stage method
      - Fix
      - Test or run that covers it
    * - U1
-     - The driver as a ramp behind one series resistance, fitted to the Liberty delay and slew at Ceff. Over the tune stages no resistance served both a net whose sinks sit behind tens of kilohms (the tail runs through the fully switched transistor, about 0.75 kΩ for the inv_2 pull-down) and a driver with a slow input (the current grows with the input). Sink errors reached 33 % with the resistance taken from the delay slope, and 12 % with a measured on-resistance or a tanh current curve.
+     - The driver as a ramp behind one series resistance, fitted to the Liberty delay and slew at Ceff. On the tune stages drawn while the method was developed, no resistance served both a net whose sinks sit behind tens of kilohms (the tail runs through the fully switched transistor, about 0.75 kΩ for the inv_2 pull-down at 5 % of the swing) and a driver with a slow input (the current grows with the input). Sink errors reached 33 % with the resistance taken from the delay slope, 7 % with 1.3 times the measured on-resistance, and 11.6 % with a fitted tanh current curve.
      - high
      - ``toric characterize`` measures each driver's DC output current surface I(Vin, Vout) on a 19 by 19 grid beside its Liberty (``libs/CORNER/CELL.drive.csv``), and the source is a ramp on the input side that drives that surface, its start and length fitted to the Liberty delay and slew at Ceff.
      - ``tests/test_drive.py`` holds the surface to a hand-written deck. Over the 100 tune stages (335 sinks) the worst error is 1.67 % on delay and 1.85 % on slew (``make stage-report``, written to ``reports/stage.md``).
