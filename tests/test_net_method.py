@@ -15,7 +15,7 @@ from toric.liberty.drive import Surface
 from toric.net import integrate as integrate_module
 from toric.net.ceff import effective_capacitance
 from toric.net.driver import OutOfTable, driver_arc
-from toric.net.integrate import Charge, charge_at_half, charges_at, reduce, sink_waveforms, worst_change
+from toric.net.integrate import Charge, charge_at_half, reduce, sink_waveforms, worst_change
 from toric.net.mna import matrices
 from toric.net.moments import d2m, elmore, moments
 from toric.net.network import NetError, Network
@@ -703,16 +703,15 @@ def test_sink_order_does_not_change_results():
     assert forward.steps == backward.steps
 
 
-def test_charges_at_levels_in_either_order():
-    # The second window ends past the last level however the levels are given
+def test_charge_with_the_system_given_equals_charge_without():
+    # Ceff's iteration reduces the net once and passes it in; the charge must be the one of a fresh reduction
     thevenin = Thevenin(t0=0.0, ramp=20 * PICOSECOND, drive=arc().drive, vdd=VDD)
-    rising = charges_at(heavy_network(), thevenin, (0.2, 0.8), 1000)
-    falling = charges_at(heavy_network(), thevenin, (0.8, 0.2), 1000)
-    half = charge_at_half(heavy_network(), thevenin, 1000)
-    print(f"\ncharge at 20 % {rising[0] / FEMTOFARAD:.5f} fF, 50 % {half / FEMTOFARAD:.5f} fF, "
-          f"80 % {rising[1] / FEMTOFARAD:.5f} fF (per unit swing)")
-    assert falling == rising[::-1]
-    assert 0 < rising[0] < half < rising[1] < heavy_network().total_capacitance
+    network = heavy_network()
+    fresh = charge_at_half(network, thevenin, 1000)
+    given = charge_at_half(network, thevenin, 1000, system=reduce(network, {}))
+    print(f"\ncharge at 50 % {fresh / FEMTOFARAD:.5f} fF per unit swing")
+    assert given == fresh
+    assert 0 < fresh < network.total_capacitance
 
 
 @pytest.mark.parametrize("moves, expected", [

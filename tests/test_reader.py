@@ -6,7 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from toric.kit import ROOT
 from toric.liberty.reader import LibertyError, Table, read_library
+from toric.net import driver
+from toric.net.network import NetError
 
 FIXTURE = Path(__file__).parent / "fixtures" / "liberty" / "toy_inv.lib"
 INDEX_1 = [0.02, 0.15, 0.6]
@@ -260,3 +263,34 @@ def test_timing_ambiguous(tmp_path):
     cell = read_library(path).cell("toy_inv")
     with pytest.raises(LibertyError, match=r"toy_variant\.lib: .*2 timing groups"):
         cell.timing("Y", "A")
+
+
+# Limits of a written library
+
+INV_2 = ROOT / "libs" / "tt_025C_1v80" / "sky130_fd_sc_hd__inv_2.lib"
+
+
+def test_output_limits_and_library_default():
+    library = read_library(INV_2)
+    output = library.cell("sky130_fd_sc_hd__inv_2").pin("Y")
+    assert (output.max_capacitance, output.max_transition) == (0.2849, 1.5)
+    assert library.cell("sky130_fd_sc_hd__inv_2").pin("A").max_transition is None
+    assert library.default_max_transition == 1.5
+
+
+def test_pin_limit_falls_back_to_the_library_default_and_fails_without_both(tmp_path):
+    text = INV_2.read_text()
+    path = tmp_path / "sky130_fd_sc_hd__inv_2.lib"
+    path.write_text(text.replace("max_transition : 1.5;", "max_transition : 1.25;", 1))
+    assert driver.max_transition(path, "sky130_fd_sc_hd__inv_2", "A") == 1.25
+    assert driver.max_transition(path, "sky130_fd_sc_hd__inv_2", "Y") == 1.5
+    path.write_text(re.sub(r"\s*(default_)?max_transition : [0-9.]+;", "", text))
+    with pytest.raises(NetError, match="no max_transition"):
+        driver.max_transition(path, "sky130_fd_sc_hd__inv_2", "A")
+
+
+def test_garbled_max_capacitance_fails(tmp_path):
+    path = tmp_path / "sky130_fd_sc_hd__inv_2.lib"
+    path.write_text(INV_2.read_text().replace("max_capacitance : 0.2849;", 'max_capacitance : "lots";'))
+    with pytest.raises(LibertyError, match="max_capacitance"):
+        read_library(path)

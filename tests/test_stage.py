@@ -10,8 +10,8 @@ import pytest
 from toric.cli import main
 from toric.kit import ROOT, load_corners
 from toric.net.driver import OutOfTable
-from toric.net.network import Element, NetFile, Sink, Stage
-from toric.net.stage import compute
+from toric.net.network import Element, NetError, NetFile, Sink, Stage
+from toric.net.stage import compute, side_when
 from toric.net.stagefile import read_stage
 
 FIXTURES = Path(__file__).parent / "fixtures" / "stages"
@@ -334,3 +334,17 @@ def test_cli_check_against_ngspice(tmp_path, capsys):
     worst = [line for line in out.splitlines() if line.startswith("worst delay error ")]
     assert len(worst) == 1
     assert re.match(r"worst delay error [0-9.]+ %", worst[0])
+
+
+# Side states as the Liberty writes them
+
+@pytest.mark.parametrize("sides", [{"B": 1, "C": 0}, {"C": 0, "B": 1}])
+def test_side_when_takes_the_function_order_in_either_order(sides):
+    stage = Stage("sides", Path("sides.toml"), None, "sky130_fd_sc_hd__nand3_1", "A", "rise", 0.1, sides)
+    assert side_when(stage) == "B&!C"
+
+
+def test_side_when_of_an_unknown_pin_fails():
+    stage = Stage("sides", Path("sides.toml"), None, "sky130_fd_sc_hd__nand3_1", "A", "rise", 0.1, {"D": 1})
+    with pytest.raises(NetError, match="no side input D"):
+        side_when(stage)

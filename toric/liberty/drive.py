@@ -25,6 +25,9 @@ RISE_TOLERANCE = 1e-9
 LEVEL_TOLERANCE = 1e-9
 
 
+# A drive file sits beside its Liberty file, named after the cell with this ending
+SUFFIX = ".drive.csv"
+
 class DriveError(ValueError):
     pass
 
@@ -251,7 +254,7 @@ def measure_surfaces(corner, cell, output, cell_arcs, run_dir, header_path, buil
 # File
 
 def drive_path(folder, cell, corner):
-    return Path(folder) / corner.name / f"{cell}.drive.csv"
+    return Path(folder) / corner.name / f"{cell}{SUFFIX}"
 
 
 def drive_text(cell, corner, surfaces, command):

@@ -100,6 +100,8 @@ class Pin:
     fall_capacitance: float | None
     function: str | None
     timings: tuple[Timing, ...]
+    max_capacitance: float | None = None
+    max_transition: float | None = None
 
 
 @dataclass(frozen=True)
@@ -146,6 +148,7 @@ class Library:
     slew_upper_threshold_pct_fall: float
     slew_derate_from_library: float
     cells: dict[str, Cell] = field(repr=False)
+    default_max_transition: float | None = None
 
     def cell(self, name):
         if name not in self.cells:
@@ -196,6 +199,7 @@ def read_library(path):
         nom_voltage=_number(library, "nom_voltage", where),
         nom_temperature=_number(library, "nom_temperature", where),
         cells=cells,
+        default_max_transition=_number(library, "default_max_transition", where, required=False),
         **thresholds,
     )
 
@@ -221,6 +225,8 @@ def _pin(group, name, templates, where):
         fall_capacitance=_number(group, "fall_capacitance", where, required=False),
         function=_string(group, "function", where, required=False),
         timings=timings,
+        max_capacitance=_number(group, "max_capacitance", where, required=False),
+        max_transition=_number(group, "max_transition", where, required=False),
     )
 
 

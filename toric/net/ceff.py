@@ -41,11 +41,13 @@ def effective_capacitance(arc, slew, pi, network, name, max_steps=50, drive=None
 
 def iterate(arc, slew, network, name, ceff, max_steps, drive, what):
     """Charge matching: fit the source at Ceff, integrate the load to the driver's 50 %, take the charge."""
-    from toric.net.integrate import charge_at_half
+    from toric.net.integrate import charge_at_half, reduce
 
+    # Reduce the net once: only the source changes from step to step
+    system = reduce(network, {})
     for step in range(1, max_steps + 1):
         thevenin = fit(arc, slew, ceff, name, drive)
-        charged = charge_at_half(network, thevenin, ITERATION_STEPS) / 0.5
+        charged = charge_at_half(network, thevenin, ITERATION_STEPS, system=system) / 0.5
         if abs(charged - ceff) < TOLERANCE * ceff:
             return CeffResult(charged, fit(arc, slew, charged, name, drive), step)
         ceff = charged

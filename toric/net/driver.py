@@ -1,7 +1,6 @@
 # The driver's arc as its Liberty gives it, in seconds and farads
 
 import functools
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -98,14 +97,15 @@ def driver_arc(library_path, cell, pin, input_edge, when=None, vdd=None):
         output = outputs[0]
         timing = liberty_cell.timing(output.name, pin, when)
         edge = output_edge(timing.timing_sense, input_edge)
-        attributes = library_attributes(library_path, cell, output.name)
+        if output.max_capacitance is None:
+            raise NetError(f"{library_path}: {cell} pin {output.name} has no max_capacitance")
         drive = drive_of(library_path, pin, when, input_edge, edge)
         return DriverArc(
             cell=cell, pin=pin, output=output.name, input_edge=input_edge, output_edge=edge,
             delay_table=timing.table(f"cell_{edge}"), slew_table=timing.table(f"{edge}_transition"),
             vdd=vdd if vdd is not None else parsed.nom_voltage,
-            max_capacitance=attributes["max_capacitance"] * PF, max_transition=attributes["max_transition"] * NS,
-            when=when, drive=drive)
+            max_capacitance=output.max_capacitance * PF,
+            max_transition=max_transition(library_path, cell, output.name) * NS, when=when, drive=drive)
     except LibertyError as error:
         raise NetError(str(error)) from error
 
@@ -119,9 +119,11 @@ def liberty_path(corner_name, cell, folder):
 
 
 def drive_path(library_path):
-    """The drive curves that toric characterize writes beside a Liberty file."""
+    """The drive surfaces that toric characterize writes beside a Liberty file."""
+    from toric.liberty.drive import SUFFIX
+
     path = Path(library_path)
-    return path.with_name(path.stem + ".drive.csv")
+    return path.with_name(path.stem + SUFFIX)
 
 
 def drive_of(library_path, pin, when, input_edge, output_edge):
@@ -159,13 +161,14 @@ def pin_capacitance(library_path, cell, pin, edge):
     return value * PF
 
 
-def library_attributes(path, cell, output):
-    """max_capacitance and max_transition of an output pin, read from the Liberty text."""
-    text = Path(path).read_text()
-    found = {}
-    for key in ("max_capacitance", "max_transition"):
-        match = re.search(rf"\b{key}\s*:\s*([-+0-9.eE]+)\s*;", text)
-        if not match:
-            raise NetError(f"{path}: {cell} pin {output} has no {key}")
-        found[key] = float(match.group(1))
-    return found
+def max_transition(library_path, cell, pin):
+    """A pin's max_transition in ns, or its library's default_max_transition, as OpenSTA takes it."""
+    try:
+        parsed = library(library_path)
+        value = parsed.cell(cell).pin(pin).max_transition
+    except LibertyError as error:
+        raise NetError(str(error)) from error
+    value = parsed.default_max_transition if value is None else value
+    if value is None:
+        raise NetError(f"{library_path}: {cell} pin {pin} has no max_transition and the library no default")
+    return value

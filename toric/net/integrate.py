@@ -48,13 +48,17 @@ class System:
     kept: np.ndarray         # network indices of the kept nodes, the driver node first
     recover: dict            # eliminated node -> row of -inv(Gaa) Gak
     charges: dict            # position among the kept nodes -> list of Charge
+    matrices: tuple          # the whole net's sparse G and C, for the Elmore estimate of a window
 
 
 def sink_waveforms(network, thevenin, nodes, start_steps=START_STEPS, max_doublings=4, tolerance=TOLERANCE,
-                   charges=None):
-    """Delay and slew at each node from an implicit integration, doubling the step count until they settle."""
+                   charges=None, system=None):
+    """Delay and slew at each node from an implicit integration, doubling the step count until they settle.
+
+    system is the net's reduce() where the caller already has it.
+    """
     check_source(network, thevenin)
-    system = reduce(network, charges or {})
+    system = system or reduce(network, charges or {})
     keys = list(nodes)
     if not keys:
         raise NetError(f"{network.name}: no nodes to measure")
@@ -91,41 +95,38 @@ def sink_waveforms(network, thevenin, nodes, start_steps=START_STEPS, max_doubli
                    f"{max_doublings} doublings of {steps} steps")
 
 
-def charge_at_half(network, thevenin, steps=START_STEPS, charges=None):
+def charge_at_half(network, thevenin, steps=START_STEPS, charges=None, system=None):
     """Charge per unit swing (F) that the source has delivered into the whole net when the driver node
-    crosses 50 %, from one integration at a fixed step count."""
-    return charges_at(network, thevenin, (0.5,), steps, charges)[0]
+    crosses 50 %, from one integration at a fixed step count.
 
-
-def charges_at(network, thevenin, levels, steps=START_STEPS, charges=None):
-    """Charge per unit swing (F) delivered into the whole net when the driver node crosses each level."""
+    system is the net's reduce() where the caller already has it, as Ceff's iteration does.
+    """
     check_source(network, thevenin)
-    system = reduce(network, charges or {})
+    if not (isinstance(steps, int) and steps > 0):
+        raise NetError(f"{network.name}: step count {steps!r} is not a positive count")
+    system = system or reduce(network, charges or {})
     window = thevenin.ramp + STOP_ELMORE * max(elmore_with_source(network, thevenin, system, [0]))
     for _ in range(MAX_EXTENSIONS + 1):
         time, drive, states = march(network, system, thevenin, window, steps)
-        driver = states[:, 0]
-        if driver[-1] >= max(levels):
+        if states[-1, 0] >= 0.5:
             break
         window *= 2
     else:
-        raise NetError(f"{network.name}: the driver node has not reached {max(levels):.0%} after "
-                       f"{MAX_EXTENSIONS} extensions")
+        raise NetError(f"{network.name}: the driver node has not reached 50 % after {MAX_EXTENSIONS} extensions")
 
-    # Integrate again over a window that ends just past the last crossing, so that the step resolves the
+    # Integrate again over a window that ends just past the crossing, so that the step resolves the
     # driver node's own edge rather than the far end of the net
-    last = level_time(time, driver, max(levels))
-    window = 1.25 * (last - time[0])
+    window = 1.25 * (level_time(time, states[:, 0], 0.5) - time[0])
     time, drive, states = march(network, system, thevenin, window, steps)
     driver = states[:, 0]
-    if driver[-1] < max(levels):
-        raise NetError(f"{network.name}: the driver node falls short of {max(levels):.0%} in the second window")
+    if driver[-1] < 0.5:
+        raise NetError(f"{network.name}: the driver node falls short of 50 % in the second window")
 
-    # Interpolate the stored charge at each crossing
+    # Interpolate the stored charge at the crossing
     stored = states @ system.capacitance.sum(axis=0)
     for place, items in system.charges.items():
         stored = stored + sum(np.vectorize(item.charge)(states[:, place]) for item in items)
-    return [float(np.interp(level_time(time, driver, level), time, stored)) for level in levels]
+    return float(np.interp(level_time(time, driver, 0.5), time, stored))
 
 
 def reduce(network, charges):
@@ -155,12 +156,12 @@ def reduce(network, charges):
         recover = {int(node): -solved[row] for row, node in enumerate(eliminated)}
     position = {int(node): place for place, node in enumerate(kept)}
     return System(dense_capacitance, reduced, kept, recover,
-                  {position[node]: list(items) for node, items in charges.items()})
+                  {position[node]: list(items) for node, items in charges.items()}, (conductance, capacitance))
 
 
 def elmore_with_source(network, thevenin, system, indices):
     """Elmore delay from the source to each node, through the drive's effective resistance."""
-    conductance, capacitance = matrices(network)
+    conductance, capacitance = system.matrices
     conductance = conductance.tolil()
     conductance[0, 0] += 1.0 / thevenin.drive.effective_resistance(thevenin.vdd)
     load = np.asarray(capacitance.sum(axis=0)).ravel()

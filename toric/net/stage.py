@@ -1,15 +1,16 @@
 # Stage delay at one corner
 
 import math
-import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from toric.films.table import DATA
 from toric.kit import ROOT
+from toric.liberty import functions
+from toric.liberty.arcs import SideState
 from toric.net import build, ceff, integrate, moments, pimodel, twopole
-from toric.net.driver import NS, PF, driver_arc, liberty_path
+from toric.net.driver import NS, PF, driver_arc, liberty_path, max_transition
 from toric.net.network import NetError
 
 LIBS = ROOT / "libs"
@@ -58,17 +59,20 @@ class StageResult:
 
 
 def side_when(stage):
-    """The when string of the stage's side states, None for the unconditional group."""
+    """The when string of the stage's side states, as the Liberty writes it, None for the unconditional group."""
     if not stage.sides:
         return None
-    return "&".join(pin if value else f"!{pin}" for pin, value in stage.sides.items())
+    try:
+        output, text = functions.function_of(stage.driver)
+    except functions.FunctionError as error:
+        raise NetError(f"{stage.path}: {error}") from None
 
-
-def default_max_transition(path):
-    match = re.search(r"\bdefault_max_transition\s*:\s*([-+0-9.eE]+)\s*;", Path(path).read_text())
-    if not match:
-        raise NetError(f"{path}: no default_max_transition")
-    return float(match.group(1)) * NS
+    # Take the function's pin order, as every written when does, whatever order the stage file gives
+    order = [pin for pin in functions.parse(text).pins if pin in stage.sides]
+    unknown = sorted(set(stage.sides) - set(order))
+    if unknown:
+        raise NetError(f"{stage.path}: {stage.driver} has no side input {', '.join(unknown)}")
+    return SideState(stage.input_pin, output, {pin: bool(stage.sides[pin]) for pin in order}, None).when
 
 
 def compute(stage, corner, libs=LIBS, tables=DATA):
@@ -121,7 +125,7 @@ def compute(stage, corner, libs=LIBS, tables=DATA):
     if total > arc.max_capacitance:
         flags.append(f"max_capacitance {total / PF:.5g} > {arc.max_capacitance / PF:.5g} pF")
     for row in rows:
-        limit = default_max_transition(liberty_path(corner.name, row.cell, libs))
+        limit = max_transition(liberty_path(corner.name, row.cell, libs), row.cell, row.pin) * NS
         if row.toric.slew > limit:
             row.flags.append(f"max_transition {row.toric.slew / NS:.4g} > {limit / NS:.4g} ns")
 

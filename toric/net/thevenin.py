@@ -1,4 +1,4 @@
-# Thevenin ramp source fitted to a Liberty arc
+# The driver's source, fitted to a Liberty arc
 # Dartu, Menezes and Pileggi, "Performance computation for precharacterized CMOS gates with RC loads"
 
 import math
@@ -223,7 +223,7 @@ def fit(arc, slew, load, what="stage", drive=None):
         raise NetError(f"{what}: the table's output slew {output_slew!r} s at {load:.6g} F is not positive")
     key = (id(drive), arc.vdd, delay, output_slew, load)
     if key in FITS:
-        return replace(FITS[key][0], delay=delay, slew=output_slew)
+        return FITS[key][0]
     probe = Thevenin(0.0, 0.0, drive, arc.vdd, load)
 
     # Find the ramp length whose response has the table's slew, then shift it to the table's delay

@@ -6,7 +6,7 @@ Each row compares one sink with the gate's reference, a transistor-level ngspice
 
 ## Held-out set
 
-24 stages of `tests/cases/heldout/`. Toric took 4.97 s for all of them on one core. The gate's reference took 4 ngspice sessions, of which 4 were simulated in this run (the others came from the cache of an identical deck).
+24 stages of `tests/cases/heldout/`. Toric took 5.80 s for all of them on one core. The gate's reference took 4 ngspice sessions, of which 4 were simulated in this run (the others came from the cache of an identical deck).
 
 | Driver | Input edge | Method | Worst delay % | Median delay % | Worst slew % | Median slew % |
 |---|---|---|---|---|---|---|
@@ -117,7 +117,7 @@ Each row compares one sink with the gate's reference, a transistor-level ngspice
 
 ## Tune set
 
-100 stages of `tests/cases/tune/`. Toric took 21.04 s for all of them on one core. The gate's reference took 17 ngspice sessions, of which 17 were simulated in this run (the others came from the cache of an identical deck).
+100 stages of `tests/cases/tune/`. Toric took 21.58 s for all of them on one core. The gate's reference took 17 ngspice sessions, of which 17 were simulated in this run (the others came from the cache of an identical deck).
 
 | Driver | Input edge | Method | Worst delay % | Median delay % | Worst slew % | Median slew % |
 |---|---|---|---|---|---|---|
