@@ -99,7 +99,7 @@ The second review read the plan only. Each case was checked by the shortest run 
      - The plan allowed a wider stage bound, up to 10 %, for a named class of arcs, so a class missing 5 % would pass and stay in the library.
      - high
      - No bound is widened. Every arc and stage figure holds 5 %, and an arc or cell whose model misses is left out of the written library and listed by name with its measured error until it passes.
-     - Built. ``signoff/toric.toml`` sets no ``wider`` key, arcs are judged at 5 % or 2 ps, and both stage rows hold every held-out sink to 5 % with no class key.
+     - Built. ``signoff/toric.toml`` sets no ``wider`` key, arcs are judged at 5 % or 2 ps, and both stage rows hold every held-out sink to 5 % or 2 ps, as arcs are held, with no class key.
 
 Review of the stage design
 --------------------------
