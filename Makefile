@@ -5,7 +5,7 @@ VENV = .venv
 CORNER = tt_025C_1v80
 PAIR = sky130_fd_sc_hd__inv_2 sky130_fd_sc_hdll__inv_2
 
-.PHONY: venv run test libs films cases stage-report stage-speed sample clean
+.PHONY: venv run test libs pairs films cases stage-report stage-speed sample clean
 
 $(VENV)/ready: pyproject.toml
 	rm -rf $(VENV)
@@ -24,9 +24,10 @@ run: venv
 test: venv
 	$(VENV)/bin/python -m pytest -v
 
-# Every cell and corner built so far
+# All twelve drivers at all five corners, then one library per kit library and corner for Yosys
 libs: venv
-	$(VENV)/bin/toric characterize --corner $(CORNER) --cells $(PAIR) --out libs
+	$(VENV)/bin/toric characterize --corner all --cells all --out libs
+	$(VENV)/bin/python -m toric.liberty.merge --libs libs --out build/merged
 
 # Stage cases, and the stage report with every held-out and tune sink against ngspice
 cases: venv
@@ -34,6 +35,10 @@ cases: venv
 
 stage-report: venv
 	$(VENV)/bin/python -m toric.report.stage --corner $(CORNER)
+
+# Largest hd/hdll differences of each pair at every corner
+pairs: venv
+	$(VENV)/bin/python -m toric.report.pairs --libs libs --out reports/pairs.md
 
 # Time per stage of Toric and of the reference
 stage-speed: venv
@@ -44,10 +49,10 @@ films: venv
 	$(VENV)/bin/toric films --out data/films
 	$(VENV)/bin/toric films --report --out data/films
 
-# The sample that CI rebuilds for [[rebuilt]]
+# The sample that CI rebuilds for [[rebuilt]]: the inv_2 pair at every corner, on the grid that they share
 sample: venv
 	rm -rf build/libs build/films
-	$(VENV)/bin/toric characterize --corner $(CORNER) --cells $(PAIR) --out build/libs
+	$(VENV)/bin/toric characterize --corner all --cells $(PAIR) --out build/libs
 	$(VENV)/bin/toric films --process tt --only rnwell --out build/films
 
 clean:

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of Toric was reviewed twice before its parts were built. The first review gave findings R1 to R11, the second gave the cases S1 to S3, and a review of the stage design gave T1 to T6. Building the stage method found U1 to U3. This table keeps each finding with the fix that the design now carries and the test or run that covers it. A finding whose part is not built yet says so, and its rule stands in the reason of that part's row in ``signoff/pending`` until the part lands.
+The plan of Toric was reviewed twice before its parts were built. The first review gave findings R1 to R11, the second gave the cases S1 to S3, and a review of the stage design gave T1 to T6. Building the stage method found U1 to U3, and building the other drivers and corners found U4 to U6. This table keeps each finding with the fix that the design now carries and the test or run that covers it. A finding whose part is not built yet says so, and its rule stands in the reason of that part's row in ``signoff/pending`` until the part lands.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - The stage bench computed tt temperatures while sign-off ran it at ss and ff, an error of about 70 % and 20 %.
      - high
      - Every bench computes at the corner that it is given, with that corner's Liberty and film tables. A row lists only corners whose Liberty is built.
-     - Built for the stage bench. ``toric/verify/stage.py`` takes the corner from SIGNOFF_CORNER, _PROCESS, _VDD and _TEMP and computes with that corner's Liberty and film tables, and both stage rows list ``corners = ["tt_025C_1v80"]`` with the reason, the one corner whose Liberty is built. ``tests/test_verify_stage.py`` fails the bench on each missing or garbled variable.
+     - Built for the stage bench. ``toric/verify/stage.py`` takes the corner from SIGNOFF_CORNER, _PROCESS, _VDD and _TEMP and computes with that corner's Liberty and film tables, or between tt corners with tables interpolated in temperature (``toric/net/models.py``). Both stage rows hold at all five corners, and ``stage_delay_error_75c_pct`` and ``stage_slew_error_75c_pct`` hold the same figures at 75 °C at the three tt corners. ``tests/test_verify_stage.py`` fails the bench on each missing or garbled variable, and ``tests/test_temperature.py`` refuses ss or ff away from their own temperature.
    * - R5
      - One session for all held-out cases makes every case pay for the slowest one, up to an hour on 2 cores.
      - high
@@ -43,8 +43,8 @@ First review
    * - R6
      - ``[[rebuilt]]`` compares a library's list of groups first, so a CI rebuild of inv_2 alone could never equal a committed library of six cells.
      - high
-     - One whole one-cell library per cell and corner. ``[[rebuilt]]`` names the two inv_2 files.
-     - Built. ``[[rebuilt]]`` in every CI run, after ``make sample``.
+     - One whole one-cell library per cell and corner. ``[[rebuilt]]`` names the inv_2 files.
+     - Built. ``[[rebuilt]]`` in every CI run, after ``make sample``, which rebuilds the inv_2 pair at all five corners because a cell's grid is grown over all of them (U4).
    * - R7
      - Films whose model lacks end resistance or stray capacitance give 0/0 in a relative error.
      - medium
@@ -64,7 +64,7 @@ First review
      - A grid grown only to sign-off's 5 % between points leaves nothing of the 5 % stage budget.
      - medium
      - The grid grows until Toric's own check between points (the centres of the diagonal and of the last interval of both axes) is within 1.5 %. Below 40 ps an error is judged against 40 ps, as sign-off judges 5 % or 2 ps.
-     - Built. ``toric characterize`` prints the worst error of each cell's tables. The run of ``make run`` at tt_025C_1v80 grew hd inv_2 to 15 by 23 points (worst 1.121 %) and hdll inv_2 to 15 by 21 (worst 1.035 %).
+     - Built. ``toric characterize`` prints the worst error of each cell's tables, and the check holds at every corner (U4). In the full rebuild of 60 files the worst is 1.497 % (hdll mux2_1 at ff_100C_1v95) and the grids run from 11 by 11 (mux2_1) to 19 by 21 (hd a21oi_1).
    * - R11
      - A net with no resistance makes the pi model 0/0.
      - medium
@@ -134,7 +134,7 @@ The stage sections were reviewed once more after they changed. T1 was run in ngs
      - A held-out case written against the tt load axis leaves the ss table, whose axis ends at a third of the load.
      - high
      - One load axis per cell for all corners, fixed at tt_025C_1v80, and cases bounded by the resulting ``max_capacitance``.
-     - Partly built: cases are bounded by ``max_capacitance`` (``tests/test_stage_cases.py::test_every_stage_builds_within_max_capacitance``). The other corners come with their characterisation.
+     - Built. Every cell has one grid at all five corners (U4), so its ``max_capacitance`` is the same everywhere, and every case is bounded by it (``tests/test_stage_cases.py``). The stage rows pass at ss_n40C_1v44 on the held-out stages.
    * - T5
      - The driver's resistance moves the poles, so a net diagonalised once without it is wrong.
      - medium
@@ -173,3 +173,31 @@ Found while building the stage method
      - high
      - Every Toric run reads the kit's spinit through SPICE_USERINIT_DIR, or the caller's own where it sets the same behaviour, and the cache key includes it. The inv_2 pair was rebuilt; all 60 film tables came out byte-identical.
      - ``tests/test_spice.py::test_runs_read_the_kit_settings`` and the two tests after it.
+
+Found while building the other drivers and corners
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - U4
+     - A grid grown at tt_025C_1v80 and then fixed at the other corners misses 1.5 % between points elsewhere. On the first full build, hd clkbuf_4 reached 1.99 % at ss_n40C_1v44, and hd and hdll inv_2 2.09 % and 2.39 % at ff_100C_1v95. Such a cell could only be left out, while growing each corner's own grid would give the corners different axes, which T4 and the interpolation in temperature forbid.
+     - high
+     - The grid is grown at tt_025C_1v80 and then checked at every corner, and a miss at any corner grows it for all of them. Where a centre misses, the middles of the cell's two edges are simulated too, and only the axis whose own edge misses by more than half as much is split (both where neither does). This took the hd inv_2 grid from 20 by 27 to 16 by 24 points. CI rebuilds the inv_2 pair at all five corners, since its grid depends on all of them.
+     - ``tests/test_characterize.py`` holds the joint growth with a stand-in for ngspice, the split rule on both sides of the half mark, and the point limit just inside and just past. The full rebuild passes 1.5 % in all 60 files, and sign-off's arcs check passes them.
+   * - U5
+     - The reviewers found inv_2's delay linear in temperature to 0.01 % at 75 °C. At 0.35839 ns and 7.0337 fF, the hd inv_2 ``cell_fall`` interpolated linearly between tt_025C_1v80 and tt_125C_1v80 is 68.228 ps, where a direct run at 75 °C gives 67.296 ps (+1.39 %). The delay there runs 71.25, 68.91, 67.91, 67.36, 67.30, 67.71 and 68.53 ps at -40, 0, 25, 50, 75, 100 and 125 °C, so it has its least value near 75 °C. A quadratic through the three tt corners gives 67.35 ps there (+0.08 %, worked by hand from the same runs).
+     - medium
+     - Not changed. The design interpolates linearly between the two nearest tt corners, and the error adds to the stage figures at 75 °C, which hold 5 % with it. The point stands in ``signoff/pending`` as ``misses:temperature:inv_2-75C``.
+     - ``tests/test_temperature.py::test_interpolated_entry_against_ngspice``: the middle grid point passes 1 % (+0.39 % delay, -0.46 % slew) and the point above is a listed miss.
+   * - U6
+     - The budget of a full rebuild (about 22,000 transients, 5 to 14 minutes on 8 cores) assumed grids of 8 by 8. Grids that hold 1.5 % between points at all five corners took 98,602 transients and 60 DC sessions in 939 s on 8 cores with an empty cache.
+     - medium
+     - Each point's largest time step stays a fiftieth of the shorter of the input ramp and the output window, but never below a fiftieth of a 25th of the longer one, which cut the steps of the grid's far corners two to four times and moved no value by more than 0.03 % or 0.001 ps at the 32 points tried. Sessions hold 40 points, and cells run side by side on one pool. The rebuild still misses 10 minutes and stands in ``signoff/pending`` as ``misses:libs:rebuild-time``.
+     - ``tests/test_characterize.py::test_max_step_follows_the_shorter_time_with_a_floor_from_the_longer``; the summary of ``make libs``.

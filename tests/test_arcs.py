@@ -6,8 +6,11 @@ import re
 import numpy as np
 import pytest
 
+from toric import kit
 from toric.liberty.arcs import enumerate_arcs, slowest
+from toric.liberty.characterize import CellResult
 from toric.liberty.functions import BASE_FUNCTIONS, FunctionError, function_of, parse
+from toric.liberty.writer import liberty_text
 
 EXPECTED = {
     "inv_2": lambda v: not v["A"],
@@ -193,3 +196,268 @@ def test_slowest_rejects_nan():
     second["cell_fall"][1, 2] = np.nan
     with pytest.raises(ValueError, match="NaN"):
         slowest([first, second])
+
+
+# Conditional groups as the writer prints them, checked against the function
+
+WRITTEN_GROUPS = {
+    "mux2_1": [
+        ("A0", "positive_unate", "!S&!A1", "S==1'b0&&A1==1'b0"),
+        ("A0", "positive_unate", "!S&A1", "S==1'b0&&A1==1'b1"),
+        ("S", "positive_unate", "!A0&A1", "A0==1'b0&&A1==1'b1"),
+        ("S", "negative_unate", "A0&!A1", "A0==1'b1&&A1==1'b0"),
+        ("A1", "positive_unate", "!A0&S", "A0==1'b0&&S==1'b1"),
+        ("A1", "positive_unate", "A0&S", "A0==1'b1&&S==1'b1"),
+    ],
+    "a21oi_1": [
+        ("A1", "negative_unate", "A2&!B1", "A2==1'b1&&B1==1'b0"),
+        ("A2", "negative_unate", "A1&!B1", "A1==1'b1&&B1==1'b0"),
+        ("B1", "negative_unate", "!A1&!A2", "A1==1'b0&&A2==1'b0"),
+        ("B1", "negative_unate", "!A1&A2", "A1==1'b0&&A2==1'b1"),
+        ("B1", "negative_unate", "A1&!A2", "A1==1'b1&&A2==1'b0"),
+    ],
+}
+PINS = {"mux2_1": ("A0", "A1", "S"), "a21oi_1": ("A1", "A2", "B1")}
+UNCONDITIONAL_SENSE = {
+    "mux2_1": {"A0": "positive_unate", "S": "non_unate", "A1": "positive_unate"},
+    "a21oi_1": {"A1": "negative_unate", "A2": "negative_unate", "B1": "negative_unate"},
+}
+WHEN_TERM = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)")
+SDF_TERM = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)==1'b([01])")
+
+
+def parse_when(text):
+    values = {}
+    for term in text.split("&"):
+        match = WHEN_TERM.fullmatch(term)
+        if not match or match.group(2) in values:
+            raise ValueError(f"garbled when {text!r} at {term!r}")
+        values[match.group(2)] = not match.group(1)
+    return values
+
+
+def parse_sdf_cond(text):
+    values = {}
+    for term in text.split("&&"):
+        match = SDF_TERM.fullmatch(term)
+        if not match or match.group(1) in values:
+            raise ValueError(f"garbled sdf_cond {text!r} at {term!r}")
+        values[match.group(1)] = match.group(2) == "1"
+    return values
+
+
+@pytest.mark.parametrize("text", ["", "A&", "A&&B", "!!A", "A|B", "A&!A", "A & B"])
+def test_parse_when_rejects_garbled(text):
+    with pytest.raises(ValueError, match="garbled when"):
+        parse_when(text)
+
+
+@pytest.mark.parametrize("text", ["", "A==1'b1&", "A==1'b2", "A==1&&B==0", "A==1'b1&B==1'b0", "A==1'b0&&A==1'b1"])
+def test_parse_sdf_cond_rejects_garbled(text):
+    with pytest.raises(ValueError, match="garbled sdf_cond"):
+        parse_sdf_cond(text)
+
+
+def written_result(cell):
+    """A result for one cell with made-up tables, enough for the writer to print every group."""
+    output, function = function_of(cell)
+    cell_arcs = enumerate_arcs(output, function)
+    slews, loads = [0.01, 0.1, 1.5], [0.0, 0.01, 0.2]
+    grid = np.add.outer(np.array(slews), np.array(loads)) + 0.01
+    states = {(arc.pin, index): {kind: grid * (index + 1) for kind in KINDS}
+              for arc in cell_arcs for index in range(len(arc.states))}
+    unconditional = {arc.pin: slowest([states[(arc.pin, index)] for index in range(len(arc.states))])
+                     for arc in cell_arcs}
+    capacitance = {arc.pin: {"rise": 0.002, "fall": 0.0021} for arc in cell_arcs}
+    return CellResult(cell=cell, corner=kit.corner("tt_025C_1v80"), output=output, function=function,
+                      arcs=cell_arcs, slews=slews, loads=loads, tables=states, unconditional=unconditional,
+                      capacitance=capacitance, between={"any": 0.5}, area=1.0)
+
+
+def written_groups(text):
+    """Each timing group's related pin, sense, when and sdf_cond, read from the Liberty text."""
+    groups = []
+    for body in text.split("timing () {")[1:]:
+        fields = dict(re.findall(r'^\s*(related_pin|timing_sense|when|sdf_cond) : "([^"]*)";', body, re.M))
+        groups.append((fields["related_pin"], fields["timing_sense"], fields.get("when"), fields.get("sdf_cond")))
+    return groups
+
+
+def sensitises(base, pin, sides):
+    """The output at the input's 0 and 1 with the side pins held."""
+    expected = EXPECTED[base]
+    return expected({**sides, pin: False}), expected({**sides, pin: True})
+
+
+CONDITIONAL_CELLS = [f"{library}__{base}" for library in ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
+                     for base in WRITTEN_GROUPS]
+
+
+@pytest.mark.parametrize("cell", CONDITIONAL_CELLS)
+def test_written_conditions_match_the_list(cell):
+    base = cell.partition("__")[2]
+    groups = written_groups(liberty_text(written_result(cell), "test"))
+    print(f"{cell}: {len(groups)} timing groups written")
+
+    # Conditional groups exactly as listed, in order
+    assert [group for group in groups if group[2] is not None] == WRITTEN_GROUPS[base]
+
+    # One unconditional group per arc, ahead of its states
+    expected = []
+    for pin, sense in UNCONDITIONAL_SENSE[base].items():
+        expected.append((pin, sense, None, None))
+        expected += [group for group in WRITTEN_GROUPS[base] if group[0] == pin]
+    assert groups == expected
+
+
+@pytest.mark.parametrize("base", sorted(WRITTEN_GROUPS))
+def test_listed_conditions_sensitise_the_function(base):
+    for pin, sense, when, sdf_cond in WRITTEN_GROUPS[base]:
+        sides = parse_when(when)
+        assert parse_sdf_cond(sdf_cond) == sides, f"{pin}: {when!r} and {sdf_cond!r} disagree"
+
+        # Every side pin held, the input itself free
+        assert set(sides) == set(PINS[base]) - {pin}
+
+        # Output moves with the input, in the group's sense
+        low, high = sensitises(base, pin, sides)
+        assert low != high, f"{base} {pin} under {when!r} does not switch"
+        if sense == "positive_unate":
+            assert (low, high) == (False, True), f"{base} {pin} under {when!r} is not positive"
+        else:
+            assert sense == "negative_unate"
+            assert (low, high) == (True, False), f"{base} {pin} under {when!r} is not negative"
+
+        # Both polarities agree with the parsed text function too
+        function = parse(BASE_FUNCTIONS[base][1])
+        assert (function.evaluate({**sides, pin: False}), function.evaluate({**sides, pin: True})) == (low, high)
+
+
+@pytest.mark.parametrize("base", sorted(WRITTEN_GROUPS))
+def test_unlisted_states_do_not_sensitise(base):
+    unlisted = 0
+    for pin in PINS[base]:
+        listed = [parse_when(when) for group_pin, _, when, _ in WRITTEN_GROUPS[base] if group_pin == pin]
+        others = [name for name in PINS[base] if name != pin]
+
+        # Every other side state holds the output
+        for sides in truth_table(others):
+            if sides in listed:
+                continue
+            low, high = sensitises(base, pin, sides)
+            assert low == high, f"{base} {pin} switches under unlisted state {sides}"
+            unlisted += 1
+    print(f"{base}: {unlisted} unlisted side states hold the output")
+    assert unlisted == {"mux2_1": 6, "a21oi_1": 7}[base]
+
+
+def test_mux2_select_groups_one_per_state():
+    select = [group for group in WRITTEN_GROUPS["mux2_1"] if group[0] == "S"]
+    assert [sense for _, sense, _, _ in select] == ["positive_unate", "negative_unate"]
+    assert UNCONDITIONAL_SENSE["mux2_1"]["S"] == "non_unate"
+
+
+def test_a21oi_b1_has_three_states():
+    assert len([group for group in WRITTEN_GROUPS["a21oi_1"] if group[0] == "B1"]) == 3
+
+
+# Slowest of three side states (a21oi_1 B1)
+
+def three_states():
+    """Three states whose tables differ everywhere, each the slowest somewhere in every kind."""
+    base = np.array([[1.0, 2.0, 3.0, 4.0], [5.0, 6.0, 7.0, 8.0], [9.0, 10.0, 11.0, 12.0]])
+    bumps = [
+        np.array([[0.9, 0.0, 0.3, 0.6], [0.0, 0.6, 0.9, 0.3], [0.3, 0.9, 0.0, 0.6]]),
+        np.array([[0.3, 0.9, 0.0, 0.3], [0.6, 0.0, 0.3, 0.9], [0.9, 0.3, 0.6, 0.0]]),
+        np.array([[0.6, 0.3, 0.9, 0.0], [0.9, 0.3, 0.6, 0.0], [0.0, 0.6, 0.3, 0.9]]),
+    ]
+    return [{kind: base * (position + 1) + bump * (position + 1) for position, kind in enumerate(KINDS)}
+            for bump in bumps]
+
+
+B1_SLOWEST_CELL_RISE = [[1.9, 2.9, 3.9, 4.6], [5.9, 6.6, 7.9, 8.9], [9.9, 10.9, 11.6, 12.9]]
+
+
+def test_three_states_cross():
+    states = three_states()
+    for kind in KINDS:
+        stack = np.stack([state[kind] for state in states])
+        # Three different values at every point
+        assert all(len(set(stack[:, i, j])) == 3 for i in range(3) for j in range(4))
+        # Each state the slowest somewhere
+        assert set(np.argmax(stack, axis=0).ravel()) == {0, 1, 2}
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_slowest_of_three_in_every_order(order):
+    states = [three_states()[index] for index in order]
+    result = slowest(states)
+    assert set(result) == set(KINDS)
+    np.testing.assert_allclose(result["cell_rise"], B1_SLOWEST_CELL_RISE, rtol=0, atol=1e-12)
+    for position, kind in enumerate(KINDS):
+        expected = np.maximum(np.maximum(states[0][kind], states[1][kind]), states[2][kind])
+        assert np.array_equal(result[kind], expected)
+        np.testing.assert_allclose(result[kind], np.array(B1_SLOWEST_CELL_RISE) * (position + 1), atol=1e-12)
+
+
+def test_slowest_leaves_its_input_alone():
+    states = three_states()
+    before = [{kind: table.copy() for kind, table in state.items()} for state in states]
+    slowest(states)
+    for state, kept in zip(states, before):
+        assert all(np.array_equal(state[kind], kept[kind]) for kind in KINDS)
+
+
+@pytest.mark.parametrize("index", range(3))
+def test_slowest_of_three_rejects_nan(index):
+    states = three_states()
+    states[index]["rise_transition"][2, 3] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        slowest(states)
+
+
+@pytest.mark.parametrize("index", range(3))
+def test_slowest_of_three_rejects_shape_mismatch(index):
+    states = three_states()
+    states[index]["cell_fall"] = states[index]["cell_fall"][:, :3]
+    with pytest.raises(ValueError, match="shape"):
+        slowest(states)
+
+
+def test_slowest_of_three_rejects_one_dimensional_tables():
+    states = [{kind: table[0] for kind, table in state.items()} for state in three_states()]
+    with pytest.raises(ValueError, match="2-D"):
+        slowest(states)
+
+
+@pytest.mark.parametrize("index", range(3))
+def test_slowest_of_three_rejects_missing_kind(index):
+    states = three_states()
+    del states[index]["cell_rise"]
+    with pytest.raises(ValueError, match="cell_rise"):
+        slowest(states)
+
+
+def test_slowest_of_three_rejects_extra_kind():
+    states = three_states()
+    states[1]["rise_power"] = states[1]["cell_rise"]
+    with pytest.raises(ValueError, match="rise_power"):
+        slowest(states)
+
+
+def test_slowest_of_three_rejects_empty_state_and_list():
+    states = three_states()
+    states[2] = {}
+    with pytest.raises(ValueError, match="missing"):
+        slowest(states)
+    with pytest.raises(ValueError, match="no side states"):
+        slowest([])
+
+
+def test_slowest_refuses_infinity_in_any_state():
+    good = {"cell_rise": np.ones((2, 2)), "rise_transition": np.ones((2, 2))}
+    for position in range(3):
+        states = [dict(good) for _ in range(3)]
+        states[position] = {**good, "cell_rise": np.array([[1.0, np.inf], [1.0, 1.0]])}
+        with pytest.raises(ValueError, match="infinity"):
+            slowest(states)

@@ -194,3 +194,134 @@ def test_load_axis_needs_a_largest_load_past_the_first():
 def test_midpoint_is_arithmetic_next_to_zero_and_geometric_elsewhere():
     assert characterize.midpoint(0.0, 0.0005) == 0.00025
     assert characterize.midpoint(0.001, 0.004) == 0.002
+
+
+# One grid for every corner
+
+def test_grow_adds_a_point_in_each_interval_to_split():
+    slews = [0.01, 0.04, 0.16]
+    loads = [0.0, 0.001, 0.004]
+    grown_slews, grown_loads = characterize.grow(slews, loads, {("slew", 1), ("load", 0), ("slew", 0), ("load", 1)})
+    assert grown_slews == [0.01, 0.02, 0.04, 0.08, 0.16]
+    assert grown_loads == [0.0, 0.0005, 0.001, 0.002, 0.004]
+
+    # one axis alone
+    assert characterize.grow(slews, loads, {("load", 1)}) == (slews, [0.0, 0.001, 0.002, 0.004])
+    assert characterize.grow(slews, loads, {("slew", 1)}) == ([0.01, 0.04, 0.08, 0.16], loads)
+
+
+def test_grow_stops_just_past_the_point_limit():
+    limit = characterize.MAX_GRID_POINTS
+    loads = [0.0] + characterize.geometric(0.001, 1.0, limit - 2)
+    slews = characterize.geometric(0.01, 1.5, 8)
+    assert len(characterize.grow(slews, loads, {("load", 0)})[1]) == limit
+    assert characterize.grow(slews, loads, {("load", 0), ("load", 1)}) is None
+
+
+@pytest.mark.parametrize("slews, loads, problem", [
+    ([0.01] * 8, [0.0] + characterize.geometric(0.001, 1.0, 7), "rising"),
+    (characterize.geometric(0.01, 1.5, 8), characterize.geometric(0.001, 1.0, 8), "zero load"),
+    (characterize.geometric(0.01, 1.5, 7), [0.0] + characterize.geometric(0.001, 1.0, 7), "rising"),
+    ([0.0] + characterize.geometric(0.01, 1.5, 7), [0.0] + characterize.geometric(0.001, 1.0, 7), "begins at 0"),
+])
+def test_a_given_grid_that_the_characteriser_could_not_grow_fails(slews, loads, problem):
+    with pytest.raises(ValueError, match=problem):
+        characterize.check_axes("sky130_fd_sc_hd__inv_2", slews, loads)
+
+
+def test_axes_of_reads_the_one_grid_of_a_committed_file():
+    slews, loads = characterize.axes_of(COMMITTED / f"{HD_INV}.lib", HD_INV)
+    assert loads[0] == 0.0 and slews == sorted(slews) and loads == sorted(loads)
+    table = read_library(COMMITTED / f"{HD_INV}.lib").cell(HD_INV).timing("Y", "A").cell_fall
+    assert list(table.index_1) == slews and list(table.index_2) == loads
+
+
+def test_axes_of_refuses_a_file_with_two_grids(tmp_path):
+    text = (COMMITTED / f"{HD_INV}.lib").read_text()
+    # shift one table's load axis so the file holds two grids
+    first = text.index("index_2 (", text.index("cell_fall ("))
+    end = text.index(");", first)
+    values = [float(value) for value in text[first + len("index_2 (") + 1:end - 1].split(",")]
+    shifted = ", ".join(f"{value * 1.01:.7g}" for value in values)
+    broken = tmp_path / f"{HD_INV}.lib"
+    broken.write_text(text[:first] + f'index_2 ("{shifted}"' + text[end:])
+    with pytest.raises(ValueError, match="2 different grids"):
+        characterize.axes_of(broken, HD_INV)
+
+
+class FakeCharacterizer:
+    """Stands in for ngspice: a corner misses between points while its grid lacks a load."""
+
+    needs = {"ss_n40C_1v44": characterize.midpoint(0.0005, 0.001)}
+    calls = []
+
+    def __init__(self, corner, pool=None, build=None):
+        self.corner = corner
+
+    def characterize(self, cell, axes=None):
+        from types import SimpleNamespace
+
+        slews, loads = axes or ([0.01, 0.1, 1.5], [0.0, 0.0005, 0.001, 0.3])
+        FakeCharacterizer.calls.append((self.corner.name, tuple(loads)))
+        need = self.needs.get(self.corner.name)
+        failing = frozenset({("load", 1)}) if need is not None and need not in loads else frozenset()
+        return SimpleNamespace(corner=self.corner, cell=cell, slews=slews, loads=loads, failing=failing,
+                               met=not failing, arcs=[], between={"A": 0.0}, worst_between=0.0, transients=0,
+                               dc_sessions=0, seconds=0.0, drive={})
+
+
+def test_a_miss_at_one_corner_grows_the_grid_of_every_corner(monkeypatch, tmp_path, capsys):
+    from toric.liberty import drive, writer
+
+    written = {}
+    monkeypatch.setattr(characterize, "Characterizer", FakeCharacterizer)
+    monkeypatch.setattr(writer, "write_liberty", lambda result, out, command: written.setdefault(
+        result.corner.name, (tuple(result.loads), command)) and tmp_path / result.corner.name)
+    monkeypatch.setattr(drive, "write_drive", lambda result, out, command: None)
+    monkeypatch.setattr(cli, "Pool", lambda *args, **kwargs: type("P", (), {"jobs": 1, "close": lambda self: None})())
+    FakeCharacterizer.calls = []
+    assert cli.main(["characterize", "--corner", "ss_n40C_1v44", CORNER, "--cells", HD_INV,
+                     "--out", str(tmp_path), "--quiet"]) == 0
+    assert "misses at ss_n40C_1v44" in capsys.readouterr().err
+    grown = (0.0, 0.0005, 0.00070711, 0.001, 0.3)
+    assert written == {CORNER: (grown, f"toric characterize --corner {CORNER} ss_n40C_1v44 --cells {HD_INV}"),
+                       "ss_n40C_1v44": (grown, f"toric characterize --corner {CORNER} ss_n40C_1v44 --cells {HD_INV}")}
+    # the axis corner ran first, then both corners on the first grid, then both on the grown one
+    assert [name for name, _ in FakeCharacterizer.calls] == [CORNER, CORNER, "ss_n40C_1v44", CORNER, "ss_n40C_1v44"]
+
+
+def test_max_step_follows_the_shorter_time_with_a_floor_from_the_longer():
+    # a fiftieth of the shorter, in either order
+    assert characterize.max_step(100e-12, 200e-12) == pytest.approx(2e-12)
+    assert characterize.max_step(200e-12, 100e-12) == pytest.approx(2e-12)
+    # a 25th of the longer takes over once it is the larger, in either order
+    assert characterize.max_step(10e-12, 2500e-12) == pytest.approx(2e-12)
+    assert characterize.max_step(2500e-12, 10e-12) == pytest.approx(2e-12)
+    # and 0.05 ps is the least
+    assert characterize.max_step(1e-12, 1e-12) == pytest.approx(5e-14)
+
+
+@pytest.mark.parametrize("along_slew, along_load, expected", [
+    (1.2, 0.3, {("slew", 2)}),
+    (0.3, 1.2, {("load", 5)}),
+    (1.05, 1.1, {("slew", 2), ("load", 5)}),
+    (1.0, 1.1, {("load", 5)}),
+    (0.5, 0.5, {("slew", 2), ("load", 5)}),
+    (1.01, 0.99, {("slew", 2)}),
+    (0.99, 1.01, {("load", 5)}),
+])
+def test_an_axis_splits_where_its_own_edge_misses(along_slew, along_load, expected):
+    # the centre misses by 2 %, so an edge counts above 1 %
+    slews = characterize.geometric(0.01, 1.5, 8)
+    loads = [0.0] + characterize.geometric(0.0005, 0.3, 7)
+    edge_slew = (characterize.centre(slews, loads, 2, 5)[0], loads[5])
+    edge_load = (slews[2], characterize.centre(slews, loads, 2, 5)[1])
+    found = {edge_slew: along_slew, edge_load: along_load}
+    characterizer = object.__new__(characterize.Characterizer)
+    characterizer.simulate = lambda requests, label: None
+    characterizer.corner = kit.load_corners()[CORNER]
+    characterizer._estimate = lambda estimates, job, load: 0.1
+    characterizer._point_errors = lambda arcs, jobs, slews, loads, tables, unconditional, s, c: {"A": found[(s, c)]}
+    job = type("Job", (), {"cell": HD_INV})()
+    splits = characterizer._splits([], [job], {}, slews, loads, {}, {}, {(2, 5): 2.0})
+    assert splits == expected

@@ -460,10 +460,10 @@ def test_port_that_is_no_pin_fails():
 def test_command_writes_the_drive_file_only_beside_a_written_liberty(tmp_path, monkeypatch, capsys):
     surfaces = {("A", ""): model_surface(2.18e-4, 5.26e-4)}
 
-    def fake_characterize(self, cell):
+    def fake_characterize(self, cell, axes=None):
         return SimpleNamespace(cell=cell, corner=self.corner, arcs=[], slews=[0.1], loads=[0.1], worst_between=0.5,
                                between={}, transients=0, dc_sessions=1, seconds=0.0, drive=surfaces,
-                               met=cell == HD_INV)
+                               met=cell == HD_INV, failing=frozenset())
 
     def fake_liberty(result, folder, command):
         path = Path(folder) / result.corner.name / f"{result.cell}.lib"
@@ -485,7 +485,7 @@ def test_command_writes_the_drive_file_only_beside_a_written_liberty(tmp_path, m
     assert sorted(path.name for path in folder.iterdir()) == [f"{cells[0]}.drive.csv", f"{cells[0]}.lib"]
     assert "pin A, no side inputs" in out and "0.2180" in out and "-0.5260" in out and "DC sessions" in out
     written = (folder / f"{cells[0]}.drive.csv").read_text()
-    assert f"# Command: toric characterize --corner {CORNER} --cells {' '.join(cells)}" in written
+    assert f"# Command: toric characterize --corner {CORNER} --cells {cells[0]}" in written
 
 
 # Second source

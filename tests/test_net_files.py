@@ -447,10 +447,12 @@ def test_sink_without_liberty(tmp_path, old, new, words):
                    folders=[tmp_path])
 
 
-def test_sink_at_unbuilt_corner():
+def test_sink_at_unbuilt_corner(tmp_path):
+    # a libs folder that holds the driver's corner but not the sinks' files
     stage = read_stage(FIXTURES / "mixed.toml")
-    expect_failure(lambda stage: stage_network(stage, "tt", "tt_125C_1v80", 25.0, "rise", LIBS), stage, stage.path,
-                   None, "has no Liberty at tt_125C_1v80")
+    (tmp_path / CORNER).mkdir()
+    expect_failure(lambda stage: stage_network(stage, "tt", CORNER, 25.0, "rise", tmp_path), stage, stage.path,
+                   None, f"has no Liberty at {CORNER}")
 
 
 def test_sink_edge_fault():

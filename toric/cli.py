@@ -3,23 +3,29 @@
 import argparse
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from toric import kit
 from toric.spice import runner
 from toric.films.table import DATA, TableError
+from toric.liberty.netlist import NetlistError
 from toric.spice.pool import Pool, default_jobs
 
 FIRST_PAIR = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2"]
 
 
 def characterize(arguments):
-    from toric.liberty.characterize import Characterizer
+    from toric.liberty.characterize import AXIS_CORNER, Characterizer, axes_of, grow
     from toric.liberty.drive import describe, write_drive
     from toric.liberty.functions import FunctionError, function_of
     from toric.liberty.writer import write_liberty
 
     known = kit.load_corners()
+    if arguments.corner == ["all"]:
+        arguments.corner = list(known)
+    if arguments.cells == ["all"]:
+        arguments.cells = kit.load_cells()
     for name in arguments.corner:
         if name not in known:
             raise kit.KitError(f"unknown corner {name!r}; the limits file has {', '.join(known)}")
@@ -28,22 +34,67 @@ def characterize(arguments):
 
     build = Path(arguments.build)
     pool = Pool(arguments.jobs, build=build, quiet=arguments.quiet)
-    command = "toric characterize --corner {} --cells {}".format(
-        " ".join(arguments.corner), " ".join(arguments.cells))
-    rows = []
     started = time.monotonic()
+    # Run the cells side by side on the one pool. Every corner of a cell shares the grid that the axis
+    # corner grows, and a miss between points at any corner grows it for all of them, so the tables
+    # interpolate in temperature point by point; a run without the axis corner reads its grid from
+    # the axis corner's file
+    order = sorted(dict.fromkeys(arguments.corner), key=lambda name: name != AXIS_CORNER)
+    characterizers = {name: Characterizer(known[name], pool=pool, build=build) for name in order}
+    corners_text = "all" if set(order) == set(known) else " ".join(order)
+
+    def one_cell(cell):
+        # count every round of a corner, not only the last
+        spent = {name: [0, 0, 0.0] for name in order}
+
+        def run(name, axes=None):
+            result = characterizers[name].characterize(cell, axes)
+            for index, value in enumerate((result.transients, result.dc_sessions, result.seconds)):
+                spent[name][index] += value
+            return result
+
+        if AXIS_CORNER in order:
+            first = run(AXIS_CORNER)
+            axes = (first.slews, first.loads)
+        else:
+            source = Path(arguments.out) / AXIS_CORNER / f"{cell}.lib"
+            if not source.is_file():
+                raise kit.KitError(f"{cell} takes its grid from {source}, which does not exist; "
+                                   f"characterise {AXIS_CORNER} first")
+            axes = axes_of(source, cell)
+        while True:
+            results = [run(name, axes) for name in order]
+            failing = set().union(*(result.failing for result in results))
+            if not failing or AXIS_CORNER not in order:
+                break
+            grown = grow(*axes, failing)
+            if grown is None:
+                break
+            missed = ", ".join(result.corner.name for result in results if result.failing)
+            print(f"  {cell}: the check between points misses at {missed}; the grid grows for every corner",
+                  file=sys.stderr, flush=True)
+            axes = grown
+
+        done = []
+        for result in results:
+            result.transients, result.dc_sessions, result.seconds = spent[result.corner.name]
+            path = None
+            if result.met:
+                # name the command that rebuilds this one cell
+                command = f"toric characterize --corner {corners_text} --cells {cell}"
+                path = write_liberty(result, arguments.out, command)
+                write_drive(result, arguments.out, command)
+            done.append((result, path))
+        return done
+
+    rows = []
     try:
-        for name in arguments.corner:
-            characterizer = Characterizer(known[name], pool=pool, build=build)
-            for cell in arguments.cells:
-                result = characterizer.characterize(cell)
-                path = None
-                if result.met:
-                    path = write_liberty(result, arguments.out, command)
-                    write_drive(result, arguments.out, command)
-                rows.append((result, path))
+        with ThreadPoolExecutor(max_workers=len(arguments.cells)) as cells:
+            for done in cells.map(one_cell, arguments.cells):
+                rows += done
     finally:
         pool.close()
+    rows.sort(key=lambda row: order.index(row[0].corner.name))
 
     # print the summary table
     print(f"{'cell':28} {'corner':14} {'arcs':>4} {'states':>6} {'grid':>7} {'between %':>9} "
@@ -148,6 +199,8 @@ def stage(arguments):
     if arguments.corner not in known:
         raise kit.KitError(f"unknown corner {arguments.corner!r}; the limits file has {', '.join(known)}")
     corner = known[arguments.corner]
+    if arguments.temp is not None:
+        corner = kit.Corner(corner.name, corner.process, corner.vdd, arguments.temp)
 
     # Read and compute every stage before any simulation
     stages = [read_stage(path) for path in arguments.stages]
@@ -189,6 +242,10 @@ def print_stage(result, values=None):
           f"{result.driver.delay * ps:.2f} ps, slew {result.driver.slew * ps:.2f} ps; source ramp "
           f"{source.ramp * ps:.2f} ps from {source.t0 * ps:.2f} ps into the cell's own output current surface; "
           f"net integrated in time")
+    if result.models is not None:
+        print(f"  driver and sink tables: {result.models_label} (weights {result.models.weights_text})")
+    if result.extrapolated:
+        print(f"  flag: EXTRAPOLATION of the models at {result.temperature:g} C")
     for flag in result.flags:
         print(f"  flag: {flag}")
     heading = (f"  {'sink':8} {'cell/pin':28} {'edge':4} {'toric d':>9} {'toric s':>9} {'2pole d':>9} {'2pole s':>9} "
@@ -218,8 +275,10 @@ def build_parser():
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("characterize", help="characterise drivers into one Liberty file per cell and corner")
-    command.add_argument("--cells", nargs="+", default=FIRST_PAIR, help="full kit cell names")
-    command.add_argument("--corner", nargs="+", default=["tt_025C_1v80"], help="corner names of the limits file")
+    command.add_argument("--cells", nargs="+", default=FIRST_PAIR,
+                         help="full kit cell names, or all for the limits file's twelve")
+    command.add_argument("--corner", nargs="+", default=["tt_025C_1v80"],
+                         help="corner names of the limits file, or all")
     command.add_argument("--out", default="libs", help="folder that receives CORNER/CELL.lib")
     command.add_argument("--build", default=str(runner.BUILD), help="run folders, cache and netlists")
     command.add_argument("--jobs", type=int, default=default_jobs(), help="ngspice runs at once")
@@ -242,6 +301,8 @@ def build_parser():
     command = commands.add_parser("stage", help="delay and slew at every sink of a stage (use case 1)")
     command.add_argument("stages", nargs="+", help="stage files (TOML)")
     command.add_argument("--corner", default="tt_025C_1v80", help="corner of the limits file")
+    command.add_argument("--temp", type=float,
+                         help="temperature in C, default the corner's own; tt tables are interpolated between corners")
     command.add_argument("--check", action="store_true", help="also run both ngspice references and print the errors")
     command.add_argument("--libs", default=str(kit.ROOT / "libs"), help="folder of CORNER/CELL.lib")
     command.add_argument("--tables", default=str(DATA), help="folder of the film tables")
@@ -256,7 +317,7 @@ def main(argv=None):
     arguments = build_parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (kit.KitError, runner.SpiceError, ValueError, KeyError, TableError) as error:
+    except (kit.KitError, runner.SpiceError, NetlistError, ValueError, KeyError, TableError) as error:
         # NetError is a ValueError, so a bad net or stage lands here with its file and line
         print(f"toric: error: {error}", file=sys.stderr)
         return 1

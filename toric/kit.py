@@ -84,3 +84,12 @@ def corner(name, path=LIMITS):
     if name not in corners:
         raise KitError(f"unknown corner {name!r}; {path.name} has {', '.join(corners)}")
     return corners[name]
+
+
+def load_cells(path=LIMITS):
+    """The drivers that the limits file's [library] lists, in its order."""
+    with open(path, "rb") as handle:
+        cells = tomllib.load(handle).get("library", {}).get("cells", [])
+    if not cells:
+        raise KitError(f"{path} lists no cell under [library]")
+    return list(cells)

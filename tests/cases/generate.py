@@ -6,16 +6,22 @@
 Run it from the project's root with .venv/bin/python tests/cases/generate.py. The seeds are fixed, so a
 rerun writes the same files. Element values are chosen at tt and 25 C from the committed film and wire
 tables, and every case's total capacitance, sink pins included, stays within its driver's max_capacitance.
+Each folder holds two sets: the inv_2 pair's first cases (t and h) and the cases of the other ten drivers
+(u and g), whose sinks load any input pin of the twelve cells.
 """
 
 import random
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from toric.films import catalog
 from toric.films.table import film_strip, load_tables, mim_plate, wire_segment
 from toric.kit import ROOT
-from toric.net.driver import driver_arc, liberty_path, pin_capacitance
+from toric.liberty.arcs import enumerate_arcs
+from toric.liberty.functions import function_of, parse
+from toric.net.driver import NS, driver_arc, liberty_path, pin_capacitance
+from toric.net.network import NetError
 
 HERE = Path(__file__).resolve().parent
 CORNER = "tt_025C_1v80"
@@ -27,6 +33,7 @@ SETS = {
 }
 DRIVERS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2")
 SINK_PINS = (("sky130_fd_sc_hd__inv_2", "A"), ("sky130_fd_sc_hdll__inv_2", "A"))
+EDGES = ("rise", "fall")
 RESISTANCE = (50.0, 30000.0)
 FIRST_CAPACITANCE = 5e-15
 LARGE_RESISTANCE = 10000.0
@@ -45,6 +52,45 @@ DRAWN_AGAINST = {
     "sky130_fd_sc_hdll__inv_2": {"max_capacitance": 0.306, "A": 0.004500399},
 }
 PF = 1e-12
+LONE_LOAD = 50e-15
+
+# Sets of the ten drivers beyond the inv_2 pair, written beside the first two. Each driver gets one
+# stage per plan, the plans turned by one place from driver to driver. The held-out set starts each
+# driver on the other input edge, so that between them the sets give the states both edges.
+CELL_SETS = {
+    # name: (folder, seed, file prefix, film of the lone sink behind 30 kOhm, first input edge, plans of each driver)
+    "tune_cells": ("tune", 40613, "u", "res_high_po", "rise",
+                   ("lone", "straight", "mesh", "far", "tree", "far", "straight", "tree")),
+    "heldout_cells": ("heldout", 88271, "g", "rnwell", "fall", ("lone", "straight", "mesh", "far")),
+}
+CELL_DRIVERS = tuple(f"sky130_fd_sc_{library}__{base}"
+                     for base in ("buf_8", "clkbuf_4", "nand3_1", "mux2_1", "a21oi_1") for library in ("hd", "hdll"))
+CELLS = DRIVERS + CELL_DRIVERS
+CELL_SINK_PINS = tuple((cell, pin) for cell in CELLS for pin in parse(function_of(cell)[1]).pins)
+# A strong driver's lone sink load and least capacitor as shares of its max_capacitance, where these
+# come to more than 50 fF and 5 fF (buf_8 and clkbuf_4)
+LONE_SHARE = 1 / 6
+LEAST_SHARE = 1 / 60
+# Share of the free capacitance that one resistor's own may take, so that wide films leave room for capacitors
+FILM_SHARE = 0.25
+
+# The Liberty values that the u and g sets were drawn against, in pF as above, from the characterisation
+# of all twelve cells at tt_025C_1v80 that was current when the sets were first written.
+CELLS_DRAWN_AGAINST = {
+    "sky130_fd_sc_hd__inv_2": {"max_capacitance": 0.2849, "A": 0.004105915},
+    "sky130_fd_sc_hdll__inv_2": {"max_capacitance": 0.3078, "A": 0.004504073},
+    "sky130_fd_sc_hd__buf_8": {"max_capacitance": 1.138, "A": 0.006041961},
+    "sky130_fd_sc_hdll__buf_8": {"max_capacitance": 1.23, "A": 0.006572694},
+    "sky130_fd_sc_hd__clkbuf_4": {"max_capacitance": 0.5691, "A": 0.001599041},
+    "sky130_fd_sc_hdll__clkbuf_4": {"max_capacitance": 0.6146, "A": 0.001787121},
+    "sky130_fd_sc_hd__nand3_1": {"max_capacitance": 0.1405, "A": 0.001782447, "B": 0.001824099, "C": 0.001925399},
+    "sky130_fd_sc_hdll__nand3_1": {"max_capacitance": 0.1369, "A": 0.001935112, "B": 0.002018904, "C": 0.002118178},
+    "sky130_fd_sc_hd__mux2_1": {"max_capacitance": 0.1423, "A0": 0.0009998861, "S": 0.002108944, "A1": 0.0009996044},
+    "sky130_fd_sc_hdll__mux2_1": {"max_capacitance": 0.1537, "A0": 0.001037107, "S": 0.002245932, "A1": 0.001036768},
+    "sky130_fd_sc_hd__a21oi_1": {"max_capacitance": 0.07041, "A1": 0.001783482, "A2": 0.001902509, "B1": 0.002012527},
+    "sky130_fd_sc_hdll__a21oi_1": {"max_capacitance": 0.07314, "A1": 0.001958707, "A2": 0.002096412,
+                                   "B1": 0.002189878},
+}
 
 TABLES = load_tables("tt")
 ROWS = {key: table.at(25.0) for key, table in TABLES.items()}
@@ -52,6 +98,35 @@ ROWS = {key: table.at(25.0) for key, table in TABLES.items()}
 
 class CaseError(Exception):
     pass
+
+
+@dataclass
+class Slot:
+    """What one case is drawn for: its plan, the driver's arc, and the loads that it may take."""
+    plan: str
+    driver: str
+    pin: str
+    sides: dict          # side pin -> 0 or 1, in the function's pin order
+    when: str            # the timing group's when, None for the unconditional group
+    edge: str
+    drawn: dict          # Liberty values in pF that the case is drawn against
+    sink_pins: tuple
+    lone: float          # F on the lone sink, its pin included
+    least: float         # F, the least capacitor drawn
+    # Share of the capacitance still free that one resistor's own capacitance may take. None lets a
+    # resistor take any, and leaves its film out of the lone load, as the inv_2 pair's sets were drawn.
+    film_share: float = None
+
+
+@dataclass
+class Case:
+    name: str
+    slot: Slot
+    slew: float
+    sinks: list
+    pins: list
+    net: object
+    total: float
 
 
 def film_row(name, width):
@@ -74,6 +149,17 @@ def widths(kind):
     return catalog.film(kind).widths
 
 
+def strip_capacitance(kind, width, ohms):
+    """The capacitance in F that a resistor of ohms of a kind and width brings with it."""
+    if kind in ("li", "m1"):
+        row = film_row(catalog.wire(kind).resistor.replace("sky130_fd_pr__", ""), width)
+        length = round((ohms - row["rend_ohm"]) / row["rs_ohm_per_sq"] * width, 2)
+        return float(f"{wire_segment(ROWS[('wire', kind, width)], length)[1] * 1e15:.4g}") * 1e-15
+    row = film_row(kind, width)
+    length = round((ohms - row["rend_ohm"]) / row["rs_ohm_per_sq"] * width, 2)
+    return film_strip(row, length / width, width)[1]
+
+
 class Net:
     """A net being drawn: element lines and the capacitance they add."""
 
@@ -88,14 +174,18 @@ class Net:
         self.count += 1
         return f"{letter}{self.count}"
 
-    def resistor(self, rng, a, b, ohms, kind=None):
-        """One resistor of about ohms between a and b, of a kind that can make it."""
+    def resistor(self, rng, a, b, ohms, kind=None, room=None):
+        """One resistor of about ohms between a and b, of a kind that can make it, and with room given, whose
+        own capacitance fits in that room."""
         choices = [(k, w) for k in KINDS for w in widths(k)
                    if resistor_range(k, w)[0] <= ohms <= resistor_range(k, w)[1]]
         if kind is not None:
             choices = [(k, w) for k, w in choices if k == kind]
+        if room is not None:
+            choices = [(k, w) for k, w in choices if strip_capacitance(k, w, ohms) <= room]
         if not choices:
-            raise CaseError(f"no film makes {ohms:.0f} ohm" + (f" as {kind}" if kind else ""))
+            raise CaseError(f"no film makes {ohms:.0f} ohm" + (f" as {kind}" if kind else "")
+                            + (f" within {room * 1e15:.2f} fF" if room is not None else ""))
         kind, width = rng.choice(choices)
         self.kinds.add(kind)
         if kind in ("li", "m1"):
@@ -144,65 +234,73 @@ def log_uniform(rng, low, high):
     return low * (high / low) ** rng.random()
 
 
-def draw_case(rng, index, prefix, plan, lone_film="rnwell"):
-    """One stage: driver, edge, slew, and a net drawn by plan ("lone", "straight", "mesh", "far" or "tree").
+def draw_case(rng, name, slot, lone_film="rnwell"):
+    """One stage: slew and a net drawn by the slot's plan ("lone", "straight", "mesh", "far" or "tree").
 
-    The two sets give their lone sink different films, so that no held-out net is also a tune net.
+    A tune set and its held-out set give their lone sink different films, so that no held-out net is
+    also a tune net.
     """
-    name = f"{prefix}{index + 1:02d}"
-    driver = DRIVERS[index % 2]
-    edge = ("rise", "fall")[(index // 2) % 2]
+    plan = slot.plan
     slew = round(log_uniform(rng, *SLEWS_NS), 4)
-    budget = DRAWN_AGAINST[driver]["max_capacitance"] * PF
+    budget = slot.drawn[slot.driver]["max_capacitance"] * PF
 
     if plan == "lone":
         count = 1
     else:
         count = rng.randint(1, 6)
     sinks = [f"s{number}" for number in range(1, count + 1)]
-    pins = [rng.choice(SINK_PINS) for _ in sinks]
-    pin_load = sum(DRAWN_AGAINST[cell][pin] * PF for cell, pin in pins)
+    pins = [rng.choice(slot.sink_pins) for _ in sinks]
+    pin_load = sum(slot.drawn[cell][pin] * PF for cell, pin in pins)
     net = Net(name)
 
-    if plan == "lone":
-        # 30 kOhm straight at the driver into 50 fF, sink pin included
+    def room():
+        if slot.film_share is None:
+            return None
+        return slot.film_share * (budget - pin_load - net.capacitance)
+
+    if plan == "lone" and slot.film_share is None:
+        # 30 kOhm straight at the driver into the lone load, sink pin included
         net.resistor(rng, "drv", "s1", RESISTANCE[1], kind=lone_film)
-        net.capacitor(rng, "s1", 50e-15 - pin_load)
+        net.capacitor(rng, "s1", slot.lone - pin_load)
+    elif plan == "lone":
+        # 30 kOhm straight at the driver into the lone load, sink pin and film included
+        net.resistor(rng, "drv", "s1", RESISTANCE[1], kind=lone_film, room=slot.lone - pin_load - slot.least)
+        net.capacitor(rng, "s1", slot.lone - pin_load - net.capacitance)
     else:
         inner = ["drv"]
         if plan == "straight":
             # a resistor straight at the driver output, with nothing else on that node
             inner.append("n1")
-            net.resistor(rng, "drv", "n1", log_uniform(rng, 500.0, RESISTANCE[1]))
+            net.resistor(rng, "drv", "n1", log_uniform(rng, 500.0, RESISTANCE[1]), room=room())
             inner = ["n1"]
         for _ in range(rng.randint(0, 3)):
             node = f"n{len(inner) + 1 if plan == 'straight' else len(inner)}"
-            net.resistor(rng, rng.choice(inner), node, log_uniform(rng, *RESISTANCE))
+            net.resistor(rng, rng.choice(inner), node, log_uniform(rng, *RESISTANCE), room=room())
             inner.append(node)
         far = rng.randrange(count) if plan == "far" else None
         for position, sink in enumerate(sinks):
             ohms = log_uniform(rng, LARGE_RESISTANCE, RESISTANCE[1]) if position == far else log_uniform(rng, *RESISTANCE)
-            net.resistor(rng, rng.choice(inner), sink, ohms)
+            net.resistor(rng, rng.choice(inner), sink, ohms, room=room())
         if plan == "mesh" and len(inner) + len(sinks) >= 3:
             nodes = [node for node in inner + sinks if node != "drv"]
             a, b = rng.sample(nodes, 2)
-            net.resistor(rng, a, b, log_uniform(rng, *RESISTANCE))
+            net.resistor(rng, a, b, log_uniform(rng, *RESISTANCE), room=room())
         elif plan == "mesh":
-            net.resistor(rng, "drv", sinks[0], log_uniform(rng, *RESISTANCE))
+            net.resistor(rng, "drv", sinks[0], log_uniform(rng, *RESISTANCE), room=room())
 
         # capacitors within what max_capacitance leaves
         places = [node for node in inner if node != "drv" or plan != "straight"] + sinks
         for node in places:
             left = budget - pin_load - net.capacitance
-            if left < 2 * FIRST_CAPACITANCE:
+            if left < 2 * slot.least:
                 break
-            share = log_uniform(rng, FIRST_CAPACITANCE, max(FIRST_CAPACITANCE, left / 2))
+            share = log_uniform(rng, slot.least, max(slot.least, left / 2))
             net.capacitor(rng, node, share, mim_room=left / 2 if rng.random() < 0.25 else None)
 
     total = net.capacitance + pin_load
     if total > budget:
         raise CaseError(f"{name}: {total * 1e15:.1f} fF is above max_capacitance {budget * 1e15:.1f} fF")
-    return name, driver, edge, slew, sinks, pins, net, total
+    return Case(name, slot, slew, sinks, pins, net, total)
 
 
 def resistance_to(net_lines, sink):
@@ -232,21 +330,25 @@ def resistance_to(net_lines, sink):
 
 
 def check_live(case):
-    """The case's total, with each sink pin's larger capacitance of today's Liberty, within today's
-    max_capacitance of its driver."""
-    name, driver, edge, slew, sinks, pins, net, total = case
-    arc = driver_arc(liberty_path(CORNER, driver, LIBS), driver, "A", edge)
-    live = net.capacitance + sum(
-        max(pin_capacitance(liberty_path(CORNER, cell, LIBS), cell, pin, e) for e in ("rise", "fall"))
-        for cell, pin in pins)
+    """The case's arc and input slew in today's Liberty, and its total, with each sink pin's larger
+    capacitance of today's Liberty, within today's max_capacitance of its driver."""
+    slot = case.slot
+    try:
+        arc = driver_arc(liberty_path(CORNER, slot.driver, LIBS), slot.driver, slot.pin, slot.edge, when=slot.when)
+        arc.check(case.slew * NS, arc.load_range[0], case.name)
+        live = case.net.capacitance + sum(
+            max(pin_capacitance(liberty_path(CORNER, cell, LIBS), cell, pin, edge) for edge in EDGES)
+            for cell, pin in case.pins)
+    except NetError as error:
+        raise CaseError(f"{case.name}: {error}") from None
     if live > arc.max_capacitance:
-        raise CaseError(f"{name}: {live * 1e15:.2f} fF is above today's max_capacitance "
-                        f"{arc.max_capacitance * 1e15:.2f} fF of {driver}")
+        raise CaseError(f"{case.name}: {live * 1e15:.2f} fF is above today's max_capacitance "
+                        f"{arc.max_capacitance * 1e15:.2f} fF of {slot.driver}")
 
 
 def write_case(folder, seed, case):
-    name, driver, edge, slew, sinks, pins, net, total = case
-    ports = " ".join(["drv"] + sinks)
+    name, slot, net, total = case.name, case.slot, case.net, case.total
+    ports = " ".join(["drv"] + case.sinks)
     net_text = "\n".join([
         f"* net {name}, generated by tests/cases/generate.py (seed {seed}); rerun it, never edit",
         f"* total capacitance {total * 1e15:.2f} fF at tt and 25 C, sink pins included",
@@ -254,14 +356,16 @@ def write_case(folder, seed, case):
         *net.lines,
         f".ends {name}",
     ]) + "\n"
-    sink_lines = [f'{sink} = "{cell}/{pin}"' for sink, (cell, pin) in zip(sinks, pins)]
+    sink_lines = [f'{sink} = "{cell}/{pin}"' for sink, (cell, pin) in zip(case.sinks, case.pins)]
+    side_lines = ["", "[sides]", *(f"{pin} = {level}" for pin, level in slot.sides.items())] if slot.sides else []
     stage_text = "\n".join([
         f"# stage {name}, generated by tests/cases/generate.py (seed {seed}); rerun it, never edit",
         f'net = "{name}.sp"',
-        f'driver = "{driver}"',
-        'input = "A"',
-        f'edge = "{edge}"',
-        f"slew_ns = {slew}",
+        f'driver = "{slot.driver}"',
+        f'input = "{slot.pin}"',
+        f'edge = "{slot.edge}"',
+        f"slew_ns = {case.slew}",
+        *side_lines,
         "",
         "[sinks]",
         *sink_lines,
@@ -278,39 +382,119 @@ def plans(count):
     return fixed + rest[len(fixed):]
 
 
-def generate(set_name):
-    seed, count, prefix, lone_film = SETS[set_name]
-    rng = random.Random(seed)
-    folder = HERE / set_name
-    cases = [draw_case(rng, index, prefix, plan, lone_film) for index, plan in enumerate(plans(count))]
+def inv_slots(count):
+    """The inv_2 pair's slots: drivers in turn, edges in pairs, the fixed plans."""
+    return [Slot(plan, DRIVERS[index % 2], "A", {}, None, EDGES[(index // 2) % 2], DRAWN_AGAINST, SINK_PINS,
+                 LONE_LOAD, FIRST_CAPACITANCE)
+            for index, plan in enumerate(plans(count))]
 
-    # Check the set's own requirements before writing anything
-    kinds = set().union(*(case[6].kinds for case in cases))
+
+def arc_choices(driver):
+    """Every sensitising state of every input of a driver, ordered so that a short run of cases meets each
+    input first, then the other sense of a non-unate input, then the remaining states."""
+    output, text = function_of(driver)
+    states = [state for arc in enumerate_arcs(output, text) for state in arc.states]
+    first = []
+    for state in states:
+        if state.pin not in {taken.pin for taken in first}:
+            first.append(state)
+    senses = {(state.pin, state.sense) for state in first}
+    second = []
+    for state in states:
+        if (state.pin, state.sense) not in senses:
+            second.append(state)
+            senses.add((state.pin, state.sense))
+    return first + second + [state for state in states if state not in first + second]
+
+
+def cell_slots(plans_of_driver, first_edge="rise"):
+    """Slots of the ten drivers, driver by driver: the arc choices in turn, the input edge alternating
+    within each turn and flipping from one turn to the next, so that every state meets both edges."""
+    slots = []
+    for position, driver in enumerate(CELL_DRIVERS):
+        choices = arc_choices(driver)
+        budget = CELLS_DRAWN_AGAINST[driver]["max_capacitance"] * PF
+        for index in range(len(plans_of_driver)):
+            state = choices[index % len(choices)]
+            edge = EDGES[(EDGES.index(first_edge) + index % len(choices) + index // len(choices)) % 2]
+            plan = plans_of_driver[(index + position) % len(plans_of_driver)]
+            sides = {pin: int(level) for pin, level in state.values.items()}
+            slots.append(Slot(plan, driver, state.pin, sides, state.when or None, edge, CELLS_DRAWN_AGAINST,
+                              CELL_SINK_PINS, max(LONE_LOAD, LONE_SHARE * budget),
+                              max(FIRST_CAPACITANCE, LEAST_SHARE * budget), FILM_SHARE))
+    return slots
+
+
+def check_set(set_name, cases, drivers):
+    """A set's own requirements: every element kind, far sinks, and both input edges of every driver."""
+    kinds = set().union(*(case.net.kinds for case in cases))
     missing = set(KINDS + ("mim", "capacitor")) - kinds
     if missing:
         raise CaseError(f"{set_name}: no case holds {', '.join(sorted(missing))}; change the seed")
-    far = sum(1 for case in cases if max(resistance_to(case[6].lines, sink) for sink in case[4]) >= LARGE_RESISTANCE)
-    if far * 4 < count:
-        raise CaseError(f"{set_name}: only {far} of {count} cases have a sink behind 10 kOhm")
-    for driver in DRIVERS:
-        for edge in ("rise", "fall"):
-            if not any(case[1] == driver and case[2] == edge for case in cases):
+    far = sum(1 for case in cases
+              if max(resistance_to(case.net.lines, sink) for sink in case.sinks) >= LARGE_RESISTANCE)
+    if far * 4 < len(cases):
+        raise CaseError(f"{set_name}: only {far} of {len(cases)} cases have a sink behind 10 kOhm")
+    for driver in drivers:
+        for edge in EDGES:
+            if not any(case.slot.driver == driver and case.slot.edge == edge for case in cases):
                 raise CaseError(f"{set_name}: no case of {driver} with a {edge} input")
+    return far
 
-    for case in cases:
-        check_live(case)
 
-    folder.mkdir(exist_ok=True)
-    for old in list(folder.glob("*.sp")) + list(folder.glob("*.toml")):
-        old.unlink()
-    for case in cases:
-        write_case(folder, seed, case)
-    print(f"{set_name}: {count} cases into {folder}, {far} with a sink behind 10 kOhm or more", file=sys.stderr)
+def check_arcs(set_name, cases):
+    """Every input of every driver in the set, in each sense that its states give (both for mux2_1 S)."""
+    for driver in CELL_DRIVERS:
+        output, text = function_of(driver)
+        wanted = {(state.pin, state.sense) for arc in enumerate_arcs(output, text) for state in arc.states}
+        states = {(state.pin, state.when or None): state.sense
+                  for arc in enumerate_arcs(output, text) for state in arc.states}
+        found = {(case.slot.pin, states[(case.slot.pin, case.slot.when)])
+                 for case in cases if case.slot.driver == driver}
+        if wanted - found:
+            raise CaseError(f"{set_name}: no case of {driver} from {', '.join(sorted(map(str, wanted - found)))}")
+
+
+def draw_set(set_name, folder, seed, prefix, lone_film, slots, drivers):
+    rng = random.Random(seed)
+    cases = [draw_case(rng, f"{prefix}{index + 1:02d}", slot, lone_film) for index, slot in enumerate(slots)]
+    far = check_set(set_name, cases, drivers)
+    print(f"{set_name}: {len(cases)} cases for {folder}, {far} with a sink behind 10 kOhm or more", file=sys.stderr)
+    return folder, seed, cases
 
 
 def main():
-    for set_name in SETS:
-        generate(set_name)
+    # Draw and check every set before anything is written
+    drawn = {}
+    for set_name, (seed, count, prefix, lone_film) in SETS.items():
+        drawn[set_name] = draw_set(set_name, set_name, seed, prefix, lone_film, inv_slots(count), DRIVERS)
+    for set_name, (folder, seed, prefix, lone_film, first_edge, plans_of_driver) in CELL_SETS.items():
+        drawn[set_name] = draw_set(set_name, folder, seed, prefix, lone_film, cell_slots(plans_of_driver, first_edge),
+                                   CELL_DRIVERS)
+        check_arcs(set_name, drawn[set_name][2])
+
+    # Check that the new sets between them load every input pin of the twelve cells
+    loaded = {pin for set_name in CELL_SETS for case in drawn[set_name][2] for pin in case.pins}
+    unloaded = [f"{cell}/{pin}" for cell, pin in CELL_SINK_PINS if (cell, pin) not in loaded]
+    if unloaded:
+        raise CaseError(f"no sink of {', '.join(CELL_SETS)} loads {', '.join(unloaded)}; change a seed")
+
+    for _, _, cases in drawn.values():
+        for case in cases:
+            check_live(case)
+
+    # Write each folder afresh
+    folders = {}
+    for folder, seed, cases in drawn.values():
+        folders.setdefault(folder, []).extend((seed, case) for case in cases)
+    for folder_name, entries in folders.items():
+        folder = HERE / folder_name
+        folder.mkdir(exist_ok=True)
+        for old in list(folder.glob("*.sp")) + list(folder.glob("*.toml")):
+            old.unlink()
+        for seed, case in entries:
+            write_case(folder, seed, case)
+        print(f"{folder}: {len(entries)} stages written", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -79,8 +79,8 @@ def slowest(tables_by_state):
     shapes = sorted({array.shape for array in arrays})
     if len(shapes) != 1 or len(shapes[0]) != 2:
         raise ValueError(f"tables must be 2-D and share one shape, got {shapes}")
-    if any(np.isnan(array).any() for array in arrays):
-        raise ValueError("NaN in side-state tables")
+    if not all(np.isfinite(array).all() for array in arrays):
+        raise ValueError("NaN or infinity in side-state tables")
 
     # Take the worst state at each point
     return {

@@ -34,7 +34,10 @@ PIN_LOAD = 0.005
 # Loads of the probe that finds the largest load
 PROBE_LOADS = (0.02, 0.2)
 RETRIES = 3
-POINTS_PER_SESSION = 16
+POINTS_PER_SESSION = 40
+# The corner whose grid every other corner takes, so that a cell's load axis and its max_capacitance
+# are the same at all five corners (review finding T4) and tables interpolate in temperature point by point
+AXIS_CORNER = "tt_025C_1v80"
 SIMULATOR_OPTIONS = "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17"
 
 
@@ -78,6 +81,8 @@ class CellResult:
     drive: dict = field(default_factory=dict)   # (pin, when) -> drive.Surface
     seconds: float = 0.0
     area: float = 0.0
+    fixed_axes: bool = False   # the grid was given and did not grow
+    failing: frozenset = frozenset()   # intervals to split, ("slew", i) and ("load", j), where the check misses
 
     @property
     def worst_between(self):
@@ -135,17 +140,17 @@ class Characterizer:
         self.log = log or (lambda text: print(text, file=sys.stderr, flush=True))
         self.header = header.write_header(corner.process, self.build / "headers")
         self.points = {}
-        self.transients = 0
-        self.dc_sessions = 0
+        self.transients = {}    # cell -> transients run, since cells may run side by side
+        self.dc_sessions = {}
         self._lock = threading.Lock()
 
-    def _count(self, runs):
+    def _count(self, cell, runs):
         with self._lock:
-            self.transients += runs
+            self.transients[cell] = self.transients.get(cell, 0) + runs
 
-    def _count_dc(self):
+    def _count_dc(self, cell):
         with self._lock:
-            self.dc_sessions += 1
+            self.dc_sessions[cell] = self.dc_sessions.get(cell, 0) + 1
 
     # Deck building
 
@@ -159,7 +164,7 @@ class Characterizer:
             tstart = 5e-12
             window = (estimate * 1e-9) / SLEW_SHARE
             tstop = tstart + tramp + margin * (window + 50e-12)
-            tmax = max(min(tramp, window) / 50, 5e-14)
+            tmax = max_step(tramp, window)
             blocks.append(deck.render_template(
                 "arc_point.sp", index=index, slew=slew, load=load,
                 tstart=deck.spice_number(tstart), tramp=deck.spice_number(tramp),
@@ -186,7 +191,7 @@ class Characterizer:
             expect = [f"{name}_{index}" for index in range(len(items)) for name in ("delay", "slew")]
             try:
                 values = runner.run(text, expect, self.corner.temp, run_dir, build=self.build,
-                                    on_run=lambda: self._count(len(items)))
+                                    on_run=lambda: self._count(job.cell, len(items)))
             except runner.MeasureError:
                 if attempt == RETRIES:
                     raise
@@ -217,16 +222,22 @@ class Characterizer:
 
     # Load range
 
-    def _largest_load(self, jobs, estimates):
+    def _probe(self, jobs, estimates):
+        """Output slew against load of every edge, from two loads at the least input slew."""
         slew = SLEW_INDEX[0]
-        self.simulate([(job, slew, load, MAX_SLEW * 4) for job in jobs for load in PROBE_LOADS], "probe")
+        self.simulate([(job, slew, load, MAX_SLEW * 4) for job in jobs for load in PROBE_LOADS],
+                      f"{jobs[0].cell} {self.corner.name} probe")
         for job in jobs:
             low, high = (self.points[(job.key, slew, load)][1] for load in PROBE_LOADS)
             estimates[job.key] = slew_fit(PROBE_LOADS, (low, high), f"{job.cell} {job.pin} {job.input_edge}")
+
+    def _largest_load(self, jobs, estimates):
+        slew = SLEW_INDEX[0]
+        self._probe(jobs, estimates)
         guess = round_sig(load_limit(estimates.values()), 4)
 
         # refine once by secant on the slowest edge
-        self.simulate([(job, slew, guess, MAX_SLEW) for job in jobs], "probe at largest load")
+        self.simulate([(job, slew, guess, MAX_SLEW) for job in jobs], f"{jobs[0].cell} {self.corner.name} probe at largest load")
         reached = [self.points[(job.key, slew, guess)][1] for job in jobs]
         worst = jobs[slowest_index(reached)]
         offset, gain = slew_fit((PROBE_LOADS[1], guess),
@@ -252,8 +263,7 @@ class Characterizer:
     def _check_requests(self, jobs, estimates, slews, loads):
         requests = []
         for i, j in check_cells(len(slews), len(loads)):
-            s = round_sig((slews[i] + slews[i + 1]) / 2)
-            c = round_sig((loads[j] + loads[j + 1]) / 2)
+            s, c = centre(slews, loads, i, j)
             requests += [(job, s, c, self._estimate(estimates, job, c)) for job in jobs]
         return requests
 
@@ -271,63 +281,91 @@ class Characterizer:
                          for arc in cell_arcs}
         return tables, unconditional
 
-    def _between_errors(self, cell_arcs, jobs, slews, loads, tables, unconditional):
-        """Worst error of each table between points, in %, and the cells where it exceeds the limit."""
+    def _point_errors(self, cell_arcs, jobs, slews, loads, tables, unconditional, s, c):
+        """Error of every written table at one simulated point off the grid, in %, by table name."""
         axes = (np.array(slews), np.array(loads))
         by_pin = {arc.pin: arc for arc in cell_arcs}
+
+        # pair each written table with its one-point simulation
+        simulated, slowest = self._group_tables(cell_arcs, jobs, [s], [c])
+        groups = [((pin, None), unconditional[pin], slowest[pin]) for pin in by_pin]
+        groups += [(key, tables[key], values) for key, values in simulated.items() if conditional(by_pin[key[0]])]
+        return {table_name(pin, index, kind): error_pct(Table(*axes, source[kind]).lookup(s, c), float(value[0, 0]))
+                for (pin, index), source, values in groups for kind, value in values.items()}
+
+    def _between_errors(self, cell_arcs, jobs, slews, loads, tables, unconditional):
+        """Worst error of each table between points, in %, and the worst error of each cell that misses."""
         errors = {}
-        failing = set()
+        failing = {}
         for i, j in check_cells(len(slews), len(loads)):
-            s = round_sig((slews[i] + slews[i + 1]) / 2)
-            c = round_sig((loads[j] + loads[j + 1]) / 2)
-
-            # pair each written table with its one-point simulation
-            simulated, slowest = self._group_tables(cell_arcs, jobs, [s], [c])
-            groups = [((pin, None), unconditional[pin], slowest[pin]) for pin in by_pin]
-            groups += [(key, tables[key], values) for key, values in simulated.items() if conditional(by_pin[key[0]])]
-
-            for (pin, index), source, values in groups:
-                for kind, value in values.items():
-                    error = error_pct(Table(*axes, source[kind]).lookup(s, c), float(value[0, 0]))
-                    name = table_name(pin, index, kind)
-                    errors[name] = max(errors.get(name, 0.0), error)
-                    if exceeds(error):
-                        failing.add((i, j))
+            found = self._point_errors(cell_arcs, jobs, slews, loads, tables, unconditional,
+                                       *centre(slews, loads, i, j))
+            for name, error in found.items():
+                errors[name] = max(errors.get(name, 0.0), error)
+            if exceeds(max(found.values())):
+                failing[(i, j)] = max(found.values())
         return errors, failing
+
+    def _splits(self, cell_arcs, jobs, estimates, slews, loads, tables, unconditional, failing):
+        """The intervals to split, as ("slew", i) and ("load", j). Each missing cell is also simulated at the
+        middle of its two edges, and an axis splits where its own edge misses by more than half the centre's
+        error; where neither does, both split."""
+        edges = {}
+        for i, j in failing:
+            s, c = centre(slews, loads, i, j)
+            edges[(i, j)] = ((s, loads[j]), (slews[i], c))
+        requests = [(job, s, c, self._estimate(estimates, job, c))
+                    for pair in edges.values() for s, c in pair for job in jobs]
+        self.simulate(requests, f"{jobs[0].cell} {self.corner.name} edges of {len(failing)} cells")
+        splits = set()
+        for (i, j), ((slew_s, slew_c), (load_s, load_c)) in sorted(edges.items()):
+            along_slew = max(self._point_errors(cell_arcs, jobs, slews, loads, tables, unconditional,
+                                                slew_s, slew_c).values())
+            along_load = max(self._point_errors(cell_arcs, jobs, slews, loads, tables, unconditional,
+                                                load_s, load_c).values())
+            half = failing[(i, j)] / 2
+            if along_slew > half:
+                splits.add(("slew", i))
+            if along_load > half:
+                splits.add(("load", j))
+            if along_slew <= half and along_load <= half:
+                splits |= {("slew", i), ("load", j)}
+        return frozenset(splits)
 
     # Pin capacitance
 
     def _capacitance(self, cell, cell_arcs, output):
         tasks = [(cell, arc.pin, output, arc.states[0]) for arc in cell_arcs]
-        results = self.pool.map(self._run_capacitance, tasks, label=f"{cell} pin capacitance")
+        results = self.pool.map(self._run_capacitance, tasks, label=f"{cell} {self.corner.name} pin capacitance")
         return {task[1]: value for task, value in zip(tasks, results)}
 
     def _run_capacitance(self, task, run_dir):
         cell, pin, output, state = task
         return pin_capacitance(self.corner, cell, pin, output, state.values, PIN_SLEW, PIN_LOAD,
-                               run_dir, self.header, self.build, on_run=lambda: self._count(2))
+                               run_dir, self.header, self.build, on_run=lambda: self._count(cell, 2))
 
     # Output current surfaces
 
     def _drive(self, cell, cell_arcs, output):
-        [surfaces] = self.pool.map(self._run_drive, [(cell, cell_arcs, output)], label=f"{cell} current surfaces")
+        [surfaces] = self.pool.map(self._run_drive, [(cell, cell_arcs, output)], label=f"{cell} {self.corner.name} current surfaces")
         for (pin, when), surface in surfaces.items():
             at_low, at_high = surface.mid_swing()
-            self.log(f"  drive {drive.describe(pin, when)}: at an output of {surface.vdd / 2:g} V, "
+            self.log(f"  {cell} {self.corner.name} drive {drive.describe(pin, when)}: at an output of {surface.vdd / 2:g} V, "
                      f"{at_low * 1e3:+.4f} mA with the input at 0 V and {at_high * 1e3:+.4f} mA at {surface.vdd:g} V")
         return surfaces
 
     def _run_drive(self, task, run_dir):
         cell, cell_arcs, output = task
         return drive.measure_surfaces(self.corner, cell, output, cell_arcs, run_dir, self.header, self.build,
-                                      SIMULATOR_OPTIONS, on_run=self._count_dc)
+                                      SIMULATOR_OPTIONS, on_run=lambda: self._count_dc(cell))
 
     # Whole cell
 
-    def characterize(self, cell):
+    def characterize(self, cell, axes=None):
+        """Characterise one cell; axes (slews, loads) fixes the grid, which then does not grow."""
         started = time.monotonic()
-        transients = self.transients
-        dc_sessions = self.dc_sessions
+        transients = self.transients.get(cell, 0)
+        dc_sessions = self.dc_sessions.get(cell, 0)
         output, function, cell_arcs, jobs = self._jobs(cell)
         self.log(f"{cell} at {self.corner.name}: {len(cell_arcs)} arcs, {len(jobs)} sensitised edges")
 
@@ -335,39 +373,99 @@ class Characterizer:
         surfaces = self._drive(cell, cell_arcs, output)
 
         estimates = {}
-        largest = self._largest_load(jobs, estimates)
-        self.log(f"  largest load {largest} pF (output slew {MAX_SLEW} ns)")
-        slews = geometric(*SLEW_INDEX, GRID_POINTS)
-        loads = load_axis(largest)
+        if axes is None:
+            largest = self._largest_load(jobs, estimates)
+            self.log(f"  {cell} {self.corner.name}: largest load {largest} pF (output slew {MAX_SLEW} ns)")
+            slews = geometric(*SLEW_INDEX, GRID_POINTS)
+            loads = load_axis(largest)
+        else:
+            slews, loads = check_axes(cell, *axes)
+            largest = loads[-1]
+            self._probe(jobs, estimates)
+            self.log(f"  {cell} {self.corner.name}: grid {len(slews)}x{len(loads)} given, largest load {largest} pF")
 
         # grow the grid until the check between points holds
         while True:
-            self.simulate(self._grid_requests(jobs, estimates, slews, loads), f"{cell} grid {len(slews)}x{len(loads)}")
-            self.simulate(self._check_requests(jobs, estimates, slews, loads), f"{cell} between points")
+            self.simulate(self._grid_requests(jobs, estimates, slews, loads), f"{cell} {self.corner.name} grid {len(slews)}x{len(loads)}")
+            self.simulate(self._check_requests(jobs, estimates, slews, loads), f"{cell} {self.corner.name} between points")
             tables, unconditional = self._group_tables(cell_arcs, jobs, slews, loads)
             errors, failing = self._between_errors(cell_arcs, jobs, slews, loads, tables, unconditional)
             worst = max(errors.values())
-            self.log(f"  grid {len(slews)}x{len(loads)}: worst error between points {worst:.3f} %")
-            if not failing:
+            self.log(f"  {cell} {self.corner.name}: grid {len(slews)}x{len(loads)}, worst error between points {worst:.3f} %")
+            splits = frozenset()
+            if failing:
+                splits = self._splits(cell_arcs, jobs, estimates, slews, loads, tables, unconditional, failing)
+            if not failing or axes is not None:
                 break
-            new_slews = sorted(set(slews) | {round_sig(math.sqrt(slews[i] * slews[i + 1])) for i, _ in failing})
-            new_loads = sorted(set(loads) | {midpoint(loads[j], loads[j + 1]) for _, j in failing})
-            if len(new_slews) > MAX_GRID_POINTS or len(new_loads) > MAX_GRID_POINTS:
-                self.log(f"  grid limit of {MAX_GRID_POINTS} points reached; {worst:.3f} % stands")
+            grown = grow(slews, loads, splits)
+            if grown is None:
+                self.log(f"  {cell} {self.corner.name}: grid limit of {MAX_GRID_POINTS} points reached; {worst:.3f} % stands")
                 break
-            slews, loads = new_slews, new_loads
+            slews, loads = grown
 
         capacitance = self._capacitance(cell, cell_arcs, output)
         return CellResult(cell=cell, corner=self.corner, output=output, function=function, arcs=cell_arcs,
                           slews=slews, loads=loads, tables=tables, unconditional=unconditional,
                           capacitance=capacitance, between=errors, largest_load=largest,
-                          transients=self.transients - transients, dc_sessions=self.dc_sessions - dc_sessions,
-                          drive=surfaces, seconds=time.monotonic() - started, area=cell_area(cell))
+                          transients=self.transients.get(cell, 0) - transients,
+                          dc_sessions=self.dc_sessions.get(cell, 0) - dc_sessions,
+                          drive=surfaces, seconds=time.monotonic() - started, area=cell_area(cell),
+                          fixed_axes=axes is not None, failing=splits)
+
+
+def grow(slews, loads, splits):
+    """The grid with a point in each interval to split, or None past MAX_GRID_POINTS."""
+    new_slews = sorted(set(slews) | {round_sig(math.sqrt(slews[i] * slews[i + 1])) for axis, i in splits if axis == "slew"})
+    new_loads = sorted(set(loads) | {midpoint(loads[j], loads[j + 1]) for axis, j in splits if axis == "load"})
+    if len(new_slews) > MAX_GRID_POINTS or len(new_loads) > MAX_GRID_POINTS:
+        return None
+    return new_slews, new_loads
+
+
+def centre(slews, loads, i, j):
+    """The point that Toric checks in the middle of a grid cell."""
+    return round_sig((slews[i] + slews[i + 1]) / 2), round_sig((loads[j] + loads[j + 1]) / 2)
+
+
+def check_axes(cell, slews, loads):
+    """A fixed grid must be one that this characteriser could have grown: rising, zero load first."""
+    slews, loads = [float(value) for value in slews], [float(value) for value in loads]
+    for name, axis in (("input slew", slews), ("load", loads)):
+        if len(axis) < GRID_POINTS or any(b <= a for a, b in zip(axis, axis[1:])):
+            raise ValueError(f"{cell}: the fixed {name} axis {axis} is not {GRID_POINTS} or more rising points")
+    if loads[0] != 0.0:
+        raise ValueError(f"{cell}: the fixed load axis begins at {loads[0]} pF, not at zero load")
+    if slews[0] <= 0:
+        raise ValueError(f"{cell}: the fixed input slew axis begins at {slews[0]} ns")
+    return slews, loads
+
+
+def axes_of(path, cell):
+    """The grid of a cell's Liberty file written by Toric: index_1 and index_2 of its tables."""
+    from toric.liberty.reader import read_library
+
+    library = read_library(path)
+    found = library.cell(cell)
+    grids = {(tuple(table.index_1), tuple(table.index_2))
+             for pin in found.pins.values() for timing in pin.timings for table in timing.tables.values()}
+    if len(grids) != 1:
+        raise ValueError(f"{path}: {cell} has {len(grids)} different grids; a Toric file has one")
+    slews, loads = grids.pop()
+    return list(slews), list(loads)
 
 
 def conditional(arc):
     """Whether an arc gets a timing group per side state besides its unconditional one."""
     return len(arc.states) > 1 or bool(arc.states[0].when)
+
+
+def max_step(tramp, window):
+    """Largest time step of a point in s: a fiftieth of the input ramp or of the output window,
+    whichever is shorter, but never below a fiftieth of a 25th of the longer one, since the output
+    takes at least that long to switch. The floor cuts the steps of the grid's far corners by two to
+    four times. At the 32 points tried (16 with a slow input ramp, 16 with a heavy load, on inv_2 at
+    tt_025C_1v80 and nand3_1 at ff_100C_1v95) it moved no delay or slew by more than 0.03 % or 0.001 ps."""
+    return max(min(tramp, window), max(tramp, window) / 25, 2.5e-12) / 50
 
 
 def check_cells(count_1, count_2):

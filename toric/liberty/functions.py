@@ -152,7 +152,13 @@ def parse(text):
 
 def function_of(cell):
     # Split library from base name
-    library, _, base = cell.partition("__")
-    if library not in LIBRARIES or base not in BASE_FUNCTIONS:
-        raise FunctionError(f"no function known for cell {cell!r}")
-    return BASE_FUNCTIONS[base]
+    library, separator, base = cell.partition("__")
+    if not separator:
+        reason = "the name has no library prefix (a full name such as sky130_fd_sc_hd__inv_2)"
+    elif library not in LIBRARIES:
+        reason = f"library {library!r} is not one that Toric characterises ({', '.join(LIBRARIES)})"
+    elif base not in BASE_FUNCTIONS:
+        reason = f"{library} has no cell {base!r} that Toric characterises ({', '.join(BASE_FUNCTIONS)})"
+    else:
+        return BASE_FUNCTIONS[base]
+    raise FunctionError(f"no function known for cell {cell!r}: {reason}")

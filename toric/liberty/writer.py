@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+from toric import kit
 from toric.liberty.characterize import MAX_SLEW, conditional
 
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -22,7 +23,9 @@ def library_name(cell, corner):
 
 
 def template_name(result):
-    return f"toric_{len(result.slews)}x{len(result.loads)}"
+    """Named by cell as well as size, so that the merged library of several cells holds each grid once."""
+    _, base = kit.library_of(result.cell)
+    return f"toric_{base}_{len(result.slews)}x{len(result.loads)}"
 
 
 def _table(lines, indent, kind, template, slews, loads, values):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from toric.films import catalog
 from toric.films.table import DATA, TableError, film_strip, load_tables, mim_plate
-from toric.net import driver
+from toric.net.models import one_corner
 from toric.net.netfile import FILMS_BY_DEVICE, WIDTH_TOLERANCE
 from toric.net.network import GROUND, NetError, Network
 
@@ -33,7 +33,8 @@ def check_temperature(temperature, where):
         raise NetError(f"{where}: temperature {temperature!r} is not a number")
     if not catalog.GRID_LOW <= temperature <= catalog.GRID_HIGH:
         raise NetError(f"{where}: {temperature:g} °C is outside {catalog.GRID_LOW:g} to {catalog.GRID_HIGH:g} °C, "
-                       "where the film tables end; a net is never built at a clamped temperature")
+                       "where the film tables end; a net is never built at a clamped temperature, and a stage does "
+                       "not take film values from a direct run (toric films --temp) there")
     return float(temperature)
 
 
@@ -128,26 +129,33 @@ def build_network(net, process, temperature, tables=DATA):
     return network
 
 
-def sink_capacitances(stage, corner_name, edge, libs):
-    """Each sink node's pin capacitance in F at a corner, for the edge on the net (the driver's output edge)."""
+def sink_capacitances(stage, models, edge, libs):
+    """Each sink node's pin capacitance in F for the edge on the net (the driver's output edge).
+
+    models is a models.Models, or the name of a corner whose own files are read from libs.
+    """
     if edge not in EDGES:
         raise NetError(f"{stage.path}: edge {edge!r} is neither rise nor fall")
+    if isinstance(models, str):
+        models = one_corner(models, libs)
     found = {}
     for sink in stage.sinks:
         try:
-            path = driver.liberty_path(corner_name, sink.cell, libs)
-            farads = driver.pin_capacitance(path, sink.cell, sink.pin, edge)
+            farads = models.pin_capacitance(sink.cell, sink.pin, edge)
         except NetError as error:
             raise NetError(f"{stage.path}: sink {sink.node} ({sink.cell}/{sink.pin}): {error}") from error
         if not math.isfinite(farads) or farads <= 0:
             raise NetError(f"{stage.path}: sink {sink.node} ({sink.cell}/{sink.pin}) has a {edge}_capacitance "
-                           f"of {farads!r} F in {path}")
+                           f"of {farads!r} F from {models.label}")
         found[sink.node] = farads
     return found
 
 
-def stage_network(stage, process, corner_name, temperature, edge, libs, tables=DATA):
-    """The stage's net at a temperature with each sink pin's capacitance for the edge on the net."""
+def stage_network(stage, process, models, temperature, edge, libs, tables=DATA):
+    """The stage's net at a temperature with each sink pin's capacitance for the edge on the net.
+
+    models is a models.Models, or the name of a corner whose own files are read from libs.
+    """
     network = build_network(stage.net, process, temperature, tables)
-    loads = sink_capacitances(stage, corner_name, edge, libs)
+    loads = sink_capacitances(stage, models, edge, libs)
     return network.with_capacitors({network.index(node): farads for node, farads in loads.items()})

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from toric.net import build, reference
 from toric.net.compare import error, floor_seconds, worst
+from toric.net.network import NetError
 
 
 @dataclass
@@ -20,7 +21,15 @@ def run(results, corner, header, pool, build_folder, libs, modes=("caps", "cells
     """Run the references of stage results; returns ({mode: {stage: {node: (delay, slew)}}}, {mode: runs})."""
     stages = [result.stage for result in results]
     stops = {result.stage.name: result.stop_time for result in results}
-    caps = {result.stage.name: build.sink_capacitances(result.stage, corner.name, result.arc.output_edge, libs)
+    if not temperature_from_header:
+        for result in results:
+            if result.temperature != corner.temp:
+                raise NetError(f"{result.stage.path}: computed at {result.temperature:g} C, while the reference "
+                               f"would run at {corner.temp:g} C")
+
+    # Load the reference with the sink capacitances that Toric used, weighted in temperature as its tables
+    caps = {result.stage.name: build.sink_capacitances(result.stage, result.models or corner.name,
+                                                       result.arc.output_edge, libs)
             for result in results}
     values, runs = {}, {}
     for mode in modes:

@@ -10,7 +10,8 @@ from toric.kit import ROOT
 from toric.liberty import functions
 from toric.liberty.arcs import SideState
 from toric.net import build, ceff, integrate, moments, pimodel, twopole
-from toric.net.driver import NS, PF, driver_arc, liberty_path, max_transition
+from toric.net.driver import NS, PF
+from toric.net.models import models_at
 from toric.net.network import NetError
 
 LIBS = ROOT / "libs"
@@ -56,6 +57,9 @@ class StageResult:
     seconds: float
 
     stop_time: float = 0.0  # s, the reference's transient, from the Liberty delay and the Elmore delays alone
+    models: object = None   # models.Models that gave the driver and sink tables
+    models_label: str = ""
+    extrapolated: bool = False
 
 
 def side_when(stage):
@@ -75,17 +79,20 @@ def side_when(stage):
     return SideState(stage.input_pin, output, {pin: bool(stage.sides[pin]) for pin in order}, None).when
 
 
-def compute(stage, corner, libs=LIBS, tables=DATA):
-    """Toric's delay and slew at every sink of a stage, with the two-pole, D2M and Elmore figures beside them."""
+def compute(stage, corner, libs=LIBS, tables=DATA, models=None):
+    """Toric's delay and slew at every sink of a stage, with the two-pole, D2M and Elmore figures beside them.
+
+    The stage runs at corner.temp, which may differ from the listed corner's own; models_at decides
+    which corners' tables it takes, unless models are given.
+    """
     started = time.monotonic()
-    libs = Path(libs)
-    arc = driver_arc(liberty_path(corner.name, stage.driver, libs), stage.driver, stage.input_pin,
-                     stage.input_edge, when=side_when(stage), vdd=corner.vdd)
+    models = models or models_at(corner, Path(libs))
+    arc = models.driver_arc(stage.driver, stage.input_pin, stage.input_edge, when=side_when(stage))
     slew = stage.slew_ns * NS
     arc.check(slew, arc.load_range[0], str(stage.path))
 
     # Linear network with the sinks at their Liberty capacitance of the edge
-    network = build.stage_network(stage, corner.process, corner.name, corner.temp, arc.output_edge, libs, tables)
+    network = build.stage_network(stage, corner.process, models, corner.temp, arc.output_edge, libs, tables)
 
     # Moments, pi model and Ceff
     found = moments.moments(network)
@@ -125,7 +132,7 @@ def compute(stage, corner, libs=LIBS, tables=DATA):
     if total > arc.max_capacitance:
         flags.append(f"max_capacitance {total / PF:.5g} > {arc.max_capacitance / PF:.5g} pF")
     for row in rows:
-        limit = max_transition(liberty_path(corner.name, row.cell, libs), row.cell, row.pin) * NS
+        limit = models.max_transition(row.cell, row.pin) * NS
         if row.toric.slew > limit:
             row.flags.append(f"max_transition {row.toric.slew / NS:.4g} > {limit / NS:.4g} ns")
 
@@ -133,4 +140,5 @@ def compute(stage, corner, libs=LIBS, tables=DATA):
                        ceff=effective.ceff, ceff_steps=effective.steps, thevenin=effective.thevenin,
                        driver=Figure(driver_delay, driver_slew, "liberty at ceff"), rows=rows,
                        total_capacitance=total, flags=flags, seconds=time.monotonic() - started,
-                       stop_time=stop_time)
+                       stop_time=stop_time, models=models, models_label=models.label,
+                       extrapolated=models.extrapolated)

@@ -8,6 +8,7 @@ from pathlib import Path
 from toric.kit import ROOT, Corner
 from toric.net import check
 from toric.net.compare import floor_seconds
+from toric.net.models import models_at
 from toric.net.network import NetError
 from toric.net.stage import compute
 from toric.net.stagefile import read_stage
@@ -47,9 +48,14 @@ def main():
     if not header.is_file():
         raise BenchError(f"SIGNOFF_HEADER {header} is missing")
 
+    # Take the driver and sink tables of this corner, or of two tt corners at another temperature
+    models = models_at(corner, ROOT / "libs")
+    print(f"stage bench at {corner.name}, {corner.temp:g} C: driver and sink tables from {models.label} "
+          f"(weights {models.weights_text}), film tables at {corner.temp:g} C", file=sys.stderr)
+
     # Compute every held-out stage at this corner
     stages = held_out_stages()
-    results = [compute(stage, corner, ROOT / "libs") for stage in stages]
+    results = [compute(stage, corner, ROOT / "libs", models=models) for stage in stages]
     toric_seconds = time.monotonic() - started
     print(f"stage bench at {corner.name}: {len(results)} stages computed in {toric_seconds:.2f} s", file=sys.stderr)
 

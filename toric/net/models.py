@@ -1,0 +1,245 @@
+# Driver and sink models at a temperature
+
+import bisect
+import functools
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from toric import kit
+from toric.liberty import drive as drive_module
+from toric.liberty.reader import Table
+from toric.net import driver
+from toric.net.network import NetError
+
+LIBS = kit.ROOT / "libs"
+# Supplies closer than this, in V, are the same supply
+VDD_TOLERANCE = 1e-9
+# Only this process has corners at more than one temperature, so only its tables are interpolated
+LADDER_PROCESS = "tt"
+
+
+@dataclass(frozen=True)
+class Models:
+    """The Liberty and drive files that a stage at one corner and temperature takes, with their weights.
+
+    parts holds (corner name, weight) pairs whose weights sum to one: one pair at a corner's own
+    temperature, two tt corners otherwise. Outside the tt corners' temperatures the nearest pair is
+    extended linearly and extrapolated is set.
+    """
+    corner: kit.Corner
+    libs: Path
+    parts: tuple
+    extrapolated: bool = False
+
+    @property
+    def names(self):
+        return tuple(name for name, _ in self.parts)
+
+    @property
+    def label(self):
+        if self.corner.temp is None:
+            return self.parts[0][0]
+        temperature = f"{self.corner.temp:g} C"
+        if len(self.parts) == 1:
+            return f"{self.parts[0][0]} at {temperature}"
+        names = " and ".join(self.names)
+        if self.extrapolated:
+            return f"{names} extrapolated to {temperature}, an EXTRAPOLATION of the models"
+        return f"{names} interpolated at {temperature}"
+
+    @property
+    def weights_text(self):
+        return ", ".join(f"{name} {weight:.6g}" for name, weight in self.parts)
+
+    def paths(self, cell):
+        """The Liberty file of a cell at every corner used, in the order of parts."""
+        found = []
+        for name, _ in self.parts:
+            try:
+                found.append(driver.liberty_path(name, cell, self.libs))
+            except NetError as error:
+                if len(self.parts) == 1:
+                    raise
+                raise NetError(f"{self.label}: {error}") from None
+        return found
+
+    def driver_arc(self, cell, pin, input_edge, when=None):
+        """The arc of a driver, as driver.driver_arc gives it, with tables and drive surface weighted."""
+        paths = self.paths(cell)
+        arcs = [driver.driver_arc(path, cell, pin, input_edge, when=when, vdd=self.corner.vdd) for path in paths]
+        if len(arcs) == 1:
+            return arcs[0]
+
+        # Check that the arcs line up
+        first = arcs[0]
+        for path, arc in zip(paths[1:], arcs[1:]):
+            pair = f"{paths[0]} and {path}"
+            if (arc.output, arc.output_edge) != (first.output, first.output_edge):
+                raise NetError(f"{pair}: {cell} {pin} {input_edge} drives {first.output} {first.output_edge} in one "
+                               f"and {arc.output} {arc.output_edge} in the other")
+            for name, unit, scale in (("max_capacitance", "pF", driver.PF), ("max_transition", "ns", driver.NS)):
+                mine, theirs = getattr(first, name), getattr(arc, name)
+                if mine != theirs:
+                    raise NetError(f"{pair}: {cell} pin {first.output} {name} differs ({mine / scale:.6g} against "
+                                   f"{theirs / scale:.6g} {unit}); tables are weighted in temperature only under "
+                                   f"one limit")
+            for kind in ("delay_table", "slew_table"):
+                same_grid(getattr(first, kind), getattr(arc, kind), f"{pair}: {cell} {pin} {input_edge} {kind}")
+
+        # Weight the tables and the drive surface
+        weights = [weight for _, weight in self.parts]
+        return replace(first, delay_table=weighted_table([arc.delay_table for arc in arcs], weights),
+                       slew_table=weighted_table([arc.slew_table for arc in arcs], weights),
+                       drive=self.drive(paths, cell, pin, when, input_edge, first.output_edge))
+
+    def drive(self, paths, cell, pin, when, input_edge, output_edge):
+        stamps = []
+        for path in paths:
+            surface_path = driver.drive_path(path)
+            try:
+                info = surface_path.stat()
+            except OSError as error:
+                raise NetError(f"{surface_path}: no drive surface of {pin}: {error}") from error
+            stamps.append((str(surface_path.resolve()), info.st_mtime_ns, info.st_size))
+        weights = tuple(weight for _, weight in self.parts)
+        return blended_drive(tuple(stamps), weights, cell, pin, when, input_edge, output_edge)
+
+    def pin_capacitance(self, cell, pin, edge):
+        """A sink pin's rise_capacitance or fall_capacitance in F, weighted."""
+        paths = self.paths(cell)
+        values = [driver.pin_capacitance(path, cell, pin, edge) for path in paths]
+        if len(values) == 1:
+            return values[0]
+        return math.fsum(weight * value for (_, weight), value in zip(self.parts, values))
+
+    def max_transition(self, cell, pin):
+        """A pin's max_transition in ns, which every corner used must agree on."""
+        paths = self.paths(cell)
+        values = [driver.max_transition(path, cell, pin) for path in paths]
+        for path, value in zip(paths[1:], values[1:]):
+            if value != values[0]:
+                raise NetError(f"{paths[0]} and {path}: {cell} pin {pin} max_transition differs ({values[0]:g} "
+                               f"against {value:g} ns); a limit is never weighted")
+        return values[0]
+
+
+def same_grid(first, second, what):
+    for name in ("index_1", "index_2"):
+        mine, theirs = getattr(first, name), getattr(second, name)
+        if not np.array_equal(mine, theirs):
+            raise NetError(f"{what} {name} differs ({mine.tolist()} against {theirs.tolist()}); tables are weighted in "
+                           f"temperature point by point, so every corner must have the same grid")
+
+
+def weighted_table(tables, weights):
+    values = sum(weight * table.values for table, weight in zip(tables, weights))
+    return Table(index_1=tables[0].index_1, index_2=tables[0].index_2, values=values)
+
+
+def weighted_surface(surfaces, weights, where):
+    first = surfaces[0]
+    for path, surface in zip(where[1:], surfaces[1:]):
+        pair = f"{where[0]} and {path}"
+        if surface.vdd != first.vdd or surface.levels != first.levels:
+            raise NetError(f"{pair}: {drive_module.describe(first.pin, first.when)} levels differ "
+                           f"({first.levels} at {first.vdd:g} V against {surface.levels} at {surface.vdd:g} V)")
+    currents = sum(weight * surface.currents for surface, weight in zip(surfaces, weights))
+    return drive_module.Surface(first.pin, first.when, first.vdd, first.levels, currents)
+
+
+@functools.lru_cache(maxsize=64)
+def blended_drive(stamps, weights, cell, pin, when, input_edge, output_edge):
+    """The weighted drive surface of one state, or of the weakest state after weighting where when is None.
+
+    One object per files, weights, state and edge, so that fits made for it are found again in later stages.
+    """
+    from toric.net.thevenin import SurfaceDrive
+
+    # Read every state of the pin at every corner
+    paths = [Path(path) for path, _, _ in stamps]
+    try:
+        read = [drive_module.read_drive(path) for path in paths]
+    except (OSError, ValueError) as error:
+        raise NetError(f"no drive surface of {cell} {pin}: {error}") from error
+    keys = [key for key in read[0] if key[0] == pin and (when is None or key[1] == when)]
+    if not keys:
+        state = "any state" if when is None else when or "no side inputs"
+        raise NetError(f"{paths[0]}: no current surface for pin {pin}, {state}")
+    for path, surfaces in zip(paths[1:], read[1:]):
+        missing = [key for key in keys if key not in surfaces]
+        if missing:
+            raise NetError(f"{paths[0]} and {path}: {drive_module.describe(*missing[0])} is in the first only")
+
+    # Weight each state, then take the weakest as drive.drive_surface does
+    blended = [weighted_surface([surfaces[key] for surfaces in read], weights, paths) for key in keys]
+    surface = blended[drive_module.weakest(blended)]
+    try:
+        drive_module.check_surface(surface, drive_module.rising_index(surface),
+                                   lambda i, j: f"{cell} {drive_module.describe(surface.pin, surface.when)} weighted "
+                                                f"from {' and '.join(map(str, paths))}, "
+                                                f"{drive_module.point(surface.levels[i], surface.levels[j])}")
+    except drive_module.DriveError as error:
+        raise NetError(str(error)) from error
+    return SurfaceDrive(surface, input_edge, output_edge)
+
+
+def ladder(corner, corners):
+    """The corners of the corner's process and supply that hold tables at other temperatures, coolest first."""
+    found = sorted((each for each in corners.values()
+                    if each.process == LADDER_PROCESS and abs(each.vdd - corner.vdd) <= VDD_TOLERANCE),
+                   key=lambda each: each.temp)
+    if len(found) < 2:
+        raise NetError(f"{corner.name} at {corner.temp:g} C: the limits file has {len(found)} {LADDER_PROCESS} "
+                       f"corners at {corner.vdd:g} V, and interpolation in temperature needs two")
+    for low, high in zip(found, found[1:]):
+        if low.temp == high.temp:
+            raise NetError(f"{low.name} and {high.name} are both at {low.temp:g} C")
+    return found
+
+
+def parts_at(corner, corners):
+    """(corner name, weight) pairs and whether the temperature is outside the ladder."""
+    if isinstance(corner.temp, bool) or not isinstance(corner.temp, (int, float)) or not math.isfinite(corner.temp):
+        raise NetError(f"{corner.name} at {corner.temp!r} C: the temperature is not a number")
+    where = f"{corner.name} at {corner.temp:g} C"
+
+    # Keep a listed corner's own process and supply
+    listed = corners.get(corner.name)
+    if listed is not None:
+        if listed.process != corner.process or abs(listed.vdd - corner.vdd) > VDD_TOLERANCE:
+            raise NetError(f"{where}: the limits file has {listed.name} at {listed.process} and {listed.vdd:g} V, "
+                           f"not {corner.process} and {corner.vdd:g} V")
+        if corner.temp == listed.temp:
+            return ((listed.name, 1.0),), False
+    if corner.process != LADDER_PROCESS:
+        if listed is None:
+            raise NetError(f"{where}: the limits file has no such corner, and only {LADDER_PROCESS} tables are "
+                           f"interpolated in temperature")
+        raise NetError(f"{where}: at {corner.process} a stage runs only at its corner's own {listed.temp:g} C, "
+                       f"because only {LADDER_PROCESS} corners exist at more than one temperature")
+
+    # Take the nearest interval of the ladder, extended past its ends
+    found = ladder(corner, corners)
+    temperatures = [each.temp for each in found]
+    if corner.temp in temperatures:
+        return ((found[temperatures.index(corner.temp)].name, 1.0),), False
+    index = min(max(bisect.bisect_right(temperatures, corner.temp) - 1, 0), len(found) - 2)
+    low, high = found[index], found[index + 1]
+    span = high.temp - low.temp
+    extrapolated = not temperatures[0] <= corner.temp <= temperatures[-1]
+    return ((low.name, (high.temp - corner.temp) / span), (high.name, (corner.temp - low.temp) / span)), extrapolated
+
+
+def models_at(corner, libs=LIBS, corners=None):
+    """The models of a stage at a corner, whose temp may differ from the listed corner's own."""
+    corners = kit.load_corners() if corners is None else corners
+    parts, extrapolated = parts_at(corner, corners)
+    return Models(corner=corner, libs=Path(libs), parts=parts, extrapolated=extrapolated)
+
+
+def one_corner(name, libs=LIBS):
+    """The models of one corner's files alone, known by name, with the supply that each file gives."""
+    return Models(corner=kit.Corner(name, None, None, None), libs=Path(libs), parts=((name, 1.0),))

@@ -2,7 +2,7 @@
 
 Toric (Temperature-Ordered RC Interconnect Calculator) computes the delay of one logic stage, a sky130 hd or hdll driver and the RC net that it drives, at any temperature from -40 to 125 °C. Its models come from its own ngspice runs on the SKY130A kit, and every number that it reports is held against transistor-level ngspice.
 
-This release computes stage delay (use case 1) and film tables over temperature (use case 2) on the inv_2 pair at tt_025C_1v80. `toric characterize` runs the kit's own cell netlists (the hd SPICE netlist, and the hdll CDL netlist turned into model instances) through ngspice with the continuous device models of `libs.tech/combined`, and writes one whole one-cell library per cell and corner, such as `libs/tt_025C_1v80/sky130_fd_sc_hd__inv_2.lib`, with the cell's DC output current surface beside it. Each table starts on an 8 by 8 grid whose load axis begins at zero load, and grows until Toric's own check between points (the centres of the diagonal and of the last interval of both axes) is within 1.5 %. `toric films` tabulates the sheet resistance, end resistance and stray capacitance of the kit's resistor films, the resistance and capacitance of li and metal 1 wires, and the MIM capacitance, over -40 to 125 °C. `toric stage` computes the delay and slew at every sink of a driver and its RC net. The other cells, corners and use cases are listed in `signoff/pending`.
+This release computes stage delay (use case 1) and film tables over temperature (use case 2) for all twelve drivers of the specification, six hd/hdll pairs (inv_2, buf_8, clkbuf_4, nand3_1, mux2_1 and a21oi_1), at all five corners. `toric characterize` runs the kit's own cell netlists (the hd SPICE netlist, and the hdll CDL netlist turned into model instances) through ngspice with the continuous device models of `libs.tech/combined`, and writes one whole one-cell library per cell and corner, such as `libs/tt_025C_1v80/sky130_fd_sc_hd__inv_2.lib`, with the cell's DC output current surface beside it. Arcs come from each cell's function: every side-input state in which an input controls the output gets a timing group with `when` and `sdf_cond`, and an unconditional group holds the slowest state at each point. `toric films` tabulates the sheet resistance, end resistance and stray capacitance of the kit's resistor films, the resistance and capacitance of li and metal 1 wires, and the MIM capacitance, over -40 to 125 °C. `toric stage` computes the delay and slew at every sink of a driver and its RC net, at a corner or at any temperature between the tt corners. The use cases and parts not built yet are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -13,15 +13,18 @@ You need the tools of this machine kind on `PATH` (ngspice 45, OpenSTA's `sta`, 
 | `make run` | sets up `.venv`, characterises the inv_2 pair at tt_025C_1v80 into `libs/`, printing the arcs, grid, worst error between points, transient count and run time of each cell, and then runs the example stage `examples/poly_fanout.toml` with `--check` |
 | `make test` | sets up `.venv` and runs the tests, ngspice tests included |
 
-`make films` remeasures every film table and writes `reports/films.md`. `make sample` rebuilds the inv_2 pair into `build/libs/` and the n-well tables at tt into `build/films/`, which is what CI compares with the committed files. Every ngspice run reads the kit's own settings from `libs.tech/ngspice/spinit` (`set ngbehavior=hsa`, as sign-off's runs do), because without them the hdll cells' transistors differ by up to 1.5 % in delay. Simulation results are cached in `build/cache/` by the rendered deck, those settings, the SHA-256 of every file it includes and the ngspice version, so a second run of the same decks takes seconds.
+`make libs` rebuilds all 60 Liberty files and merges the files of each kit library and corner into `build/merged/CORNER/sky130_fd_sc_hd.lib` and `sky130_fd_sc_hdll.lib` for Yosys. `make films` remeasures every film table and writes `reports/films.md`. `make sample` rebuilds the inv_2 pair at all five corners into `build/libs/` and the n-well tables at tt into `build/films/`, which is what CI compares with the committed files. Every ngspice run reads the kit's own settings from `libs.tech/ngspice/spinit` (`set ngbehavior=hsa`, as sign-off's runs do), because without them the hdll cells' transistors differ by up to 1.5 % in delay. Simulation results are cached in `build/cache/` by the rendered deck, those settings, the SHA-256 of every file it includes and the ngspice version, so a second run of the same decks takes seconds.
 
-## Characterising other cells
+## Characterising drivers
 
 ```
-.venv/bin/toric characterize --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_2 --out libs --jobs 4
+.venv/bin/toric characterize --corner all --cells all --out libs
+.venv/bin/toric characterize --corner all --cells sky130_fd_sc_hd__inv_2 --out libs --jobs 4
 ```
 
-Cell names are the kit's full names. Corners are those of `signoff/toric.limits.toml`. `--jobs` sets the number of ngspice runs at once, each with one thread and its own run folder under `build/runs/`. Any ngspice error, failed measurement, non-zero exit or analysis at a temperature other than the one asked for stops the run with the deck's path.
+Cell names are the kit's full names, and `all` takes the twelve cells or the five corners of `signoff/toric.limits.toml`. Cells run side by side on one pool of `--jobs` ngspice runs, each with one thread and its own run folder under `build/runs/`. Any ngspice error, failed measurement, non-zero exit or analysis at a temperature other than the one asked for stops the run with the deck's path.
+
+A cell has one grid at all five corners, so that its `max_capacitance` is the same everywhere and its tables can be interpolated in temperature point by point. The grid starts at 8 by 8. Its load axis begins at zero load and ends where the output slew at tt_025C_1v80 reaches 1.5 ns, and its input slew axis runs from 0.01 to 1.5 ns. Toric checks every table between points, at the centres of the diagonal and of the last interval of both axes. Where a centre misses 1.5 % at any corner, the middle of each of the cell's two edges is simulated as well, and the axis whose own edge misses by more than half as much gets a point in that interval (both axes where neither does). The grid of every corner then grows together. A run without tt_025C_1v80 takes its grid from that corner's file in `--out`. The summary gives each cell's grid, worst error between points, transient count and time at every corner, and the totals.
 
 ## Film tables
 
@@ -61,7 +64,15 @@ A stage is a driver cell, its switching input and input slew, and the RC net tha
 | `make stage-report` | writes `reports/stage.md`: every held-out and tune sink against both references, and the worst and median error per driver and edge for each method |
 | `make stage-speed` | prints Toric's time per held-out stage, the reference's, and their ratio |
 
-Sign-off holds the held-out stages to `stage_delay_error_pct` and `stage_slew_error_pct`, each at most 5 %, at tt_025C_1v80, the one corner whose Liberty is built. Its bench, `toric/verify/stage.py`, computes every stage of `tests/cases/heldout/` at the corner that sign-off gives it and runs the gate's reference with sign-off's own model header, grouping stages whose stop times lie within a factor of four into one ngspice session each. A figure is the worst relative error among the sinks whose error is above 2 ps. The tune stages never enter these figures.
+A stage runs at the corner's temperature unless `--temp` gives another. At a temperature between two tt corners (-40, 25 and 125 °C) the driver's tables, its current surface and the sinks' pin capacitances are interpolated linearly between the two nearest tt corners, the film tables are taken at that temperature, and the stage's heading names the corners and weights used. Outside -40 to 125 °C the nearest pair is extended and the heading marks an extrapolation of the models, although the film tables stop the stage there for now. At ss_n40C_1v44 and ff_100C_1v95 a stage runs at the corner's own temperature only.
+
+```
+.venv/bin/toric stage examples/poly_fanout.toml --corner tt_025C_1v80 --temp 75 --check
+```
+
+Sign-off holds the held-out stages to `stage_delay_error_pct` and `stage_slew_error_pct`, each at most 5 %, at all five corners, and once more at 75 °C at the three tt corners (`stage_delay_error_75c_pct` and `stage_slew_error_75c_pct`), where the driver tables are interpolated between tt_025C_1v80 and tt_125C_1v80. Its bench, `toric/verify/stage.py`, computes every stage of `tests/cases/heldout/` at the corner and temperature that sign-off gives it and runs the gate's reference with sign-off's own model header, grouping stages whose stop times lie within a factor of four into one ngspice session each. A figure is the worst relative error among the sinks whose error is above 2 ps. The tune stages never enter these figures.
+
+`reports/pairs.md` (`make pairs`) compares the hd and hdll cell of each pair at equal input slew and load and gives the largest difference in delay and in slew at every corner.
 
 ## Sign-off
 
@@ -71,4 +82,4 @@ The project needs the machine's `signoff` command, which judges what Toric build
 signoff run signoff/toric.toml
 ```
 
-The last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of unmet figures and of parts not built yet. CI (`.ci/run`) runs `make test`, rebuilds the sample, runs `signoff run` whole, prints the pending list and fails if that list holds a row of the checks arcs, reference or spec. It also fails unless every corner of the limits file has either Liberty or a row of its own in the list. signoff 1.6c flags a corner with no Liberty only while nothing else is judged at it, and the film bench now runs at every corner, so the rows of such corners start their reasons with `tool:`.
+The last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of unmet figures and of parts not built yet. CI (`.ci/run`) runs `make test`, rebuilds the sample, runs `signoff run` whole, prints the pending list and fails if that list holds a row of the checks arcs, reference or spec. It also fails unless every corner of the limits file has either Liberty or a row of its own in the list. It prints the time of every step at the end.
