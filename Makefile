@@ -16,9 +16,9 @@ $(VENV)/ready: pyproject.toml
 
 venv: $(VENV)/ready
 
-# Characterise the inv_2 pair into libs/, then compute the example stage and check it against ngspice
+# Characterise the inv_2 pair at every corner into libs/, then compute the example stage and check it against ngspice
 run: venv
-	$(VENV)/bin/toric characterize --corner $(CORNER) --cells $(PAIR) --out libs
+	$(VENV)/bin/toric characterize --corner all --cells $(PAIR) --out libs
 	$(VENV)/bin/toric stage examples/poly_fanout.toml --corner $(CORNER) --check
 
 test: venv

@@ -192,9 +192,9 @@ Found while building the other drivers and corners
      - The grid is grown at tt_025C_1v80 and then checked at every corner, and a miss at any corner grows it for all of them. Where a centre misses, the middles of the cell's two edges are simulated too, and only the axis whose own edge misses by more than half as much is split (both where neither does). This took the hd inv_2 grid from 20 by 27 to 16 by 24 points. CI rebuilds the inv_2 pair at all five corners, since its grid depends on all of them.
      - ``tests/test_characterize.py`` holds the joint growth with a stand-in for ngspice, the split rule on both sides of the half mark, and the point limit just inside and just past. The full rebuild passes 1.5 % in all 60 files, and sign-off's arcs check passes them.
    * - U5
-     - The reviewers found inv_2's delay linear in temperature to 0.01 % at 75 °C. At 0.35839 ns and 7.0337 fF, the hd inv_2 ``cell_fall`` interpolated linearly between tt_025C_1v80 and tt_125C_1v80 is 68.228 ps, where a direct run at 75 °C gives 67.296 ps (+1.39 %). The delay there runs 71.25, 68.91, 67.91, 67.36, 67.30, 67.71 and 68.53 ps at -40, 0, 25, 50, 75, 100 and 125 °C, so it has its least value near 75 °C. A quadratic through the three tt corners gives 67.35 ps there (+0.08 %, worked by hand from the same runs).
+     - The reviewers found inv_2's delay linear in temperature to 0.01 % at 75 °C. At 0.35839 ns and 7.0337 fF, the hd inv_2 ``cell_fall`` interpolated linearly between tt_025C_1v80 and tt_125C_1v80 is 68.228 ps, where a direct run at 75 °C gives 67.296 ps (+1.39 %). In one-off direct runs the delay there is 71.25, 68.91, 67.91, 67.36, 67.30, 67.71 and 68.53 ps at -40, 0, 25, 50, 75, 100 and 125 °C, so it has its least value near 75 °C. A one-off run of every grid point of the inv_2 pair at 75 °C found worse: the interpolated hd ``cell_rise`` misses 5 % or 2 ps at 43 of 384 points, worst 4.19 ps (33.52 ps against 29.33 ps) at 1.5 ns and 5.4 fF, and hdll at 23 of 368 (worst 3.16 ps). At 0 °C, between tt_n40C_1v80 and tt_025C_1v80, hd misses at 41 points. Every such point has an input slew of 0.73 ns or more, where a small delay is the difference of two large times. A quadratic through the three tt corners still misses at 23 points of hd ``cell_rise`` at 75 °C.
      - medium
-     - Not changed. The design interpolates linearly between the two nearest tt corners, and the error adds to the stage figures at 75 °C, which hold 5 % with it. The point stands in ``signoff/pending`` as ``misses:temperature:inv_2-75C``.
+     - Not changed in this release. The design interpolates linearly between the two nearest tt corners, and the stage figures at 75 °C hold 5 % on the held-out stages, whose input slews run from 0.02 to 0.8 ns. More tt temperatures in Toric's own tables would narrow each interval. Both misses stand in ``signoff/pending`` (``misses:temperature:inv_2-75C`` and ``misses:temperature:slow-input``).
      - ``tests/test_temperature.py::test_interpolated_entry_against_ngspice``: the middle grid point passes 1 % (+0.39 % delay, -0.46 % slew) and the point above is a listed miss.
    * - U6
      - The budget of a full rebuild (about 22,000 transients, 5 to 14 minutes on 8 cores) assumed grids of 8 by 8. Grids that hold 1.5 % between points at all five corners took 98,602 transients and 60 DC sessions in 939 s on 8 cores with an empty cache.

@@ -98,7 +98,7 @@ Every port of the net other than the driver port must have exactly one sink, and
 Values at temperature
 ---------------------
 
-Toric builds the network at any temperature from -40 to 125 °C, from the film tables of the corner's process (described in "Toric", section "Film tables"). Values between the 5 °C grid points are interpolated linearly. A temperature outside that range is an error, never a clamp.
+Toric builds the network at any temperature from -40 to 125 °C, from the film tables of the corner's process (described in "Toric", section "Film tables"). Values between the 5 °C grid points are interpolated linearly. Outside that range a table is never clamped: ``toric stage`` takes each film, wire and MIM value from a direct ngspice run at that temperature and marks the stage as an extrapolation of the models.
 
 .. list-table::
    :header-rows: 1
@@ -144,8 +144,10 @@ Toric reads a net or stage completely before it computes anything and writes not
      - stage file
    * - a sink not written ``"CELL/PIN"``, a sink node that is not a port of the net, a sink on the driver node, a port with no sink, a cell name that is not of sky130_fd_sc_hd or sky130_fd_sc_hdll
      - stage file
-   * - a temperature outside -40 to 125 °C, a process with no film tables, a sink cell or pin with no Liberty at the corner
+   * - a temperature outside -40 to 125 °C with no build folder for direct runs, a process with no film tables, a sink cell or pin with no Liberty at a corner used
      - when the network is built
+   * - a temperature other than the corner's own at ss_n40C_1v44 or ff_100C_1v95, tables of the two tt corners on different grids
+     - when the driver's models are read
 
 Running a stage
 ---------------
@@ -154,8 +156,9 @@ Running a stage
 
    $ .venv/bin/toric stage examples/poly_fanout.toml --corner tt_025C_1v80
    $ .venv/bin/toric stage tests/cases/tune/t*.toml --corner tt_025C_1v80 --check --jobs 4
+   $ .venv/bin/toric stage examples/poly_fanout.toml --corner tt_025C_1v80 --temp 75 --check
 
-``toric stage`` computes each stage at the corner's temperature with the corner's Liberty (``libs/CORNER/CELL.lib``), the driver's drive surface beside it (``libs/CORNER/CELL.drive.csv``) and the film tables of the corner's process. For each stage it prints the pi model of the net, the effective capacitance and the source, then one row per sink.
+``toric stage`` computes each stage at the corner's temperature with the corner's Liberty (``libs/CORNER/CELL.lib``), the driver's drive surface beside it (``libs/CORNER/CELL.drive.csv``) and the film tables of the corner's process. With ``--temp`` it runs at another temperature. Between two tt corners the driver's tables, its drive surface and the sinks' pin capacitances are interpolated linearly between the two nearest tt corners (-40, 25 and 125 °C), and outside -40 to 125 °C the nearest two are extended. The line "driver and sink tables" names the corners and weights used. At ss_n40C_1v44 and ff_100C_1v95 a stage runs at the corner's own temperature only. For each stage it prints the pi model of the net, the effective capacitance and the source, then one row per sink.
 
 .. list-table::
    :header-rows: 1

@@ -325,3 +325,41 @@ def test_an_axis_splits_where_its_own_edge_misses(along_slew, along_load, expect
     job = type("Job", (), {"cell": HD_INV})()
     splits = characterizer._splits([], [job], {}, slews, loads, {}, {}, {(2, 5): 2.0})
     assert splits == expected
+
+
+def test_a_failing_cell_stops_the_others(monkeypatch, tmp_path, capsys):
+    import threading
+
+    from toric.spice import runner as spice_runner
+
+    # the second cell fails at once; the first waits until the pool is closed, as a cell in its next session would
+    closed = threading.Event()
+
+    class Pool:
+        jobs = 1
+
+        def close(self):
+            closed.set()
+
+    class Waiting(FakeCharacterizer):
+        def characterize(self, cell, axes=None):
+            if cell == HDLL_INV:
+                raise spice_runner.SpiceError("ngspice failed on purpose")
+            assert closed.wait(timeout=60), "the pool was never closed after the other cell failed"
+            raise spice_runner.SpiceError("stopped after the pool closed")
+
+    monkeypatch.setattr(characterize, "Characterizer", Waiting)
+    monkeypatch.setattr(cli, "Pool", lambda *args, **kwargs: Pool())
+    assert cli.main(["characterize", "--cells", HD_INV, HDLL_INV, "--out", str(tmp_path), "--quiet"]) == 1
+    assert "ngspice failed on purpose" in capsys.readouterr().err
+
+
+def test_a_run_that_grows_the_grid_refuses_to_leave_other_corners_behind(tmp_path, capsys):
+    # a file of the cell at a corner outside the run would keep an older grid
+    (tmp_path / "ss_n40C_1v44").mkdir()
+    (tmp_path / "ss_n40C_1v44" / f"{HD_INV}.lib").write_text("library\n")
+    assert cli.main(["characterize", "--corner", CORNER, "--cells", HD_INV, "--out", str(tmp_path),
+                     "--build", str(tmp_path / "build"), "--quiet"]) == 1
+    err = capsys.readouterr().err
+    assert "shares the grid" in err and "--corner all" in err
+    assert not (tmp_path / "build").exists()

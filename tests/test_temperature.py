@@ -239,13 +239,51 @@ def test_extrapolation_is_flagged_and_uses_the_nearest_interval(libs, temperatur
     assert arc.delay_table.lookup(0.4, 0.03) == pytest.approx(expected, rel=1e-12)
 
 
-def test_extrapolated_stage_refuses_films(tmp_path):
-    # The film tables end at -40 and 125 C, so a stage past them fails there, after its driver models
+def test_net_outside_the_film_tables_needs_direct_runs():
+    # The film tables end at -40 and 125 C, and a net is never built from a clamped table
+    from toric.net.build import build_network
+
+    stage = read_stage(FIXTURES / "straight.toml")
+    for temperature in (-40.5, 125.5):
+        with pytest.raises(NetError) as caught:
+            build_network(stage.net, "tt", temperature)
+        assert f"{temperature:g} °C is outside -40 to 125 °C" in str(caught.value) and "direct run" in str(caught.value)
+    build_network(stage.net, "tt", 125.0)
+
+
+@pytest.mark.ngspice
+def test_extrapolated_stage_takes_films_from_direct_runs(tmp_path):
+    from toric.net.build import DirectFilms, build_network
+
+    from toric.films.table import load_tables
+
+    # A direct run at a temperature of the grid gives the table's own row, within the film bound
+    stage = read_stage(FIXTURES / "straight.toml")
+    direct = DirectFilms("tt", tmp_path / "build")
+    key = ("film", "rnwell", 1.0)
+    tabled = load_tables("tt")[key].at(125.0)
+    found = direct.row(key, 125.0, "test")
+    print(f"\nrnwell w=1 at 125 C: table {tabled}, direct {found}")
+    assert set(found) == set(tabled)
+    for column, value in tabled.items():
+        assert found[column] == pytest.approx(value, rel=0.005, abs=1e-21)
+    assert direct.runs == 1
+
+    # Past 125 C the stage takes its films from such runs and is marked
+    table = build_network(stage.net, "tt", 125.0)
+    tabled_r = sum(value for _, _, value in table.resistors)
+    tabled_c = sum(value for _, _, value in table.capacitors)
     libs = real_pair(tmp_path)
-    with pytest.raises(NetError) as caught:
-        compute(read_stage(FIXTURES / "straight.toml"), Corner("tt_025C_1v80", "tt", 1.8, 130.0), libs)
-    print(f"\n{caught.value}")
-    assert "130 °C is outside -40 to 125 °C" in str(caught.value) and "direct run" in str(caught.value)
+    result = compute(stage, Corner("tt_025C_1v80", "tt", 1.8, 130.0), libs, build_folder=tmp_path / "build")
+    hot_r = sum(value for _, _, value in result.network.resistors)
+    print(f"\nnet at 125 C from the tables: {tabled_r:.3f} ohm, {tabled_c * 1e15:.4f} fF; at 130 C by direct runs: "
+          f"{hot_r:.3f} ohm; {result.models_label}")
+    assert result.extrapolated and "EXTRAPOLATION" in result.models_label
+    assert all(row.toric.delay > 0 for row in result.rows)
+    # the net's resistance keeps rising past 125 C, by about what the last 5 C of the table give
+    last = build_network(stage.net, "tt", 120.0)
+    step = tabled_r - sum(value for _, _, value in last.resistors)
+    assert hot_r - tabled_r == pytest.approx(step, rel=0.2)
 
 
 # Files that cannot be weighted
@@ -414,8 +452,8 @@ def test_cli_stage_at_a_temperature(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("corner, temperature, words", [
-    ("tt_025C_1v80", "130", "direct run"),
     ("ss_n40C_1v44", "25", "at ss a stage runs only at its corner's own -40 C"),
+    ("ff_100C_1v95", "99", "at ff a stage runs only at its corner's own 100 C"),
 ])
 def test_cli_stage_refuses(tmp_path, capsys, corner, temperature, words):
     code = main(["stage", str(FIXTURES / "branches.toml"), "--corner", corner, "--temp", temperature,
@@ -451,13 +489,24 @@ def test_bench_refuses_ss_off_its_temperature(tmp_path):
 
 
 def test_bench_names_its_tables(tmp_path):
-    # Past 125 C the bench names its extrapolated tables, then stops at a missing file or at the film tables
+    # Past 125 C the bench names its extrapolated tables; the made-up header then stops the reference
     done = run_bench(tmp_path, "tt_025C_1v80", "tt", "1.8", "130")
     assert done.returncode != 0
     assert ("stage bench at tt_025C_1v80, 130 C: driver and sink tables from tt_025C_1v80 and tt_125C_1v80 "
             "extrapolated to 130 C, an EXTRAPOLATION of the models (weights tt_025C_1v80 -0.05, tt_125C_1v80 1.05), "
             "film tables at 130 C") in done.stderr
-    assert "stages computed" not in done.stderr and "stage_delay_error_pct" not in done.stdout
+    assert "stage_delay_error_pct" not in done.stdout
+
+
+@pytest.mark.ngspice
+def test_cli_stage_past_the_tables_is_marked(tmp_path, capsys):
+    code = main(["stage", str(FIXTURES / "branches.toml"), "--corner", "tt_025C_1v80", "--temp", "130",
+                 "--libs", str(real_pair(tmp_path)), "--build", str(tmp_path / "build")])
+    out = capsys.readouterr().out
+    print(out)
+    assert code == 0
+    assert "an EXTRAPOLATION of the models (weights tt_025C_1v80 -0.05, tt_125C_1v80 1.05)" in out
+    assert "film, wire and MIM values from direct ngspice runs at 130 C" in out
 
 
 # Second source: one table entry at 75 C against ngspice at 75 C

@@ -3,7 +3,7 @@
 import argparse
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from toric import kit
@@ -31,6 +31,16 @@ def characterize(arguments):
             raise kit.KitError(f"unknown corner {name!r}; the limits file has {', '.join(known)}")
     for cell in arguments.cells:
         function_of(cell)
+
+    # A cell's corners share one grid, so a run that grows it must not leave older files of other corners
+    if AXIS_CORNER in arguments.corner:
+        for cell in arguments.cells:
+            stale = [Path(arguments.out) / name / f"{cell}.lib" for name in known if name not in arguments.corner]
+            stale = [path for path in stale if path.is_file()]
+            if stale:
+                raise kit.KitError(f"{cell}: {stale[0]} shares the grid that this run grows at {AXIS_CORNER}; "
+                                   f"characterise every corner of the cell together (--corner all) or write to "
+                                   f"another --out")
 
     build = Path(arguments.build)
     pool = Pool(arguments.jobs, build=build, quiet=arguments.quiet)
@@ -87,13 +97,21 @@ def characterize(arguments):
             done.append((result, path))
         return done
 
+    # Close the ngspice pool on the first failure, so that the other cells stop at their next sessions
     rows = []
+    cells = ThreadPoolExecutor(max_workers=len(arguments.cells))
     try:
-        with ThreadPoolExecutor(max_workers=len(arguments.cells)) as cells:
-            for done in cells.map(one_cell, arguments.cells):
-                rows += done
+        futures = [cells.submit(one_cell, cell) for cell in arguments.cells]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        failed = [future for future in futures if future in done and future.exception()]
+        if failed:
+            pool.close()
+            raise failed[0].exception()
+        for future in futures:
+            rows += future.result()
     finally:
         pool.close()
+        cells.shutdown(cancel_futures=True)
     rows.sort(key=lambda row: order.index(row[0].corner.name))
 
     # print the summary table
@@ -204,7 +222,7 @@ def stage(arguments):
 
     # Read and compute every stage before any simulation
     stages = [read_stage(path) for path in arguments.stages]
-    results = [compute(each, corner, arguments.libs, arguments.tables) for each in stages]
+    results = [compute(each, corner, arguments.libs, arguments.tables, build_folder=arguments.build) for each in stages]
 
     values = None
     if arguments.check:
@@ -231,6 +249,7 @@ def stage(arguments):
 
 def print_stage(result, values=None):
     """One line for the stage, then one row per sink."""
+    from toric.net import build
     stage, pi = result.stage, result.pi
     ps = 1e12
     print(f"stage {stage.name}: {stage.driver} {stage.input_pin} {stage.input_edge}, input slew {stage.slew_ns:g} ns, "
@@ -246,6 +265,9 @@ def print_stage(result, values=None):
         print(f"  driver and sink tables: {result.models_label} (weights {result.models.weights_text})")
     if result.extrapolated:
         print(f"  flag: EXTRAPOLATION of the models at {result.temperature:g} C")
+    if build.outside_grid(result.temperature):
+        print(f"  film, wire and MIM values from direct ngspice runs at {result.temperature:g} C, outside their "
+              f"tables, an EXTRAPOLATION of the models")
     for flag in result.flags:
         print(f"  flag: {flag}")
     heading = (f"  {'sink':8} {'cell/pin':28} {'edge':4} {'toric d':>9} {'toric s':>9} {'2pole d':>9} {'2pole s':>9} "

@@ -28,14 +28,49 @@ def tables_for(process, folder, where):
         raise NetError(f"{where}: no film tables for process {process!r}: {error}") from error
 
 
-def check_temperature(temperature, where):
+def check_temperature(temperature, where, direct=None):
     if isinstance(temperature, bool) or not isinstance(temperature, numbers.Real) or not math.isfinite(temperature):
         raise NetError(f"{where}: temperature {temperature!r} is not a number")
-    if not catalog.GRID_LOW <= temperature <= catalog.GRID_HIGH:
+    if not catalog.GRID_LOW <= temperature <= catalog.GRID_HIGH and direct is None:
         raise NetError(f"{where}: {temperature:g} °C is outside {catalog.GRID_LOW:g} to {catalog.GRID_HIGH:g} °C, "
-                       "where the film tables end; a net is never built at a clamped temperature, and a stage does "
-                       "not take film values from a direct run (toric films --temp) there")
+                       "where the film tables end; a net is never built at a clamped temperature, and values there "
+                       "come only from a direct run, which needs a build folder")
     return float(temperature)
+
+
+def outside_grid(temperature):
+    return not catalog.GRID_LOW <= temperature <= catalog.GRID_HIGH
+
+
+class DirectFilms:
+    """Film, wire and MIM rows from a direct ngspice run, for a net outside the tables' temperatures.
+
+    One session per table and temperature, as toric films --temp runs it; every row is an extrapolation of
+    the models."""
+
+    def __init__(self, process, build):
+        self.process = process
+        self.build = Path(build)
+        self.rows = {}
+        self.runs = 0
+
+    def row(self, key, temperature, where):
+        from toric.films.measure import Job, measure
+        from toric.spice import runner
+
+        if (key, temperature) not in self.rows:
+            kind, name, width = key
+            job = Job(self.process, kind, name, width)
+            try:
+                table = measure(job, [temperature], self.build / "runs" / "films", self.build,
+                                on_run=self.count)
+            except runner.SpiceError as error:
+                raise NetError(f"{where}: direct run of {job.label} at {temperature:g} °C failed: {error}") from error
+            self.rows[(key, temperature)] = table.at(temperature)
+        return self.rows[(key, temperature)]
+
+    def count(self):
+        self.runs += 1
 
 
 def node_order(net):
@@ -88,10 +123,18 @@ def row_at(tables, key, temperature, where):
         raise NetError(f"{where}: no table value of {key} at {temperature:g} °C: {error}") from error
 
 
-def build_network(net, process, temperature, tables=DATA):
-    """The linear RC network of a NetFile at a temperature in °C, from the film tables of a process."""
-    temperature = check_temperature(temperature, net.path)
+def build_network(net, process, temperature, tables=DATA, direct=None):
+    """The linear RC network of a NetFile at a temperature in °C, from the film tables of a process.
+
+    Outside the tables' temperatures the rows come from direct, a DirectFilms of the same process."""
+    temperature = check_temperature(temperature, net.path, direct)
     loaded = tables_for(process, tables, net.path)
+    if outside_grid(temperature):
+        if direct.process != process:
+            raise NetError(f"{net.path}: direct film runs of process {direct.process} for a net of {process}")
+        row_of = direct.row
+    else:
+        row_of = lambda key, temperature, where: row_at(loaded, key, temperature, where)
     check_paths(net)
     nodes = node_order(net)
     index = {node: position for position, node in enumerate(nodes)}
@@ -105,7 +148,7 @@ def build_network(net, process, temperature, tables=DATA):
         # Stamp a film or wire strip with half its stray capacitance at each end
         if element.kind in RESISTORS:
             film, width = table_width(element)
-            row = row_at(loaded, ("film", film.name, width), temperature, element.where)
+            row = row_of(("film", film.name, width), temperature, element.where)
             resistance, stray = film_strip(row, element.length / element.width, element.width)
             if not resistance > 0 or stray < 0:
                 raise NetError(f"{element.where}: the {film.name} table gives {resistance!r} ohm and {stray!r} F "
@@ -117,7 +160,7 @@ def build_network(net, process, temperature, tables=DATA):
 
         # Stamp a MIM plate or a plain capacitor
         if element.kind == "mim":
-            row = row_at(loaded, ("mim", catalog.MIM_DEVICE, None), temperature, element.where)
+            row = row_of(("mim", catalog.MIM_DEVICE, None), temperature, element.where)
             farads = mim_plate(row, element.width, element.length)
             if not farads > 0:
                 raise NetError(f"{element.where}: the MIM table gives {farads!r} F at {temperature:g} °C")
@@ -151,11 +194,11 @@ def sink_capacitances(stage, models, edge, libs):
     return found
 
 
-def stage_network(stage, process, models, temperature, edge, libs, tables=DATA):
+def stage_network(stage, process, models, temperature, edge, libs, tables=DATA, direct=None):
     """The stage's net at a temperature with each sink pin's capacitance for the edge on the net.
 
     models is a models.Models, or the name of a corner whose own files are read from libs.
     """
-    network = build_network(stage.net, process, temperature, tables)
+    network = build_network(stage.net, process, temperature, tables, direct)
     loads = sink_capacitances(stage, models, edge, libs)
     return network.with_capacitors({network.index(node): farads for node, farads in loads.items()})

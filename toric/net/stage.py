@@ -1,5 +1,6 @@
 # Stage delay at one corner
 
+import functools
 import math
 import time
 from dataclasses import dataclass, field
@@ -13,6 +14,7 @@ from toric.net import build, ceff, integrate, moments, pimodel, twopole
 from toric.net.driver import NS, PF
 from toric.net.models import models_at
 from toric.net.network import NetError
+from toric.spice import runner
 
 LIBS = ROOT / "libs"
 LN4 = math.log(4.0)
@@ -79,11 +81,18 @@ def side_when(stage):
     return SideState(stage.input_pin, output, {pin: bool(stage.sides[pin]) for pin in order}, None).when
 
 
-def compute(stage, corner, libs=LIBS, tables=DATA, models=None):
+@functools.lru_cache(maxsize=8)
+def direct_films(process, folder):
+    """One DirectFilms per process and build folder, so that stages share their film runs."""
+    return build.DirectFilms(process, folder)
+
+
+def compute(stage, corner, libs=LIBS, tables=DATA, models=None, build_folder=None):
     """Toric's delay and slew at every sink of a stage, with the two-pole, D2M and Elmore figures beside them.
 
     The stage runs at corner.temp, which may differ from the listed corner's own; models_at decides
-    which corners' tables it takes, unless models are given.
+    which corners' tables it takes, unless models are given. Outside the film tables' temperatures the
+    film values come from direct ngspice runs in build_folder.
     """
     started = time.monotonic()
     models = models or models_at(corner, Path(libs))
@@ -92,7 +101,10 @@ def compute(stage, corner, libs=LIBS, tables=DATA, models=None):
     arc.check(slew, arc.load_range[0], str(stage.path))
 
     # Linear network with the sinks at their Liberty capacitance of the edge
-    network = build.stage_network(stage, corner.process, models, corner.temp, arc.output_edge, libs, tables)
+    direct = None
+    if build.outside_grid(corner.temp):
+        direct = direct_films(corner.process, Path(build_folder or runner.BUILD))
+    network = build.stage_network(stage, corner.process, models, corner.temp, arc.output_edge, libs, tables, direct)
 
     # Moments, pi model and Ceff
     found = moments.moments(network)

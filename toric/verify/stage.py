@@ -55,7 +55,7 @@ def main():
 
     # Compute every held-out stage at this corner
     stages = held_out_stages()
-    results = [compute(stage, corner, ROOT / "libs", models=models) for stage in stages]
+    results = [compute(stage, corner, ROOT / "libs", models=models, build_folder=folder) for stage in stages]
     toric_seconds = time.monotonic() - started
     print(f"stage bench at {corner.name}: {len(results)} stages computed in {toric_seconds:.2f} s", file=sys.stderr)
 

@@ -10,7 +10,7 @@ You need the tools of this machine kind on `PATH` (ngspice 45, OpenSTA's `sta`, 
 
 | Command | What it does |
 |---|---|
-| `make run` | sets up `.venv`, characterises the inv_2 pair at tt_025C_1v80 into `libs/`, printing the arcs, grid, worst error between points, transient count and run time of each cell, and then runs the example stage `examples/poly_fanout.toml` with `--check` |
+| `make run` | sets up `.venv`, characterises the inv_2 pair at all five corners into `libs/`, printing the arcs, grid, worst error between points, transient count and run time of each cell and corner, and then runs the example stage `examples/poly_fanout.toml` with `--check` |
 | `make test` | sets up `.venv` and runs the tests, ngspice tests included |
 
 `make libs` rebuilds all 60 Liberty files and merges the files of each kit library and corner into `build/merged/CORNER/sky130_fd_sc_hd.lib` and `sky130_fd_sc_hdll.lib` for Yosys. `make films` remeasures every film table and writes `reports/films.md`. `make sample` rebuilds the inv_2 pair at all five corners into `build/libs/` and the n-well tables at tt into `build/films/`, which is what CI compares with the committed files. Every ngspice run reads the kit's own settings from `libs.tech/ngspice/spinit` (`set ngbehavior=hsa`, as sign-off's runs do), because without them the hdll cells' transistors differ by up to 1.5 % in delay. Simulation results are cached in `build/cache/` by the rendered deck, those settings, the SHA-256 of every file it includes and the ngspice version, so a second run of the same decks takes seconds.
@@ -64,7 +64,7 @@ A stage is a driver cell, its switching input and input slew, and the RC net tha
 | `make stage-report` | writes `reports/stage.md`: every held-out and tune sink against both references, and the worst and median error per driver and edge for each method |
 | `make stage-speed` | prints Toric's time per held-out stage, the reference's, and their ratio |
 
-A stage runs at the corner's temperature unless `--temp` gives another. At a temperature between two tt corners (-40, 25 and 125 °C) the driver's tables, its current surface and the sinks' pin capacitances are interpolated linearly between the two nearest tt corners, the film tables are taken at that temperature, and the stage's heading names the corners and weights used. Outside -40 to 125 °C the nearest pair is extended and the heading marks an extrapolation of the models, although the film tables stop the stage there for now. At ss_n40C_1v44 and ff_100C_1v95 a stage runs at the corner's own temperature only.
+A stage runs at the corner's temperature unless `--temp` gives another. At a temperature between two tt corners (-40, 25 and 125 °C) the driver's tables, its current surface and the sinks' pin capacitances are interpolated linearly between the two nearest tt corners, the film tables are taken at that temperature, and the stage's heading names the corners and weights used. Outside -40 to 125 °C the nearest pair is extended, the film, wire and MIM values come from direct ngspice runs at that temperature (one session per table, in `--build`), and the heading marks both as an extrapolation of the models. At ss_n40C_1v44 and ff_100C_1v95 a stage runs at the corner's own temperature only.
 
 ```
 .venv/bin/toric stage examples/poly_fanout.toml --corner tt_025C_1v80 --temp 75 --check
