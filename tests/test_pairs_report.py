@@ -163,7 +163,7 @@ def test_hand_computed_largest_in_last_interval(tmp_path):
 
 
 # hd and hdll values at (0.1, 0) and (0.2, 0.01) ns and pF: one small and relatively large, one large in ps
-SMALL_AND_LARGE = ([[0.010, 0.050], [0.060, 0.100]], [[0.012, 0.050], [0.060, 0.095]])
+SMALL_AND_LARGE = ([[0.050, 0.500], [0.600, 1.000]], [[0.060, 0.500], [0.600, 0.985]])
 
 
 @pytest.mark.parametrize("hdll_larger_at_small", [True, False])
@@ -180,10 +180,16 @@ def test_largest_magnitude_in_both_orders(tmp_path, hdll_larger_at_small):
     by_percent = result.largest[("delay", "%")]
     by_ps = result.largest[("delay", "ps")]
     assert (by_percent.slew_ps, by_percent.load_ff) == pytest.approx((100.0, 0.0), abs=1e-9)
-    assert by_percent.difference_ps == pytest.approx(2.0 * sign, rel=1e-9)
-    assert by_percent.percent == pytest.approx(20.0 if hdll_larger_at_small else -2.0 / 12.0 * 100.0, rel=1e-9)
+    assert by_percent.difference_ps == pytest.approx(10.0 * sign, rel=1e-9)
+    assert by_percent.percent == pytest.approx(20.0 if hdll_larger_at_small else -10.0 / 60.0 * 100.0, rel=1e-9)
     assert (by_ps.slew_ps, by_ps.load_ff) == pytest.approx((200.0, 10.0), rel=1e-12)
-    assert by_ps.difference_ps == pytest.approx(-5.0 * sign, rel=1e-9)
+    assert by_ps.difference_ps == pytest.approx(-15.0 * sign, rel=1e-9)
+
+
+@pytest.mark.parametrize("hd_ps, expected", [(10.0, 5.0), (39.0, 5.0), (41.0, 200.0 / 41.0), (0.0, 5.0), (-10.0, 5.0)])
+def test_percent_takes_the_floor_below_40_ps(hd_ps, expected):
+    point = pairs.Point(hd_ps, hd_ps + 2.0, "Y", "A", None, "cell_rise", 100.0, 1.0)
+    assert point.percent == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("inv_bump, buf_bump, expected", [(-0.007, 0.005, "inv_2"), (0.005, -0.007, "buf_8"),
