@@ -1,5 +1,7 @@
 # Characteriser tests
 
+import sys
+
 import pytest
 
 from toric import cli, kit
@@ -257,11 +259,15 @@ class FakeCharacterizer:
 
     def __init__(self, corner, pool=None, build=None):
         self.corner = corner
+        self.log = lambda text: print(text, file=sys.stderr)
 
-    def characterize(self, cell, axes=None):
+    def initial_axes(self, cell):
+        return [0.01, 0.1, 1.5], [0.0, 0.0005, 0.001, 0.3]
+
+    def characterize(self, cell, axes):
         from types import SimpleNamespace
 
-        slews, loads = axes or ([0.01, 0.1, 1.5], [0.0, 0.0005, 0.001, 0.3])
+        slews, loads = axes
         FakeCharacterizer.calls.append((self.corner.name, tuple(loads)))
         need = self.needs.get(self.corner.name)
         failing = frozenset({("load", 1)}) if need is not None and need not in loads else frozenset()
@@ -342,7 +348,7 @@ def test_a_failing_cell_stops_the_others(monkeypatch, tmp_path, capsys):
             closed.set()
 
     class Waiting(FakeCharacterizer):
-        def characterize(self, cell, axes=None):
+        def characterize(self, cell, axes):
             if cell == HDLL_INV:
                 raise spice_runner.SpiceError("ngspice failed on purpose")
             assert closed.wait(timeout=60), "the pool was never closed after the other cell failed"

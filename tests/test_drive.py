@@ -460,7 +460,7 @@ def test_port_that_is_no_pin_fails():
 def test_command_writes_the_drive_file_only_beside_a_written_liberty(tmp_path, monkeypatch, capsys):
     surfaces = {("A", ""): model_surface(2.18e-4, 5.26e-4)}
 
-    def fake_characterize(self, cell, axes=None):
+    def fake_characterize(self, cell, axes):
         return SimpleNamespace(cell=cell, corner=self.corner, arcs=[], slews=[0.1], loads=[0.1], worst_between=0.5,
                                between={}, transients=0, dc_sessions=1, seconds=0.0, drive=surfaces,
                                met=cell == HD_INV, failing=frozenset())
@@ -471,6 +471,7 @@ def test_command_writes_the_drive_file_only_beside_a_written_liberty(tmp_path, m
         path.write_text("library\n")
         return path
 
+    monkeypatch.setattr(characterize.Characterizer, "initial_axes", lambda self, cell: ([0.1], [0.1]))
     monkeypatch.setattr(characterize.Characterizer, "characterize", fake_characterize)
     monkeypatch.setattr(writer, "write_liberty", fake_liberty)
     cells = [HD_INV, "sky130_fd_sc_hdll__inv_2"]

@@ -16,9 +16,9 @@ FIRST_PAIR = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2"]
 
 
 def characterize(arguments):
-    from toric.liberty.characterize import AXIS_CORNER, Characterizer, axes_of, grow
+    from toric.liberty.characterize import AXIS_CORNER, Characterizer, axes_of, characterize_cell
     from toric.liberty.drive import describe, write_drive
-    from toric.liberty.functions import FunctionError, function_of
+    from toric.liberty.functions import function_of
     from toric.liberty.writer import write_liberty
 
     known = kit.load_corners()
@@ -54,40 +54,17 @@ def characterize(arguments):
     corners_text = "all" if set(order) == set(known) else " ".join(order)
 
     def one_cell(cell):
-        # count every round of a corner, not only the last
-        spent = {name: [0, 0, 0.0] for name in order}
-
-        def run(name, axes=None):
-            result = characterizers[name].characterize(cell, axes)
-            for index, value in enumerate((result.transients, result.dc_sessions, result.seconds)):
-                spent[name][index] += value
-            return result
-
-        if AXIS_CORNER in order:
-            first = run(AXIS_CORNER)
-            axes = (first.slews, first.loads)
-        else:
+        axes = None
+        if AXIS_CORNER not in order:
             source = Path(arguments.out) / AXIS_CORNER / f"{cell}.lib"
             if not source.is_file():
                 raise kit.KitError(f"{cell} takes its grid from {source}, which does not exist; "
                                    f"characterise {AXIS_CORNER} first")
             axes = axes_of(source, cell)
-        while True:
-            results = [run(name, axes) for name in order]
-            failing = set().union(*(result.failing for result in results))
-            if not failing or AXIS_CORNER not in order:
-                break
-            grown = grow(*axes, failing)
-            if grown is None:
-                break
-            missed = ", ".join(result.corner.name for result in results if result.failing)
-            print(f"  {cell}: the check between points misses at {missed}; the grid grows for every corner",
-                  file=sys.stderr, flush=True)
-            axes = grown
+        results = characterize_cell(cell, characterizers, axes)
 
         done = []
         for result in results:
-            result.transients, result.dc_sessions, result.seconds = spent[result.corner.name]
             path = None
             if result.met:
                 # name the command that rebuilds this one cell
@@ -230,7 +207,7 @@ def stage(arguments):
         pool = Pool(arguments.jobs, build=build, quiet=arguments.quiet)
         try:
             header = write_header(corner.process, build / "headers")
-            values, runs = check.run(results, corner, header, pool, build, arguments.libs)
+            values, runs = check.run(results, corner, header, pool, build)
         finally:
             pool.close()
 

@@ -81,7 +81,6 @@ class CellResult:
     drive: dict = field(default_factory=dict)   # (pin, when) -> drive.Surface
     seconds: float = 0.0
     area: float = 0.0
-    fixed_axes: bool = False   # the grid was given and did not grow
     failing: frozenset = frozenset()   # intervals to split, ("slew", i) and ("load", j), where the check misses
 
     @property
@@ -140,6 +139,7 @@ class Characterizer:
         self.log = log or (lambda text: print(text, file=sys.stderr, flush=True))
         self.header = header.write_header(corner.process, self.build / "headers")
         self.points = {}
+        self.measured = {}      # cell -> (current surfaces, pin capacitance), which the grid does not change
         self.transients = {}    # cell -> transients run, since cells may run side by side
         self.dc_sessions = {}
         self._lock = threading.Lock()
@@ -361,56 +361,91 @@ class Characterizer:
 
     # Whole cell
 
-    def characterize(self, cell, axes=None):
-        """Characterise one cell; axes (slews, loads) fixes the grid, which then does not grow."""
+    def initial_axes(self, cell):
+        """The grid that growth starts from: geometric input slews, and loads from zero to the load at
+        which the slowest edge reaches MAX_SLEW."""
+        _, _, _, jobs = self._jobs(cell)
+        largest = self._largest_load(jobs, {})
+        self.log(f"  {cell} {self.corner.name}: largest load {largest} pF (output slew {MAX_SLEW} ns)")
+        return geometric(*SLEW_INDEX, GRID_POINTS), load_axis(largest)
+
+    def characterize(self, cell, axes):
+        """Tables of one cell on the grid axes (slews, loads), with its check between points and the
+        intervals that the check would split."""
         started = time.monotonic()
         transients = self.transients.get(cell, 0)
         dc_sessions = self.dc_sessions.get(cell, 0)
         output, function, cell_arcs, jobs = self._jobs(cell)
-        self.log(f"{cell} at {self.corner.name}: {len(cell_arcs)} arcs, {len(jobs)} sensitised edges")
+        slews, loads = check_axes(cell, *axes)
+        self.log(f"{cell} at {self.corner.name}: {len(cell_arcs)} arcs, {len(jobs)} sensitised edges, "
+                 f"grid {len(slews)}x{len(loads)}")
 
         # measure the current surfaces first, since they take one short session and a bad cell fails here
-        surfaces = self._drive(cell, cell_arcs, output)
-
+        if cell not in self.measured:
+            self.measured[cell] = (self._drive(cell, cell_arcs, output), None)
         estimates = {}
-        if axes is None:
-            largest = self._largest_load(jobs, estimates)
-            self.log(f"  {cell} {self.corner.name}: largest load {largest} pF (output slew {MAX_SLEW} ns)")
-            slews = geometric(*SLEW_INDEX, GRID_POINTS)
-            loads = load_axis(largest)
-        else:
-            slews, loads = check_axes(cell, *axes)
-            largest = loads[-1]
-            self._probe(jobs, estimates)
-            self.log(f"  {cell} {self.corner.name}: grid {len(slews)}x{len(loads)} given, largest load {largest} pF")
+        self._probe(jobs, estimates)
 
-        # grow the grid until the check between points holds
-        while True:
-            self.simulate(self._grid_requests(jobs, estimates, slews, loads), f"{cell} {self.corner.name} grid {len(slews)}x{len(loads)}")
-            self.simulate(self._check_requests(jobs, estimates, slews, loads), f"{cell} {self.corner.name} between points")
-            tables, unconditional = self._group_tables(cell_arcs, jobs, slews, loads)
-            errors, failing = self._between_errors(cell_arcs, jobs, slews, loads, tables, unconditional)
-            worst = max(errors.values())
-            self.log(f"  {cell} {self.corner.name}: grid {len(slews)}x{len(loads)}, worst error between points {worst:.3f} %")
-            splits = frozenset()
-            if failing:
-                splits = self._splits(cell_arcs, jobs, estimates, slews, loads, tables, unconditional, failing)
-            if not failing or axes is not None:
-                break
-            grown = grow(slews, loads, splits)
-            if grown is None:
-                self.log(f"  {cell} {self.corner.name}: grid limit of {MAX_GRID_POINTS} points reached; {worst:.3f} % stands")
-                break
-            slews, loads = grown
+        # tables, their check between points, and where a miss would split the grid
+        self.simulate(self._grid_requests(jobs, estimates, slews, loads), f"{cell} {self.corner.name} grid {len(slews)}x{len(loads)}")
+        self.simulate(self._check_requests(jobs, estimates, slews, loads), f"{cell} {self.corner.name} between points")
+        tables, unconditional = self._group_tables(cell_arcs, jobs, slews, loads)
+        errors, failing = self._between_errors(cell_arcs, jobs, slews, loads, tables, unconditional)
+        self.log(f"  {cell} {self.corner.name}: grid {len(slews)}x{len(loads)}, worst error between points "
+                 f"{max(errors.values()):.3f} %")
+        splits = frozenset()
+        if failing:
+            splits = self._splits(cell_arcs, jobs, estimates, slews, loads, tables, unconditional, failing)
 
-        capacitance = self._capacitance(cell, cell_arcs, output)
+        surfaces, capacitance = self.measured[cell]
+        if capacitance is None:
+            capacitance = self._capacitance(cell, cell_arcs, output)
+            self.measured[cell] = (surfaces, capacitance)
         return CellResult(cell=cell, corner=self.corner, output=output, function=function, arcs=cell_arcs,
                           slews=slews, loads=loads, tables=tables, unconditional=unconditional,
-                          capacitance=capacitance, between=errors, largest_load=largest,
+                          capacitance=capacitance, between=errors, largest_load=loads[-1],
                           transients=self.transients.get(cell, 0) - transients,
                           dc_sessions=self.dc_sessions.get(cell, 0) - dc_sessions,
                           drive=surfaces, seconds=time.monotonic() - started, area=cell_area(cell),
-                          fixed_axes=axes is not None, failing=splits)
+                          failing=splits)
+
+
+def characterize_cell(cell, characterizers, axes=None, log=None):
+    """One cell at every corner of characterizers (name -> Characterizer), all on one grid.
+
+    With axes None the grid starts at AXIS_CORNER, which must be among them, and grows there alone until
+    its check between points holds; then every corner is checked, and a miss at any corner grows the
+    grid for all of them. Given axes stay as they are. Returns the last result of each corner, with the
+    transients, DC sessions and time of all its rounds."""
+    log = log or next(iter(characterizers.values())).log
+    spent = {name: [0, 0, 0.0] for name in characterizers}
+
+    def rounds(names, axes, fixed):
+        while True:
+            results = [characterizers[name].characterize(cell, axes) for name in names]
+            for result in results:
+                for index, value in enumerate((result.transients, result.dc_sessions, result.seconds)):
+                    spent[result.corner.name][index] += value
+            splits = set().union(*(result.failing for result in results))
+            if not splits or fixed:
+                return results, axes
+            grown = grow(*axes, splits)
+            missed = ", ".join(result.corner.name for result in results if result.failing)
+            if grown is None:
+                log(f"  {cell}: grid limit of {MAX_GRID_POINTS} points reached; the check between points misses "
+                    f"at {missed}")
+                return results, axes
+            if len(names) > 1:
+                log(f"  {cell}: the check between points misses at {missed}; the grid grows for every corner")
+            axes = grown
+
+    fixed = axes is not None
+    if not fixed:
+        _, axes = rounds([AXIS_CORNER], characterizers[AXIS_CORNER].initial_axes(cell), False)
+    results, _ = rounds(list(characterizers), axes, fixed)
+    for result in results:
+        result.transients, result.dc_sessions, result.seconds = spent[result.corner.name]
+    return results
 
 
 def grow(slews, loads, splits):

@@ -404,12 +404,18 @@ def drive_surface(path, pin, when=None):
     two directions is taken because the caller names no edge.
     """
     surfaces = read_drive(path)
+    candidates = [surfaces[key] for key in state_keys(surfaces, pin, when, path)]
+    return candidates[weakest(candidates)]
+
+
+def state_keys(surfaces, pin, when, where):
+    """The (pin, when) keys of the surfaces that a timing group of pin with this when can take:
+    the one state, or every state of the pin where when is None."""
     if when is None:
         keys = [key for key in surfaces if key[0] == pin]
     else:
         keys = [key for key in surfaces if key == (pin, when)]
     if not keys:
         state = "any state" if when is None else when or "no side inputs"
-        raise DriveError(f"{path}: no current surface for pin {pin}, {state}")
-    candidates = [surfaces[key] for key in keys]
-    return candidates[weakest(candidates)]
+        raise DriveError(f"{where}: no current surface for pin {pin}, {state}")
+    return keys

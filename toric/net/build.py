@@ -200,5 +200,4 @@ def stage_network(stage, process, models, temperature, edge, libs, tables=DATA, 
     models is a models.Models, or the name of a corner whose own files are read from libs.
     """
     network = build_network(stage.net, process, temperature, tables, direct)
-    loads = sink_capacitances(stage, models, edge, libs)
-    return network.with_capacitors({network.index(node): farads for node, farads in loads.items()})
+    return network.with_sink_loads(sink_capacitances(stage, models, edge, libs))

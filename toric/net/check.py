@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from toric.net import build, reference
+from toric.net import reference
 from toric.net.compare import error, floor_seconds, worst
 from toric.net.network import NetError
 
@@ -17,7 +17,7 @@ class Checked:
     cells: tuple = None     # ngspice delay and slew with the real sink cells, s
 
 
-def run(results, corner, header, pool, build_folder, libs, modes=("caps", "cells"), temperature_from_header=False):
+def run(results, corner, header, pool, build_folder, modes=("caps", "cells"), temperature_from_header=False):
     """Run the references of stage results; returns ({mode: {stage: {node: (delay, slew)}}}, {mode: runs})."""
     stages = [result.stage for result in results]
     stops = {result.stage.name: result.stop_time for result in results}
@@ -28,9 +28,7 @@ def run(results, corner, header, pool, build_folder, libs, modes=("caps", "cells
                                f"would run at {corner.temp:g} C")
 
     # Load the reference with the sink capacitances that Toric used, weighted in temperature as its tables
-    caps = {result.stage.name: build.sink_capacitances(result.stage, result.models or corner.name,
-                                                       result.arc.output_edge, libs)
-            for result in results}
+    caps = {result.stage.name: result.network.sink_loads for result in results}
     values, runs = {}, {}
     for mode in modes:
         values[mode], runs[mode] = reference.run_references(

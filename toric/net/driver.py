@@ -84,8 +84,9 @@ def output_edge(timing_sense, input_edge):
     raise NetError(f"timing sense {timing_sense!r} needs a side state to fix the output edge")
 
 
-def driver_arc(library_path, cell, pin, input_edge, when=None, vdd=None):
-    """The arc of cell from pin for one input edge, from one Liberty file."""
+def driver_arc(library_path, cell, pin, input_edge, when=None, vdd=None, with_drive=True):
+    """The arc of cell from pin for one input edge, from one Liberty file, with the drive surface
+    beside it unless with_drive is False."""
     if input_edge not in ("rise", "fall"):
         raise NetError(f"input edge {input_edge!r} is neither rise nor fall")
     try:
@@ -99,7 +100,7 @@ def driver_arc(library_path, cell, pin, input_edge, when=None, vdd=None):
         edge = output_edge(timing.timing_sense, input_edge)
         if output.max_capacitance is None:
             raise NetError(f"{library_path}: {cell} pin {output.name} has no max_capacitance")
-        drive = drive_of(library_path, pin, when, input_edge, edge)
+        drive = drive_of(library_path, pin, when, input_edge, edge) if with_drive else None
         return DriverArc(
             cell=cell, pin=pin, output=output.name, input_edge=input_edge, output_edge=edge,
             delay_table=timing.table(f"cell_{edge}"), slew_table=timing.table(f"{edge}_transition"),

@@ -69,9 +69,12 @@ class Models:
     def driver_arc(self, cell, pin, input_edge, when=None):
         """The arc of a driver, as driver.driver_arc gives it, with tables and drive surface weighted."""
         paths = self.paths(cell)
-        arcs = [driver.driver_arc(path, cell, pin, input_edge, when=when, vdd=self.corner.vdd) for path in paths]
-        if len(arcs) == 1:
-            return arcs[0]
+        if len(paths) == 1:
+            return driver.driver_arc(paths[0], cell, pin, input_edge, when=when, vdd=self.corner.vdd)
+
+        # Take each corner's tables, and weight its drive surface below rather than read it alone
+        arcs = [driver.driver_arc(path, cell, pin, input_edge, when=when, vdd=self.corner.vdd, with_drive=False)
+                for path in paths]
 
         # Check that the arcs line up
         first = arcs[0]
@@ -164,10 +167,10 @@ def blended_drive(stamps, weights, cell, pin, when, input_edge, output_edge):
         read = [drive_module.read_drive(path) for path in paths]
     except (OSError, ValueError) as error:
         raise NetError(f"no drive surface of {cell} {pin}: {error}") from error
-    keys = [key for key in read[0] if key[0] == pin and (when is None or key[1] == when)]
-    if not keys:
-        state = "any state" if when is None else when or "no side inputs"
-        raise NetError(f"{paths[0]}: no current surface for pin {pin}, {state}")
+    try:
+        keys = drive_module.state_keys(read[0], pin, when, paths[0])
+    except drive_module.DriveError as error:
+        raise NetError(str(error)) from error
     for path, surfaces in zip(paths[1:], read[1:]):
         missing = [key for key in keys if key not in surfaces]
         if missing:

@@ -76,6 +76,7 @@ class Network:
     capacitors: list = field(default_factory=list)   # (index, index or None, farad)
     sink_nodes: dict = field(default_factory=dict)
     temperature: float = None
+    sink_loads: dict = field(default_factory=dict)   # sink node name -> pin capacitance in F, once added
 
     def index(self, node):
         return self.nodes.index(node)
@@ -84,7 +85,13 @@ class Network:
         """A copy with more capacitors to ground, given as {node index: farad}."""
         added = [(node, None, farads) for node, farads in extra.items()]
         return Network(self.name, list(self.nodes), list(self.resistors), self.capacitors + added,
-                       dict(self.sink_nodes), self.temperature)
+                       dict(self.sink_nodes), self.temperature, dict(self.sink_loads))
+
+    def with_sink_loads(self, loads):
+        """A copy with each sink's pin capacitance, {sink node name: farad}, to ground at its node."""
+        network = self.with_capacitors({self.index(node): farads for node, farads in loads.items()})
+        network.sink_loads = dict(loads)
+        return network
 
     @property
     def total_capacitance(self):

@@ -35,7 +35,7 @@ def run_set(name, corner, pool, build, libs):
     results = [compute(stage, corner, libs) for stage in stages]
     seconds = time.monotonic() - started
     header = write_header(corner.process, Path(build) / "headers")
-    values, runs = check.run(results, corner, header, pool, build, libs)
+    values, runs = check.run(results, corner, header, pool, build)
     return results, values, runs, seconds
 
 

@@ -62,7 +62,7 @@ def main():
     # Run the gate's reference with signoff's header
     pool = Pool(build=folder, quiet=False)
     try:
-        values, runs = check.run(results, corner, header, pool, folder, ROOT / "libs", modes=("caps",),
+        values, runs = check.run(results, corner, header, pool, folder, modes=("caps",),
                                  temperature_from_header=True)
     finally:
         pool.close()

@@ -43,7 +43,7 @@ def main(argv=None):
         pool = Pool(arguments.jobs, build=build, quiet=True)
         try:
             started = time.perf_counter()
-            _, runs = check.run(results, corner, header, pool, build, ROOT / "libs", modes=("caps",))
+            _, runs = check.run(results, corner, header, pool, build, modes=("caps",))
             reference_seconds = time.perf_counter() - started
         finally:
             pool.close()
