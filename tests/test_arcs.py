@@ -19,6 +19,7 @@ EXPECTED = {
     "nand3_1": lambda v: not (v["A"] and v["B"] and v["C"]),
     "mux2_1": lambda v: v["A1"] if v["S"] else v["A0"],
     "a21oi_1": lambda v: not ((v["A1"] and v["A2"]) or v["B1"]),
+    "nand2_1": lambda v: not (v["A"] and v["B"]),
 }
 
 

@@ -438,7 +438,7 @@ def test_stage_network():
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ('s1 = "sky130_fd_sc_hd__inv_2/A"', 's1 = "sky130_fd_sc_hd__nand2_1/A"', ["sink s1", "has no Liberty"]),
+    ('s1 = "sky130_fd_sc_hd__inv_2/A"', 's1 = "sky130_fd_sc_hd__nor2_1/A"', ["sink s1", "has no Liberty"]),
     ('s1 = "sky130_fd_sc_hd__inv_2/A"', 's1 = "sky130_fd_sc_hd__inv_2/B"', ["sink s1", "sky130_fd_sc_hd__inv_2/B"]),
 ])
 def test_sink_without_liberty(tmp_path, old, new, words):

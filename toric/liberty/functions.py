@@ -12,6 +12,7 @@ BASE_FUNCTIONS = {
     "nand3_1": ("Y", "!(A & B & C)"),
     "mux2_1": ("X", "(A0&!S) | (A1&S)"),
     "a21oi_1": ("Y", "!((A1&A2) | B1)"),
+    "nand2_1": ("Y", "!(A & B)"),
 }
 
 TOKEN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()])|(\S)")
