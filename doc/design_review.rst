@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of Toric was reviewed twice before its parts were built. The first review gave findings R1 to R11, the second gave the cases S1 to S3, and a review of the stage design gave T1 to T6. Building the stage method found U1 to U3, and building the other drivers and corners found U4 to U6. This table keeps each finding with the fix that the design now carries and the test or run that covers it. A finding whose part is not built yet says so, and its rule stands in the reason of that part's row in ``signoff/pending`` until the part lands.
+The plan of Toric was reviewed twice before its parts were built. The first review gave findings R1 to R11, the second gave the cases S1 to S3, and a review of the stage design gave T1 to T6. Building the stage method found U1 to U3, and building the other drivers and corners found U4 to U6. A review of the third revision gave V1 to V5, and a set of nets written outside the project gave W1 to W3. Building the stage solver of that review found U7 to U9. This table keeps each finding with the fix that the design now carries and the test or run that covers it. A finding whose part is not built yet says so, and its rule stands in the reason of that part's row in ``signoff/pending`` until the part lands.
 
 First review
 ------------
@@ -29,17 +29,17 @@ First review
      - OpenSTA prints the far capacitor of its pi model as C1 and the near one as C2, and adds the pin capacitance of the edge, not the mean.
      - high
      - Toric names its capacitors near and far and matches them to C2 and C1. Sinks use ``rise_capacitance`` or ``fall_capacitance`` for their edge.
-     - Partly built. The Liberty files carry ``rise_capacitance`` and ``fall_capacitance`` apart, measured by ``tests/test_characterize.py::test_pin_capacitance_against_ac_reading``. ``toric/net/pimodel.py`` names the capacitors near and far, and each stage takes every sink's capacitance of the edge it sees (``toric/net/build.py::sink_capacitances``, covered by ``tests/test_net_files.py``). The pi comparison with OpenSTA comes with the SPEF writer, which is not built yet.
+     - Partly built. The Liberty files carry ``rise_capacitance`` and ``fall_capacitance`` apart, measured by ``tests/test_characterize.py::test_pin_capacitance_against_ac_reading``. ``toric/stage/pimodel.py`` names the capacitors near and far, and each stage takes every sink's capacitance of the edge it sees (``toric/net/build.py::sink_capacitances``, covered by ``tests/test_net_files.py``). The pi comparison with OpenSTA comes with the SPEF writer, which is not built yet.
    * - R4
      - The stage bench computed tt temperatures while sign-off ran it at ss and ff, an error of about 70 % and 20 %.
      - high
      - Every bench computes at the corner that it is given, with that corner's Liberty and film tables. A row lists only corners whose Liberty is built.
-     - Built for the stage bench. ``toric/verify/stage.py`` takes the corner from SIGNOFF_CORNER, _PROCESS, _VDD and _TEMP and computes with that corner's Liberty and film tables, or between tt corners with tables interpolated in temperature (``toric/net/models.py``). Both stage rows hold at all five corners, and ``stage_delay_error_75c_pct`` and ``stage_slew_error_75c_pct`` hold the same figures at 75 °C at the three tt corners. ``tests/test_verify_stage.py`` fails the bench on each missing or garbled variable, and ``tests/test_temperature.py`` refuses ss or ff away from their own temperature.
+     - Built for the stage bench. ``toric/verify/stage.py`` takes the corner from SIGNOFF_CORNER, _PROCESS, _VDD and _TEMP and computes with that corner's Liberty and film tables, or between tt corners with tables interpolated in temperature (``toric/stage/models.py``). Both stage rows hold at all five corners, and ``stage_delay_error_75c_pct`` and ``stage_slew_error_75c_pct`` hold the same figures at 75 °C at the three tt corners. ``tests/test_verify_stage.py`` fails the bench on each missing or garbled variable, and ``tests/test_temperature.py`` refuses ss or ff away from their own temperature.
    * - R5
      - One session for all held-out cases makes every case pay for the slowest one, up to an hour on 2 cores.
      - high
      - Cases are grouped by stop time within a factor of four, each group in one session with its own step.
-     - Built. ``toric/net/reference.py::group_stages`` groups by stop time within a factor of four and at most six stages, and each group is one session with at most 20,000 steps. ``tests/test_net_reference.py`` covers the ratio and the size just inside and just past, unsorted input and a lone 60 ns stage. The bench prints its sessions, transients and run time.
+     - Built. ``toric/stage/reference.py::group_stages`` groups by stop time within a factor of four and at most six stages, and each group is one session with at most 20,000 steps. ``tests/test_net_reference.py`` covers the ratio and the size just inside and just past, unsorted input and a lone 60 ns stage. The bench prints its sessions, transients and run time.
    * - R6
      - ``[[rebuilt]]`` compares a library's list of groups first, so a CI rebuild of inv_2 alone could never equal a committed library of six cells.
      - high
@@ -69,7 +69,7 @@ First review
      - A net with no resistance makes the pi model 0/0.
      - medium
      - Such a net is a lumped capacitor, and Ceff is its whole capacitance.
-     - Built. ``toric/net/pimodel.py`` takes a net whose y2 and y3 vanish against y1 as lumped, and ``toric/net/ceff.py`` returns its whole capacitance at step 0, covered by ``tests/test_net_method.py`` and ``tests/test_stage.py``.
+     - Built. ``toric/stage/pimodel.py`` takes a net whose y2 and y3 vanish against y1 as lumped, and ``toric/stage/ceff.py`` returns its whole capacitance at step 0, covered by ``tests/test_net_method.py`` and ``tests/test_stage.py``.
 
 Second review
 -------------
@@ -89,7 +89,7 @@ The second review read the plan only. Each case was checked by the shortest run 
      - A 10 µm by 10 µm MOS capacitor behind 30 kΩ. A linear capacitor equal to the window's charge average gives the rising delay 7.0 % short and the falling slew 5.8 % long against a transient, because charge averaging is right only for a constant current. Weighting C(V) by the time spent at each voltage (R·∫C/(V_end − V) dV) agrees within 0.1 %.
      - high
      - Superseded by T2: the MOS capacitor enters the stage's time integration through its charge curve Q(V), so no window average is taken.
-     - Partly built. The integrator of ``toric/net/integrate.py`` takes a charge curve at any node and solves each step by Newton; ``tests/test_net_method.py`` holds a C(V) charged through a resistor to R·∫C(V)/(1 − V) dV. The MOS capacitor itself is not built yet and stands in the pending row ``unbuilt:moscap:cv``. The figures come from ``.venv/bin/python doc/review/moscap_rc.py`` (tt, 25 °C, one ngspice session).
+     - Partly built. The integrator of ``toric/stage/integrate.py`` takes a charge curve at any node and solves each step by Newton; ``tests/test_net_method.py`` holds a C(V) charged through a resistor to R·∫C(V)/(1 − V) dV. The MOS capacitor itself is not built yet and stands in the pending row ``unbuilt:moscap:cv``. The figures come from ``.venv/bin/python doc/review/moscap_rc.py`` (tt, 25 °C, one ngspice session).
    * - S2
      - A net with that capacitor has different capacitances per edge and window (493.8 fF rail to 50 % rising, 774.3 fF falling, 634.0 fF full swing in the same run), but one SPEF per net and temperature holds one value, so the 1 % pi check cannot hold on both edges.
      - high
@@ -119,7 +119,7 @@ The stage sections were reviewed once more after they changed. T1 was run in ngs
      - A real hd inv_2 sink behind 30 kΩ crosses 50 % at 86 ps where a linear 4.12 fF in its place crosses at 103 ps, because its pin draws its charge unevenly over the swing. A gate with real sinks could not pass with any pin capacitance.
      - high
      - The gate's reference drives each sink as its Liberty pin capacitance for the edge. The real-sink run is reported beside it and not gated.
-     - Built. ``toric/net/reference.py`` runs both references, ``reports/stage.md`` has the real-sink columns, and each set holds a lone sink behind 30 kΩ (``tests/test_stage_cases.py::test_set_requirements``).
+     - Built. ``toric/stage/reference.py`` runs both references, ``reports/stage.md`` has the real-sink columns, and each set holds a lone sink behind 30 kΩ (``tests/test_stage_cases.py::test_set_requirements``).
    * - T2
      - A MOS capacitor behind 1 kΩ with a sink on a second branch: the sink crosses 50 % while the capacitor is at 0.64 V, so a window average taken on the capacitor's own waveform is 19 % long.
      - high
@@ -201,3 +201,86 @@ Found while building the other drivers and corners
      - medium
      - Each point's largest time step stays a fiftieth of the shorter of the input ramp and the output window, but never below a fiftieth of a 25th of the longer one, which cut the steps of the grid's far corners two to four times and moved no value by more than 0.03 % or 0.001 ps at the 32 points tried. Sessions hold 40 points, and cells run side by side on one pool. The rebuild still misses 10 minutes and stands in ``signoff/pending`` as ``misses:libs:rebuild-time``.
      - ``tests/test_characterize.py::test_max_step_follows_the_shorter_time_with_a_floor_from_the_longer``; the summary of ``make libs``.
+
+Review of the third revision and nets written outside the project
+------------------------------------------------------------------
+
+A set of 36 nets written outside the project was run through ``toric stage`` at all five corners. Toric missed on two of them, which now stand in ``tests/fixtures/review/``. One reviewer then read the whole plan again. V3 and V5 belong to the ladder of tt corners and W1 to the model of drivers with an inner stage, which are not built in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - V1
+     - No driver model was checked against its own Liberty before use. Where even a step behind the surface is slower than the table, the fit keeps a ramp of zero and matches the delay alone, and nothing said so.
+     - high
+     - Before a stage uses its driver, the model must reproduce its own Liberty delay and slew within 1 % into a lumped load at zero load and at the table's last load, at the stage's input slew, or the stage is an error that names the cell and the point (``toric/stage/drivercheck.py``). At zero load the node follows the surface's rest voltage, and the fit and the check read the same transfer curve, so there the check finds only a model that cannot be fitted.
+     - ``tests/test_drivercheck.py``. On a copy of hd inv_2 at tt_025C_1v80 with the drive surface's currents divided by 1.1 the check fails at 9.68 % (input fall) and 9.71 % (input rise) at the last load, and with ``rise_transition`` or ``fall_transition`` divided by 1.1 at 9.68 % and 9.71 %. Scalings that make the table slower than the model (a delay table scaled either way, a transition table or the surface scaled up by 1.1) are absorbed by the fit, at 0.21 % or less, and so is the surface divided by 1.1 at a 1.5 ns input, where the slow input sets the table's own slew. A one-off sweep of every arc of the 70 committed files at every input slew of its table, and at 75 °C between tt corners, found no model that misses 1 %.
+   * - V2
+     - hd buf_8 with a sink at 50 Ω and 5 fF and one behind 30 kΩ and 0.9 pF: uniform steps from 2,000, doubled four times, never settle, and the stage stops with an error.
+     - high
+     - The net is integrated by TR-BDF2 with local error control, steps that are powers of two of a least step, breakpoints at both corners of the input ramp and steps that grow while the waveforms are slow. The tolerance is tightened by four until every sink's delay and slew move by less than 0.05 % or 0.01 ps, and a net that has not settled after four tightenings is an error (``toric/stage/integrate.py``).
+     - ``tests/test_integrator.py``: the tree of V2 (``tests/fixtures/solver/v2_two_sinks.toml``) settles in 164 steps from 0.67 ps to 5.5 ns and agrees with a Radau integration of the same net within 0.021 %; one RC section against its closed form at two tolerances; the settle rule either side of its limits; a net that keeps moving fails after four tightenings.
+   * - V3
+     - A stage at -20 °C at tt_025C_1v80 would use the 25 °C tables, and one at ss at another temperature a tt table.
+     - medium
+     - Tables chosen by process and supply and interpolated in temperature only among them.
+     - Not built yet (the ladder of tt corners). ss and ff already refuse any temperature but their own (``tests/test_temperature.py``).
+   * - V4
+     - hd inv_2 into 30 kΩ and 0.5 pF is above ``max_capacitance``, and a bracket that starts at the whole capacitance would fit the source outside the table, although Ceff is under 1 fF.
+     - medium
+     - The bracket ends at the smaller of the whole capacitance and the table's last load, and only a balance still unmet there is an error, naming the stage, ``max_capacitance`` and the net's whole capacitance.
+     - ``tests/test_ceff.py``: the stage of that net (``tests/fixtures/solver/hd_inv_2_30k_500f.toml``) gives Ceff 0.346 fF and the flag ``max_capacitance 0.50372 > 0.2849 pF``; a balance unmet at the last load fails. ``tests/test_stage.py::test_lumped_ceff_at_the_end_of_the_load_axis`` puts a lumped net 0.11 % past the axis (an error) and 0.09 % past it (Ceff at the last load, within the balance's 0.1 %).
+   * - V5
+     - A ladder corner left out for one cell would widen its interpolation in temperature without a word.
+     - medium
+     - The bracketing pair among the corners present, and a bracket wider than 40 °C as a listed miss.
+     - Not built yet (the ladder of tt corners).
+   * - W1
+     - hdll clkbuf_4, A rising at 0.077 ns, into about 3.4 kΩ of poly and li and 8.7 fF: the sink slew is 7.7 % low at tt_025C_1v80.
+     - high
+     - Drivers with an inner stage get a model of their own output stage.
+     - Not built yet. The case runs at every corner in ``tests/test_review_cases.py`` and misses at four of them, so it stands in ``signoff/pending`` as ``misses:stage:review-hdll_clkbuf_4_light_route`` with its errors.
+   * - W2
+     - hd buf_8, A rising at 0.229 ns, through 10 kΩ of n-well into 32 fF and an li route: plain substitution of Ceff cycles and stops after 50 steps at tt_025C_1v80.
+     - high
+     - Ceff is the root of the charge balance on a bracket, found by a search that takes the substitution point, a secant or an Illinois step only strictly inside the bracket and bisects otherwise or when three steps have not halved it, so it cannot cycle (``toric/stage/ceff.py``).
+     - ``tests/test_ceff.py``: a synthetic balance on which substitution cycles converges in three evaluations, and the review case computes at every corner (2.380 fF after six evaluations at tt_025C_1v80). ``tests/test_review_cases.py`` holds it to its gate reference at every corner, worst -2.45 % on delay at ss_n40C_1v44.
+   * - W3
+     - A deck that points SPICE_USERINIT_DIR at the kit's folder runs without ``ngbehavior=hsa``.
+     - medium
+     - Toric writes the setting into a ``.spiceinit`` of its own.
+     - Built (U3).
+
+Found while building the stage solver
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - U7
+     - The first form of the adaptive integrator stepped over a two-stage cell's edge. hd buf_8, input falling at 10 ps, into a lumped 0.5 fF gave a delay of 927 ps where the source gives 68.7 ps, in 8 steps. The driver node holds almost no charge and follows the surface's transfer curve, which switches over a narrow band of the ramp, and the error estimate filtered through the step's matrix does not see it. The same cause left hdll buf_8 at ss_n40C_1v44 at its last load unsettled after four tightenings.
+     - high
+     - A step is also taken again shorter when any node moves by more than the cube root of the tolerance in shares of the swing, and grows only while it moves by less than half of that.
+     - ``tests/test_integrator.py::test_lumped_two_stage_cell_against_a_fine_uniform_march`` holds both cases to a march of 200,000 uniform steps within 0.2 %.
+   * - U8
+     - The fit's lumped response ran 1000 uniform steps over the ramp and the output window. On hd buf_8 at a light load the output switches within about 0.3 % of the fitted ramp, so a few steps fell on the edge, and the fitted source into 0.5 fF gave a slew of 10.83 ps where the table holds 12.10 ps.
+     - high
+     - The fit's grid is refined across the edge until the 20 % to 80 % edge holds at least 64 samples, with BDF2 weights for the uneven steps and a backward Euler step where a step grows more than twofold. A fit whose edge already holds them gives exactly the values it gave before.
+     - ``tests/test_integrator.py::test_lumped_two_stage_cell_against_a_fine_uniform_march`` holds the fitted source at 0.5 fF to the table within 0.2 % (it fails without the refinement); ``tests/test_drivercheck.py`` holds the zero-load fit to a fit at 0.1 aF within 0.1 % on hd and hdll inv_2 and hd buf_8.
+   * - U9
+     - The nand2_1 pair joined the drivers, because ABC maps no design onto a library without a two-input NAND or AND gate.
+     - medium
+     - Both cells are characterised at every corner on one grid like the others (hd 15 by 21, hdll 15 by 16 points), and the generator draws sets of their own for them (tune v01 to v16, seed 51307, and held-out k01 to k08, seed 93722) beside the older sets, which stay byte for byte.
+     - Sign-off's liberty, logic and arcs checks on the ten new files, and the held-out bench at every corner with k01 to k08. The first held-out seed (93716) drew a net equal to g33, which ``tests/test_stage_cases.py::test_sets_share_no_net`` refuses, and seeds 93717 to 93721 missed a set requirement, before any of them was run.

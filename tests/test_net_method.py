@@ -12,17 +12,17 @@ from scipy.optimize import brentq
 
 from toric.kit import ROOT
 from toric.liberty.drive import Surface
-from toric.net import integrate as integrate_module
-from toric.net.ceff import effective_capacitance
-from toric.net.driver import OutOfTable, driver_arc
-from toric.net.integrate import Charge, charge_at_half, reduce, sink_waveforms, worst_change
 from toric.net.mna import matrices
-from toric.net.moments import d2m, elmore, moments
 from toric.net.network import NetError, Network
-from toric.net.pimodel import Pi, pi_model
-from toric.net.thevenin import (Drive, SurfaceDrive, Thevenin, fit, lumped_crossings, ramp_response, response,
+from toric.stage import integrate as integrate_module
+from toric.stage.ceff import effective_capacitance
+from toric.stage.driver import OutOfTable, driver_arc
+from toric.stage.integrate import Charge, charge_at_half, elmore_with_source, reduce, sink_waveforms
+from toric.stage.moments import d2m, elmore, moments
+from toric.stage.pimodel import Pi, pi_model
+from toric.stage.source import (Drive, SurfaceDrive, Source, fit, lumped_crossings, ramp_response, response,
                                 solve_node)
-from toric.net.twopole import d2m_step_slew, elmore_step_slew, peri_slew, two_pole
+from toric.stage.twopole import d2m_step_slew, elmore_step_slew, peri_slew, two_pole
 
 KILOHM = 1e3
 FEMTOFARAD = 1e-15
@@ -40,7 +40,7 @@ TANH = Drive(738.16, 5.3563e-4)
 SLOW = Drive(5 * KILOHM, math.inf)
 
 # A plain source for requests that must fail
-GOOD = Thevenin(t0=0.0, ramp=20 * PICOSECOND, drive=Drive(2 * KILOHM, math.inf), vdd=VDD)
+GOOD = Source(t0=0.0, ramp=20 * PICOSECOND, drive=Drive(2 * KILOHM, math.inf), vdd=VDD)
 
 # Off the grid of both inv_2 tables on both axes
 OFF_GRID_SLEW = 0.137 * NANOSECOND
@@ -110,13 +110,13 @@ def ramp_through_pole(t, start, length, tau):
 
 # Reference integration by scipy
 
-def element_amps(thevenin, level, share):
+def element_amps(source, level, share):
     """Current in A that the source's element drives into the driver node, written out afresh.
 
     The ramp's level and the node's share of the swing both run from 0 to 1. A surface is read in volts:
     the input moves from its starting rail and the output towards its final rail.
     """
-    drive, vdd = thevenin.drive, thevenin.vdd
+    drive, vdd = source.drive, source.vdd
     if isinstance(drive, Drive):
         drop = (level - share) * vdd
         if math.isinf(drive.current):
@@ -128,40 +128,40 @@ def element_amps(thevenin, level, share):
     return -drive.surface.lookup(vin, (1.0 - share) * vdd)[0]
 
 
-def ramp_level(thevenin, t):
-    if thevenin.ramp == 0:
+def ramp_level(source, t):
+    if source.ramp == 0:
         return 1.0
-    return min(max((t - thevenin.t0) / thevenin.ramp, 0.0), 1.0)
+    return min(max((t - source.t0) / source.ramp, 0.0), 1.0)
 
 
-def ramp_segments(thevenin, stop):
+def ramp_segments(source, stop):
     """Spans over the ramp and after it, so that no step of the reference straddles its kink."""
-    if thevenin.ramp > 0:
-        return [(thevenin.t0, thevenin.t0 + thevenin.ramp), (thevenin.t0 + thevenin.ramp, stop)]
-    return [(thevenin.t0, stop)]
+    if source.ramp > 0:
+        return [(source.t0, source.t0 + source.ramp), (source.t0 + source.ramp, stop)]
+    return [(source.t0, stop)]
 
 
-def algebraic_driver(thevenin, t, far_share, resistance):
+def algebraic_driver(source, t, far_share, resistance):
     """The driver node's share where nothing holds charge there, from the element's current into the resistor.
 
     The element's current falls as the node rises, so the root is the only one in a bracket past both rails.
     """
-    vdd = thevenin.vdd
-    return brentq(lambda v: element_amps(thevenin, ramp_level(thevenin, t), v) / vdd - (v - far_share) / resistance,
+    vdd = source.vdd
+    return brentq(lambda v: element_amps(source, ramp_level(source, t), v) / vdd - (v - far_share) / resistance,
                   -1.0, 2.0, xtol=1e-15, rtol=1e-14)
 
 
-def reference(thevenin, near, resistance=None, far=0.0):
+def reference(source, near, resistance=None, far=0.0):
     """Crossings {node: {level: time}} of a lumped load, or of one RC section, behind the source, by Radau.
 
     Node 0 is the driver node and node 1 the far node. Without a near capacitor the driver node is
     algebraic and is solved at every call.
     """
-    vdd = thevenin.vdd
+    vdd = source.vdd
 
     def source_current(t, driver):
         # Current per volt of swing, so that C dv/dt = current for v in shares of the swing
-        return element_amps(thevenin, ramp_level(thevenin, t), driver) / vdd
+        return element_amps(source, ramp_level(source, t), driver) / vdd
 
     # Pick the state, the right side and the node voltages of the load
     if resistance is None:
@@ -185,18 +185,18 @@ def reference(thevenin, near, resistance=None, far=0.0):
         start = [0.0]
 
         def right(t, y):
-            return [(algebraic_driver(thevenin, t, y[0], resistance) - y[0]) / (resistance * far)]
+            return [(algebraic_driver(source, t, y[0], resistance) - y[0]) / (resistance * far)]
 
         def volts(t, y):
-            return (algebraic_driver(thevenin, t, y[0], resistance), y[0])
+            return (algebraic_driver(source, t, y[0], resistance), y[0])
 
     # Integrate well past the last crossing
-    nodes = range(len(volts(thevenin.t0, start)))
+    nodes = range(len(volts(source.t0, start)))
     events = [lambda t, y, node=node, value=value: volts(t, y)[node] - value for node in nodes for value in LEVELS]
-    half_swing = 0.5 * vdd / abs(element_amps(thevenin, 1.0, 0.5))
-    stop = thevenin.t0 + thevenin.ramp + 30 * (half_swing * (near + far) + (resistance or 0.0) * far)
+    half_swing = 0.5 * vdd / abs(element_amps(source, 1.0, 0.5))
+    stop = source.t0 + source.ramp + 30 * (half_swing * (near + far) + (resistance or 0.0) * far)
     found = {}
-    for begin, end in ramp_segments(thevenin, stop):
+    for begin, end in ramp_segments(source, stop):
         solution = solve_ivp(right, (begin, end), start, method="Radau", rtol=1e-9, atol=1e-13, events=events)
         assert solution.success, solution.message
         for index, times in enumerate(solution.t_events):
@@ -208,16 +208,16 @@ def reference(thevenin, near, resistance=None, far=0.0):
     return {node: {value: found[node, index] for index, value in enumerate(LEVELS)} for node in nodes}
 
 
-def far_share_at_driver_half(thevenin, resistance, far, near=0.0):
+def far_share_at_driver_half(source, resistance, far, near=0.0):
     """The far node's share of the swing when the driver node crosses 50 %, for one RC section, by Radau up
     to that crossing. Without a near capacitor the driver node is algebraic."""
-    vdd = thevenin.vdd
+    vdd = source.vdd
     if near > 0:
         start = [0.0, 0.0]
 
         def right(t, y):
             wire = (y[0] - y[1]) / resistance
-            return [(element_amps(thevenin, ramp_level(thevenin, t), y[0]) / vdd - wire) / near, wire / far]
+            return [(element_amps(source, ramp_level(source, t), y[0]) / vdd - wire) / near, wire / far]
 
         def crossed(t, y):
             return y[0] - 0.5
@@ -225,13 +225,13 @@ def far_share_at_driver_half(thevenin, resistance, far, near=0.0):
         start = [0.0]
 
         def right(t, y):
-            return [(algebraic_driver(thevenin, t, y[0], resistance) - y[0]) / (resistance * far)]
+            return [(algebraic_driver(source, t, y[0], resistance) - y[0]) / (resistance * far)]
 
         def crossed(t, y):
-            return algebraic_driver(thevenin, t, y[0], resistance) - 0.5
+            return algebraic_driver(source, t, y[0], resistance) - 0.5
     crossed.terminal = True
 
-    for begin, end in ramp_segments(thevenin, thevenin.t0 + thevenin.ramp + 30 * resistance * (near + far)):
+    for begin, end in ramp_segments(source, source.t0 + source.ramp + 30 * resistance * (near + far)):
         solution = solve_ivp(right, (begin, end), start, method="Radau", rtol=1e-9, atol=1e-13, events=crossed)
         assert solution.success, solution.message
         if solution.t_events[0].size:
@@ -351,11 +351,11 @@ def test_ceff_of_lumped_capacitor_is_its_load(network):
     driver = arc()
     pi = pi_of(network)
     ceff = effective_capacitance(driver, OFF_GRID_SLEW, pi, network, network.name)
-    print(f"\n{network.name}: {pi}, Ceff {ceff.ceff!r} F at step {ceff.steps}, ramp {ceff.thevenin.ramp!r} s")
+    print(f"\n{network.name}: {pi}, Ceff {ceff.ceff!r} F at step {ceff.steps}, ramp {ceff.source.ramp!r} s")
     assert pi == Pi(near=20 * FEMTOFARAD, resistance=0.0, far=0.0)
     assert ceff.ceff == 20 * FEMTOFARAD
     assert ceff.steps == 0
-    assert ceff.thevenin == fit(driver, OFF_GRID_SLEW, 20 * FEMTOFARAD)
+    assert ceff.source == fit(driver, OFF_GRID_SLEW, 20 * FEMTOFARAD)
 
 
 # Drive curve
@@ -396,11 +396,11 @@ def test_drive_linear_limit():
     assert TANH.effective_resistance(VDD) == half_swing > TANH.resistance
 
     # Read the source's current per volt of swing, and its conductance, through the drive
-    thevenin = Thevenin(0.0, 0.0, TANH, VDD)
-    assert thevenin.resistance == half_swing
-    assert thevenin.current(0.25, 0.0) == TANH.amps(0.25 * VDD) / VDD
-    assert thevenin.conductance(0.25, 0.0) == TANH.slope(0.25 * VDD)
-    assert thevenin.current(0.25, 0.75) == -thevenin.current(0.75, 0.25)
+    source = Source(0.0, 0.0, TANH, VDD)
+    assert source.resistance == half_swing
+    assert source.current(0.25, 0.0) == TANH.amps(0.25 * VDD) / VDD
+    assert source.conductance(0.25, 0.0) == TANH.slope(0.25 * VDD)
+    assert source.current(0.25, 0.75) == -source.current(0.75, 0.25)
 
 
 @pytest.mark.parametrize("resistance, current", [
@@ -423,7 +423,7 @@ def test_surface_drive_reads_the_committed_surface(cell, edge):
     assert isinstance(drive, SurfaceDrive) and isinstance(drive.surface, Surface)
     assert (drive.input_edge, drive.output_edge) == (edge, driver.output_edge)
     assert drive.surface.vdd == driver.vdd == VDD
-    thevenin = Thevenin(0.0, 0.0, drive, driver.vdd)
+    source = Source(0.0, 0.0, drive, driver.vdd)
 
     # Compare current and conductance with the surface written out afresh, off its levels
     step = 1e-7
@@ -431,20 +431,20 @@ def test_surface_drive_reads_the_committed_surface(cell, edge):
     for level in (0.0, 0.33, 0.71, 1.0):
         for share in (0.02, 0.47, 0.93):
             current, conductance = drive.current_and_conductance(level, share, VDD)
-            expected = element_amps(thevenin, level, share) / VDD
-            numeric = -(element_amps(thevenin, level, share + step)
-                        - element_amps(thevenin, level, share - step)) / (2 * step * VDD)
+            expected = element_amps(source, level, share) / VDD
+            numeric = -(element_amps(source, level, share + step)
+                        - element_amps(source, level, share - step)) / (2 * step * VDD)
             worst = max(worst, abs(current - expected))
             assert current == approx(expected, rel=1e-12)
             assert conductance == approx(numeric, rel=1e-6)
 
     # Charge the output towards its final rail with the input switched, and take half the swing over it
-    switched = element_amps(thevenin, 1.0, 0.5)
+    switched = element_amps(source, 1.0, 0.5)
     print(f"\n{cell} input {edge}: worst current difference {worst:.3g} A/V; "
           f"{switched * 1e6:.2f} uA at mid-swing, effective {drive.effective_resistance(VDD):.1f} ohm")
     assert switched > 0
     assert drive.effective_resistance(VDD) == approx(0.5 * VDD / switched, rel=1e-12)
-    assert thevenin.resistance == drive.effective_resistance(VDD)
+    assert source.resistance == drive.effective_resistance(VDD)
 
 
 @pytest.mark.parametrize("free, expected", [(-0.2, (-0.2, 1.0)), (1.3, (0.0, 1.3)), (0.4, (0.0, 1.0))],
@@ -465,17 +465,17 @@ def test_resistive_bracket_takes_both_orders(free, expected):
 @pytest.mark.parametrize("edge", EDGES)
 @pytest.mark.parametrize("gain", [0.0, 1 * KILOHM, 100 * KILOHM], ids=["no gain", "1k", "100k"])
 def test_solve_node_against_brentq(edge, gain):
-    thevenin = Thevenin(0.0, 0.0, arc(edge=edge).drive, VDD)
+    source = Source(0.0, 0.0, arc(edge=edge).drive, VDD)
     for level, free in ((0.3, 0.1), (0.9, 0.6), (1.0, -0.05)):
-        current, volt = solve_node(thevenin, level, free, gain, 0.5)
+        current, volt = solve_node(source, level, free, gain, 0.5)
         if gain == 0.0:
             expected = free
         else:
-            expected = brentq(lambda v: v - free - gain * element_amps(thevenin, level, v) / VDD, -1.0, 2.0,
+            expected = brentq(lambda v: v - free - gain * element_amps(source, level, v) / VDD, -1.0, 2.0,
                               xtol=1e-15, rtol=1e-14)
         print(f"\ninput {edge}, gain {gain:g}, level {level}, free {free}: node {volt!r} against {expected!r}", end="")
         assert volt == pytest.approx(expected, rel=0, abs=1e-12)
-        assert current == pytest.approx(element_amps(thevenin, level, volt) / VDD, rel=1e-9, abs=0)
+        assert current == pytest.approx(element_amps(source, level, volt) / VDD, rel=1e-9, abs=0)
 
 
 def test_surface_without_current_towards_the_edge_fails():
@@ -510,17 +510,17 @@ def test_arc_without_a_good_drive_file_fails(tmp_path, fault):
 @pytest.mark.parametrize("load", [OFF_GRID_LOAD, 137 * FEMTOFARAD], ids=["13.7fF", "137fF"])
 def test_fitted_source_into_load_matches_liberty(cell, edge, load):
     driver = arc(cell, edge)
-    thevenin = fit(driver, OFF_GRID_SLEW, load)
-    delay, slew = delay_and_slew(reference(thevenin, load)[0])
+    source = fit(driver, OFF_GRID_SLEW, load)
+    delay, slew = delay_and_slew(reference(source, load)[0])
     table_delay = driver.delay(OFF_GRID_SLEW, load)
     table_slew = driver.slew(OFF_GRID_SLEW, load)
-    print(f"\n{cell} output {driver.output_edge} into {load / FEMTOFARAD:g} fF: t0 {thevenin.t0 / PICOSECOND:.3f} ps, "
-          f"ramp {thevenin.ramp / PICOSECOND:.3f} ps; delay {delay / PICOSECOND:.4f} against "
+    print(f"\n{cell} output {driver.output_edge} into {load / FEMTOFARAD:g} fF: t0 {source.t0 / PICOSECOND:.3f} ps, "
+          f"ramp {source.ramp / PICOSECOND:.3f} ps; delay {delay / PICOSECOND:.4f} against "
           f"{table_delay / PICOSECOND:.4f} ps ({(delay / table_delay - 1) * 100:+.4f} %), slew "
           f"{slew / PICOSECOND:.4f} against {table_slew / PICOSECOND:.4f} ps ({(slew / table_slew - 1) * 100:+.4f} %)")
-    assert thevenin.drive is driver.drive
-    assert thevenin.ramp > 0
-    assert (thevenin.delay, thevenin.slew, thevenin.load) == (table_delay, table_slew, load)
+    assert source.drive is driver.drive
+    assert source.ramp > 0
+    assert (source.delay, source.slew, source.load) == (table_delay, table_slew, load)
     assert delay == approx(table_delay, rel=5e-3)
     assert slew == approx(table_slew, rel=5e-3)
 
@@ -530,17 +530,17 @@ def test_fit_keeps_a_step_just_past_the_slowest_ramp(edge):
     # The cell's own surface is faster than its table everywhere inside it, so a slow linear drive stands in
     driver = arc(edge=edge)
     slow = Drive(SLOW.resistance, SLOW.current)
-    step = Thevenin(0.0, 0.0, slow, driver.vdd)
+    step = Source(0.0, 0.0, slow, driver.vdd)
 
     def excess(load):
         return lumped_crossings(step, load)[1] - driver.slew(OFF_GRID_SLEW, load)
     boundary = brentq(excess, 1 * FEMTOFARAD, driver.load_range[1], xtol=1e-24, rtol=1e-9)
 
-    def closed_form(thevenin):
-        tau = slow.resistance * thevenin.load
-        stop = thevenin.t0 + thevenin.ramp + 10 * tau
-        low, mid, high = (first_time(lambda t: ramp_through_pole(t, thevenin.t0, thevenin.ramp, tau),
-                                     thevenin.t0, stop, level) for level in LEVELS)
+    def closed_form(source):
+        tau = slow.resistance * source.load
+        stop = source.t0 + source.ramp + 10 * tau
+        low, mid, high = (first_time(lambda t: ramp_through_pole(t, source.t0, source.ramp, tau),
+                                     source.t0, stop, level) for level in LEVELS)
         return mid, high - low
 
     # Keep the delay at the last index, where the step's slew is plainly longer than the table's
@@ -572,7 +572,7 @@ def test_fit_keeps_a_step_just_past_the_slowest_ramp(edge):
 
 def test_closed_form_response_of_linear_drive_only():
     load, length, tau = 20 * FEMTOFARAD, 30 * PICOSECOND, 2 * KILOHM * 20 * FEMTOFARAD
-    linear = Thevenin(t0=5 * PICOSECOND, ramp=length, drive=Drive(2 * KILOHM, math.inf), vdd=VDD)
+    linear = Source(t0=5 * PICOSECOND, ramp=length, drive=Drive(2 * KILOHM, math.inf), vdd=VDD)
     times = np.linspace(0.0, 300 * PICOSECOND, 301)
     expected = ramp_through_pole(times, linear.t0, length, tau)
     worst = float(np.max(np.abs(response(linear, load, times) - expected)))
@@ -582,7 +582,7 @@ def test_closed_form_response_of_linear_drive_only():
     assert stepped < 1e-15
     for drive in (TANH, arc().drive):
         with pytest.raises(NetError, match="linear drive only"):
-            response(Thevenin(0.0, length, drive, VDD), load, times)
+            response(Source(0.0, length, drive, VDD), load, times)
 
 
 # Integration against a closed form and against Radau
@@ -591,22 +591,22 @@ def test_closed_form_response_of_linear_drive_only():
 def test_integration_of_one_section_against_closed_form(source_resistance):
     # The two series resistances of an inv_2 move the pole (T5)
     resistance, far = 1 * KILOHM, 100 * FEMTOFARAD
-    thevenin = Thevenin(t0=-15 * PICOSECOND, ramp=30 * PICOSECOND, drive=Drive(source_resistance, math.inf), vdd=VDD)
-    result = sink_waveforms(section(resistance, far), thevenin, ["far", "drive"])
+    source = Source(t0=-15 * PICOSECOND, ramp=30 * PICOSECOND, drive=Drive(source_resistance, math.inf), vdd=VDD)
+    result = sink_waveforms(section(resistance, far), source, ["far", "drive"])
 
     # Take the closed form with the source resistance in the time constant
     tau = (source_resistance + resistance) * far
 
     def far_voltage(t):
-        return ramp_through_pole(t, thevenin.t0, thevenin.ramp, tau)
+        return ramp_through_pole(t, source.t0, source.ramp, tau)
 
     def drive_voltage(t):
-        ramp = np.clip((t - thevenin.t0) / thevenin.ramp, 0.0, 1.0)
+        ramp = np.clip((t - source.t0) / source.ramp, 0.0, 1.0)
         return (resistance * ramp + source_resistance * far_voltage(t)) / (resistance + source_resistance)
 
-    stop = thevenin.t0 + thevenin.ramp + 8 * tau
+    stop = source.t0 + source.ramp + 8 * tau
     for name, voltage in (("far", far_voltage), ("drive", drive_voltage)):
-        low, mid, high = (first_time(voltage, thevenin.t0, stop, level) for level in LEVELS)
+        low, mid, high = (first_time(voltage, source.t0, stop, level) for level in LEVELS)
         delay, slew = result.sinks[name]
         print(f"\nRs {source_resistance:g}: {name} delay {(delay / mid - 1) * 100:+.5f} %, "
               f"slew {(slew / (high - low) - 1) * 100:+.5f} % against the closed form, {result.steps} steps", end="")
@@ -620,9 +620,9 @@ def test_integration_behind_surface_against_radau(edge, near):
     # The 5 fF, 1 kohm, 100 fF net of T5, and the same without a near capacitor, where the driver node
     # holds no charge and is solved algebraically
     resistance, far = 1 * KILOHM, 100 * FEMTOFARAD
-    thevenin = Thevenin(t0=-15 * PICOSECOND, ramp=30 * PICOSECOND, drive=arc(edge=edge).drive, vdd=VDD)
-    result = sink_waveforms(section(resistance, far, near), thevenin, [0, 1])
-    expected = reference(thevenin, near, resistance, far)
+    source = Source(t0=-15 * PICOSECOND, ramp=30 * PICOSECOND, drive=arc(edge=edge).drive, vdd=VDD)
+    result = sink_waveforms(section(resistance, far, near), source, [0, 1])
+    expected = reference(source, near, resistance, far)
     for node in (0, 1):
         delay, slew = result.sinks[node]
         reference_delay, reference_slew = delay_and_slew(expected[node])
@@ -634,9 +634,9 @@ def test_integration_behind_surface_against_radau(edge, near):
 
 
 def test_integration_behind_tanh_drive_against_radau():
-    thevenin = Thevenin(t0=-15 * PICOSECOND, ramp=30 * PICOSECOND, drive=TANH, vdd=VDD)
-    result = sink_waveforms(section(1 * KILOHM, 100 * FEMTOFARAD, 5 * FEMTOFARAD), thevenin, [0, 1])
-    expected = reference(thevenin, 5 * FEMTOFARAD, 1 * KILOHM, 100 * FEMTOFARAD)
+    source = Source(t0=-15 * PICOSECOND, ramp=30 * PICOSECOND, drive=TANH, vdd=VDD)
+    result = sink_waveforms(section(1 * KILOHM, 100 * FEMTOFARAD, 5 * FEMTOFARAD), source, [0, 1])
+    expected = reference(source, 5 * FEMTOFARAD, 1 * KILOHM, 100 * FEMTOFARAD)
     for node in (0, 1):
         delay, slew = result.sinks[node]
         reference_delay, reference_slew = delay_and_slew(expected[node])
@@ -650,11 +650,11 @@ def test_integration_behind_tanh_drive_against_radau():
 def test_linear_charge_curve_equals_capacitor(drive):
     far = 100 * FEMTOFARAD
     drive = arc().drive if drive == "surface" else drive
-    thevenin = Thevenin(t0=0.0, ramp=30 * PICOSECOND, drive=drive, vdd=VDD)
-    linear = sink_waveforms(section(1 * KILOHM, far, near=5 * FEMTOFARAD), thevenin, ["far", 0], start_steps=250)
+    source = Source(t0=0.0, ramp=30 * PICOSECOND, drive=drive, vdd=VDD)
+    linear = sink_waveforms(section(1 * KILOHM, far, near=5 * FEMTOFARAD), source, ["far", 0])
     bare = Network("bare", ["drive", "far"], [(0, 1, 1 * KILOHM)], [(0, None, 5 * FEMTOFARAD)], {"far": 1})
     curve = Charge(charge=lambda v: far * v, capacitance=lambda v: far)
-    charged = sink_waveforms(bare, thevenin, ["far", 0], start_steps=250, charges={1: [curve]})
+    charged = sink_waveforms(bare, source, ["far", 0], charges={1: [curve]})
     worst = max(abs(charged.sinks[node][index] / linear.sinks[node][index] - 1) for node in ("far", 0)
                 for index in (0, 1))
     print(f"\ncapacitor {linear.sinks}, charge curve {charged.sinks}, worst relative difference {worst:.3g}")
@@ -663,8 +663,8 @@ def test_linear_charge_curve_equals_capacitor(drive):
         assert charged.sinks[node] == approx(linear.sinks[node], rel=1e-9)
 
     # Give the same charge at the driver's 50 % either way
-    capacitor = charge_at_half(section(1 * KILOHM, far, near=5 * FEMTOFARAD), thevenin, 1000)
-    assert charge_at_half(bare, thevenin, 1000, {1: [curve]}) == approx(capacitor, rel=1e-9)
+    capacitor = charge_at_half(section(1 * KILOHM, far, near=5 * FEMTOFARAD), source, 1000)
+    assert charge_at_half(bare, source, 1000, {1: [curve]}) == approx(capacitor, rel=1e-9)
 
 
 def test_charge_curve_through_resistor_against_integral():
@@ -672,8 +672,8 @@ def test_charge_curve_through_resistor_against_integral():
     # which is Rs times the integral of C(V) / (1 - V)
     base, source_resistance = 10 * FEMTOFARAD, 2 * KILOHM
     curve = Charge(charge=lambda v: base * (v + 0.3 * v * v), capacitance=lambda v: base * (1 + 0.6 * v))
-    thevenin = Thevenin(t0=0.0, ramp=0.0, drive=Drive(source_resistance, math.inf), vdd=VDD)
-    result = sink_waveforms(Network("moscap", ["drive"]), thevenin, [0], start_steps=250, charges={0: [curve]})
+    source = Source(t0=0.0, ramp=0.0, drive=Drive(source_resistance, math.inf), vdd=VDD)
+    result = sink_waveforms(Network("moscap", ["drive"]), source, [0], charges={0: [curve]})
 
     def time_to(level):
         return source_resistance * base * (-0.6 * level - 1.6 * math.log(1 - level))
@@ -694,9 +694,9 @@ def test_garbled_charge_curve_fails():
 
 def test_sink_order_does_not_change_results():
     network = ladder()
-    thevenin = Thevenin(t0=0.0, ramp=20 * PICOSECOND, drive=arc().drive, vdd=VDD)
-    forward = sink_waveforms(network, thevenin, [1, 3])
-    backward = sink_waveforms(network, thevenin, [3, 1])
+    source = Source(t0=0.0, ramp=20 * PICOSECOND, drive=arc().drive, vdd=VDD)
+    forward = sink_waveforms(network, source, [1, 3])
+    backward = sink_waveforms(network, source, [3, 1])
     print(f"\n{forward.sinks} and {backward.sinks}")
     assert forward.sinks[1][0] < forward.sinks[3][0]
     assert forward.sinks == backward.sinks
@@ -705,38 +705,21 @@ def test_sink_order_does_not_change_results():
 
 def test_charge_with_the_system_given_equals_charge_without():
     # Ceff's iteration reduces the net once and passes it in; the charge must be the one of a fresh reduction
-    thevenin = Thevenin(t0=0.0, ramp=20 * PICOSECOND, drive=arc().drive, vdd=VDD)
+    source = Source(t0=0.0, ramp=20 * PICOSECOND, drive=arc().drive, vdd=VDD)
     network = heavy_network()
-    fresh = charge_at_half(network, thevenin, 1000)
-    given = charge_at_half(network, thevenin, 1000, system=reduce(network, {}))
+    fresh = charge_at_half(network, source, 1000)
+    given = charge_at_half(network, source, 1000, system=reduce(network, {}))
     print(f"\ncharge at 50 % {fresh / FEMTOFARAD:.5f} fF per unit swing")
     assert given == fresh
     assert 0 < fresh < network.total_capacitance
-
-
-@pytest.mark.parametrize("moves, expected", [
-    ({1: (0.01, 0.0), 3: (0.0, 0.02)}, 0.02), ({1: (0.0, 0.02), 3: (0.01, 0.0)}, 0.02),
-    ({1: (0.03, 0.0), 3: (0.0, 0.02)}, 0.03), ({1: (0.0, 0.02), 3: (0.03, 0.0)}, 0.03),
-], ids=["slew of the second", "slew of the first", "delay of the first", "delay of the second"])
-def test_worst_change_takes_the_largest_move_in_either_order(moves, expected):
-    # Delays of 20 ps against slews of 10 ps, so each move is relative to its own figure
-    fine = {1: (20.0, 10.0), 3: (20.0, 10.0)}
-    coarse = {node: (20.0 * (1 + delay), 10.0 * (1 + slew)) for node, (delay, slew) in moves.items()}
-    print(f"\n{moves}: {worst_change(coarse, fine)!r}")
-    assert worst_change(coarse, fine) == approx(expected, rel=1e-12)
-
-
-@pytest.mark.parametrize("delay, expected", [(1.0, 0.1 / 10.0), (20.0, 0.1 / 20.0)],
-                         ids=["delay below slew", "delay above slew"])
-def test_worst_change_judges_delay_against_the_longer_figure(delay, expected):
-    assert worst_change({1: (delay + 0.1, 10.0)}, {1: (delay, 10.0)}) == approx(expected, rel=1e-12)
 
 
 # Ceff of the whole net by charge matching
 
 @functools.cache
 def settled_t3(edge):
-    """The T3 net's Ceff for one input edge, and every Ceff that the iteration took, settled once per session."""
+    """The T3 net's Ceff for one input edge, and the charge per unit swing of every balance that the search
+    evaluated, settled once per session."""
     driver, network = arc(edge=edge), t3_network()
     taken = []
     original = integrate_module.charge_at_half
@@ -755,13 +738,13 @@ def settled_t3(edge):
 def test_t3_ceff_against_radau_charge(edge):
     # Integrate the whole net behind the settled source afresh and take the charge at the driver's 50 %
     driver, network, settled, _ = settled_t3(edge)
-    far_share = far_share_at_driver_half(settled.thevenin, 30 * KILOHM, 50 * FEMTOFARAD)
+    far_share = far_share_at_driver_half(settled.source, 30 * KILOHM, 50 * FEMTOFARAD)
     charged = 50 * FEMTOFARAD * far_share / 0.5
     low, high = driver.load_range
-    print(f"\noutput {driver.output_edge}: Ceff {settled.ceff / FEMTOFARAD:.5f} fF after {settled.steps} steps, "
+    print(f"\noutput {driver.output_edge}: Ceff {settled.ceff / FEMTOFARAD:.5f} fF after {settled.steps} evaluations, "
           f"Radau {charged / FEMTOFARAD:.5f} fF ({(settled.ceff / charged - 1) * 100:+.4f} %)")
     assert low < settled.ceff < high
-    assert settled.thevenin.load == settled.ceff
+    assert settled.source.load == settled.ceff
     assert settled.ceff == approx(charged, rel=2e-3)
 
 
@@ -770,9 +753,9 @@ def test_heavy_net_ceff_against_radau_charge(edge):
     # A near capacitor that takes half the swing by the driver's 50 %, and a far one behind 1 kohm
     driver, network = arc(edge=edge), heavy_network()
     settled = effective_capacitance(driver, T3_SLEW, pi_of(network), network, "heavy")
-    far_share = far_share_at_driver_half(settled.thevenin, HEAVY_PI.resistance, HEAVY_PI.far, HEAVY_PI.near)
+    far_share = far_share_at_driver_half(settled.source, HEAVY_PI.resistance, HEAVY_PI.far, HEAVY_PI.near)
     charged = (HEAVY_PI.near * 0.5 + HEAVY_PI.far * far_share) / 0.5
-    print(f"\noutput {driver.output_edge}: Ceff {settled.ceff / FEMTOFARAD:.5f} fF after {settled.steps} steps, "
+    print(f"\noutput {driver.output_edge}: Ceff {settled.ceff / FEMTOFARAD:.5f} fF after {settled.steps} evaluations, "
           f"Radau {charged / FEMTOFARAD:.5f} fF ({(settled.ceff / charged - 1) * 100:+.4f} %)")
     assert HEAVY_PI.near < settled.ceff < HEAVY_PI.total
     assert settled.ceff == approx(charged, rel=2e-3)
@@ -786,25 +769,25 @@ def test_first_charge_step_from_the_total_holds(edge):
                                          50 * FEMTOFARAD)
     first = 50 * FEMTOFARAD * far_share / 0.5
     low, high = driver.load_range
-    print(f"\noutput {driver.output_edge}: Ceff steps "
-          f"{', '.join(f'{value / FEMTOFARAD:.4f}' for value in taken)} fF; first step "
+    print(f"\noutput {driver.output_edge}: charges "
+          f"{', '.join(f'{value / FEMTOFARAD:.4f}' for value in taken)} fF; first "
           f"{(taken[0] / first - 1) * 100:+.4f} % against Radau")
     assert len(taken) == settled.steps
-    assert taken[-1] == settled.ceff
+    assert taken[-1] == approx(settled.ceff, rel=1e-3)
     assert all(low < value <= high for value in taken)
     assert taken[0] == approx(first, rel=2e-3)
 
 
 def test_ceff_fails_one_step_short():
-    # The T3 net takes several updates from its total capacitance
+    # The T3 net takes several evaluations of the balance from its total capacitance
     driver, network, settled, _ = settled_t3("rise")
     pi = pi_of(network)
-    print(f"\nCeff {settled.ceff!r} F after {settled.steps} steps")
+    print(f"\nCeff {settled.ceff!r} F after {settled.steps} evaluations")
     assert settled.steps >= 3
     with pytest.raises(NetError, match=f"t3: Ceff of the whole net has not settled within 0.1 % "
-                                       f"after {settled.steps - 1} steps"):
-        effective_capacitance(driver, T3_SLEW, pi, network, "t3", max_steps=settled.steps - 1)
-    assert effective_capacitance(driver, T3_SLEW, pi, network, "t3", max_steps=settled.steps) == settled
+                                       f"after {settled.steps - 1} evaluations"):
+        effective_capacitance(driver, T3_SLEW, pi, network, "t3", max_evaluations=settled.steps - 1)
+    assert effective_capacitance(driver, T3_SLEW, pi, network, "t3", max_evaluations=settled.steps) == settled
 
 
 @pytest.mark.parametrize("edge", EDGES)
@@ -812,11 +795,11 @@ def test_resistor_straight_at_driver(edge):
     # Finding T3: 30 kohm straight at the driver output into 50 fF, through the same steps as a stage
     driver, network, settled, _ = settled_t3(edge)
     pi = pi_of(network)
-    waveforms = sink_waveforms(network, settled.thevenin, ["far"])
+    waveforms = sink_waveforms(network, settled.source, ["far"])
     delay, slew = waveforms.sinks["far"]
     low, high = driver.load_range
     print(f"\noutput {driver.output_edge}: near {pi.near!r} F, Ceff {settled.ceff / FEMTOFARAD:.4f} fF after "
-          f"{settled.steps} steps, ramp {settled.thevenin.ramp / PICOSECOND:.2f} ps, sink delay "
+          f"{settled.steps} evaluations, ramp {settled.source.ramp / PICOSECOND:.2f} ps, sink delay "
           f"{delay / PICOSECOND:.2f} ps, slew {slew / PICOSECOND:.2f} ps")
     assert pi.near == 0.0
     assert low < settled.ceff <= high and settled.ceff < 1 * FEMTOFARAD
@@ -829,14 +812,14 @@ def test_resistor_straight_at_driver(edge):
 
 @pytest.mark.parametrize("step", [1 + 1e-4, 1 - 1e-4], ids=["past", "inside"])
 def test_thirty_kilohm_net_beside_max_capacitance_settles_inside(step):
-    # The iteration starts at the last index, and the resistor hides nearly all of the charge from the driver
+    # The bracket ends at the last index, and the resistor hides nearly all of the charge from the driver
     driver = arc()
     network = t3_network(far=driver.max_capacitance * step)
     low, high = driver.load_range
     settled = effective_capacitance(driver, T3_SLEW, pi_of(network), network, "t3")
     print(f"\noutput {driver.output_edge}: total {network.total_capacitance / FEMTOFARAD:.4f} fF against "
           f"max_capacitance {driver.max_capacitance / FEMTOFARAD:g} fF; Ceff {settled.ceff / FEMTOFARAD:.4f} fF "
-          f"after {settled.steps} steps")
+          f"after {settled.steps} evaluations")
     assert driver.max_capacitance == high
     assert (network.total_capacitance > driver.max_capacitance) == (step > 1)
     assert low < settled.ceff < high
@@ -861,8 +844,8 @@ def test_two_pole_on_ladder_against_integration():
     network = ladder()
     result = moments(network)
     # A source of 1 mohm puts the ramp at the driver node itself
-    thevenin = Thevenin(t0=-25 * PICOSECOND, ramp=50 * PICOSECOND, drive=Drive(1e-3, math.inf), vdd=VDD)
-    waveforms = sink_waveforms(network, thevenin, [0, 3])
+    source = Source(t0=-25 * PICOSECOND, ramp=50 * PICOSECOND, drive=Drive(1e-3, math.inf), vdd=VDD)
+    waveforms = sink_waveforms(network, source, [0, 3])
     driver_delay, driver_slew = waveforms.sinks[0]
     delay, slew, method = two_pole(*result.m[:, 3], driver_delay, driver_slew)
     print(f"\n{method}: delay {delay / PICOSECOND:.4f} against {waveforms.sinks[3][0] / PICOSECOND:.4f} ps, "
@@ -912,52 +895,42 @@ def test_ceff_past_the_table_raises():
     inside = Network("inside", ["drive"], [], [(0, None, high * (1 - 1e-9))])
     assert effective_capacitance(driver, OFF_GRID_SLEW, pi_of(inside), inside, "inside").ceff == high * (1 - 1e-9)
 
-    # Take a lumped load just past the last index, and a net behind 10 ohm whose Ceff lands past it
-    for network in (Network("past", ["drive"], [], [(0, None, high * (1 + 1e-9))]),
-                    section(10.0, high / 2 * 1.01, near=high / 2)):
-        with pytest.raises(OutOfTable, match="past: load"):
-            effective_capacitance(driver, OFF_GRID_SLEW, pi_of(network), network, "past")
+    # Take a lumped load just past the last index, and a net behind 10 ohm whose balance is unmet at it
+    lumped = Network("past", ["drive"], [], [(0, None, high * (1 + 1e-9))])
+    with pytest.raises(OutOfTable, match="past: load"):
+        effective_capacitance(driver, OFF_GRID_SLEW, pi_of(lumped), lumped, "past")
+    network = section(10.0, high / 2 * 1.01, near=high / 2)
+    with pytest.raises(OutOfTable, match=f"past: Ceff lies past the table of {driver.cell}: at its last load"):
+        effective_capacitance(driver, OFF_GRID_SLEW, pi_of(network), network, "past")
 
-    # Start a net above the table behind 1 kohm at the last index, where its Ceff settles inside
+    # End the bracket of a net above the table behind 1 kohm at the last index, where its Ceff settles inside
     behind = section(1 * KILOHM, high / 2 * (1 + 1e-8), near=high / 2)
     settled = effective_capacitance(driver, OFF_GRID_SLEW, pi_of(behind), behind, "behind")
     print(f"\nCeff just past {high:.6g} F raises OutOfTable; {behind.total_capacitance:.10g} F behind 1 kohm "
-          f"settles at {settled.ceff:.6g} F after {settled.steps} steps")
+          f"settles at {settled.ceff:.6g} F after {settled.steps} evaluations")
     assert settled.ceff < high < behind.total_capacitance
-
-
-def test_integration_fails_one_doubling_short():
-    network = ladder()
-    thevenin = Thevenin(t0=0.0, ramp=20 * PICOSECOND, drive=arc().drive, vdd=VDD)
-    settled = sink_waveforms(network, thevenin, [3], start_steps=50)
-    print(f"\nsettled after {settled.doublings} doublings at {settled.steps} steps")
-    assert settled.doublings >= 2
-    with pytest.raises(NetError, match=f"after {settled.doublings - 1} doublings"):
-        sink_waveforms(network, thevenin, [3], start_steps=50, max_doublings=settled.doublings - 1)
-
-    # Ask for a change that no count reaches, so that a fifth doubling would be needed
-    with pytest.raises(NetError, match="after 4 doublings of 50 steps"):
-        sink_waveforms(network, thevenin, [3], start_steps=50, tolerance=1e-12)
 
 
 def test_window_extends_by_count(monkeypatch):
     network = ladder()
-    thevenin = Thevenin(t0=0.0, ramp=0.0, drive=arc().drive, vdd=VDD)
-    reference_run = sink_waveforms(network, thevenin, [3], start_steps=200)
+    source = Source(t0=0.0, ramp=0.0, drive=arc().drive, vdd=VDD)
+    reference_run = sink_waveforms(network, source, [3])
 
     # Open the window at 0.4 Elmore delays, which takes extensions
     monkeypatch.setattr(integrate_module, "STOP_ELMORE", 0.4)
-    extended = sink_waveforms(network, thevenin, [3], start_steps=200)
-    print(f"\n{reference_run.steps} steps at the usual window, {extended.steps} from a short one")
-    assert extended.steps > reference_run.steps
+    opened = 0.4 * elmore_with_source(network, source, reduce(network, {}), [3])[0]
+    extended = sink_waveforms(network, source, [3])
+    print(f"\nwindow {reference_run.window:.4g} s as opened at 5 Elmore delays, {extended.window:.4g} s from "
+          f"{opened:.4g} s")
+    assert any(extended.window == approx(opened * 2 ** count, rel=1e-12) for count in range(1, 5))
     assert extended.sinks[3] == approx(reference_run.sinks[3], rel=1e-3)
 
     # Open it too short for every extension, for the waveforms and for the charge
     monkeypatch.setattr(integrate_module, "STOP_ELMORE", 1e-4)
     with pytest.raises(NetError, match="after 4 extensions"):
-        sink_waveforms(network, thevenin, [3], start_steps=200)
+        sink_waveforms(network, source, [3])
     with pytest.raises(NetError, match="after 4 extensions"):
-        charge_at_half(network, thevenin, 200)
+        charge_at_half(network, source, 200)
 
 
 # Bad inputs
@@ -1006,19 +979,20 @@ def test_bad_ceff_input_raises(pi, message):
     print(f"\n{failure.value}")
 
 
-@pytest.mark.parametrize("steps", [0, -1, 2.5, None])
-def test_bad_ceff_step_limit_raises(steps):
-    with pytest.raises(NetError, match="max_steps") as failure:
-        effective_capacitance(arc(), OFF_GRID_SLEW, HEAVY_PI, heavy_network(), "bad", max_steps=steps)
+@pytest.mark.parametrize("count", [0, -1, 2.5, None, True])
+def test_bad_ceff_step_limit_raises(count):
+    with pytest.raises(NetError, match="max_evaluations") as failure:
+        effective_capacitance(arc(), OFF_GRID_SLEW, HEAVY_PI, heavy_network(), "bad", max_evaluations=count)
     print(f"\n{failure.value}")
 
 
-@pytest.mark.parametrize("load", [0.0, -1e-15, math.nan, math.inf, None])
+# Refuse every load but zero and positive ones, since zero is fitted through the drive's transfer curve
+@pytest.mark.parametrize("load", [-1e-15, math.nan, math.inf, None])
 def test_bad_load_raises(load):
-    with pytest.raises(NetError, match="not a positive capacitance") as failure:
+    with pytest.raises(NetError, match="not zero or a positive capacitance") as failure:
         fit(arc(), OFF_GRID_SLEW, load)
     print(f"\n{failure.value}")
-    with pytest.raises(NetError, match="not a positive capacitance"):
+    with pytest.raises(NetError, match="not zero or a positive capacitance"):
         lumped_crossings(GOOD, load)
 
 
@@ -1043,25 +1017,11 @@ def test_bad_fit_request_raises():
     ({"ramp": -1e-12}, "must be zero or more and positive"), ({"vdd": 0.0}, "must be zero or more and positive"),
 ])
 def test_bad_source_raises(change, message):
-    thevenin = dataclasses.replace(GOOD, **change)
-    for call in (lambda: sink_waveforms(ladder(), thevenin, [3]), lambda: charge_at_half(ladder(), thevenin, 100)):
+    source = dataclasses.replace(GOOD, **change)
+    for call in (lambda: sink_waveforms(ladder(), source, [3]), lambda: charge_at_half(ladder(), source, 100)):
         with pytest.raises(NetError, match=message) as failure:
             call()
     print(f"\n{failure.value}")
-
-
-@pytest.mark.parametrize("nodes, options, message", [
-    ([], {}, "no nodes"), (["n9"], {}, "not in the network"), ([7], {}, "not in the network"),
-    ([3], {"tolerance": math.nan}, "tolerance"), ([3], {"start_steps": 0}, "start_steps"),
-    ([3], {"max_doublings": -1}, "max_doublings"), ([3], {"charges": {1: ["not a charge"]}}, "is not a Charge"),
-    ([3], {"charges": {9: []}}, "not in the network"),
-])
-def test_bad_integration_request_raises(nodes, options, message):
-    with pytest.raises(NetError, match=message) as failure:
-        sink_waveforms(ladder(), GOOD, nodes, **options)
-    print(f"\n{failure.value}")
-    with pytest.raises(NetError, match="is not a source"):
-        sink_waveforms(ladder(), "not a source", [3])
 
 
 @pytest.mark.parametrize("arguments", [

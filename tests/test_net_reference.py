@@ -8,12 +8,12 @@ import pytest
 from toric import kit
 from toric.kit import ROOT
 from toric.liberty import netlist
-from toric.net import reference
-from toric.net.driver import pin_capacitance
 from toric.net.netfile import read_net
 from toric.net.network import NetError, NetFile, Sink, Stage
 from toric.spice import header, runner
 from toric.spice.pool import Pool
+from toric.stage import reference
+from toric.stage.driver import pin_capacitance
 
 NETS = Path(__file__).resolve().parent / "fixtures" / "nets"
 CORNER = kit.corner("tt_025C_1v80")

@@ -8,8 +8,8 @@ import pytest
 
 from toric.kit import ROOT
 from toric.liberty.reader import LibertyError, Table, read_library
-from toric.net import driver
 from toric.net.network import NetError
+from toric.stage import driver
 
 FIXTURE = Path(__file__).parent / "fixtures" / "liberty" / "toy_inv.lib"
 INDEX_1 = [0.02, 0.15, 0.6]

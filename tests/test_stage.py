@@ -9,10 +9,10 @@ import pytest
 
 from toric.cli import main
 from toric.kit import ROOT, load_corners
-from toric.net.driver import OutOfTable
 from toric.net.network import Element, NetError, NetFile, Sink, Stage
-from toric.net.stage import compute, side_when
 from toric.net.stagefile import read_stage
+from toric.stage.delay import compute, side_when
+from toric.stage.driver import OutOfTable
 
 FIXTURES = Path(__file__).parent / "fixtures" / "stages"
 LIBS = ROOT / "libs"
@@ -137,7 +137,12 @@ def test_fast_and_slow_sinks_settle_at_input_slews_of_the_table(tmp_path, slew):
 
 # Ceff at the end of the load axis
 
-@pytest.mark.parametrize("step, fails", [(PAST, True), (INSIDE, False)], ids=["past", "inside"])
+# The balance is met to 0.1 %, so a net up to that share past the axis takes the axis's last load as its Ceff
+BALANCE_PAST, BALANCE_INSIDE = 1 + 1.1e-3, 1 + 0.9e-3
+
+
+@pytest.mark.parametrize("step, fails", [(BALANCE_PAST, True), (BALANCE_INSIDE, False), (INSIDE, False)],
+                         ids=["past the balance", "inside the balance", "inside the axis"])
 def test_lumped_ceff_at_the_end_of_the_load_axis(tmp_path, step, fails):
     last = liberty_axis(DRIVER, "index_2")[-1] * PF
     plain = last * step - pin_capacitance(DRIVER)
@@ -178,7 +183,7 @@ def test_ceff_of_purely_capacitive_stage_is_its_load():
     stage = Stage("pure", FIXTURES / "pure.toml", net, DRIVER, "A", "rise", 0.1,
                   sinks=(Sink("drv", DRIVER, "A"),))
     result = compute(stage, corner())
-    print(f"\npi {result.pi}, Ceff {result.ceff!r} F after {result.ceff_steps} steps")
+    print(f"\npi {result.pi}, Ceff {result.ceff!r} F after {result.ceff_steps} evaluations")
     assert result.pi.lumped
     assert result.ceff == result.pi.total == result.total_capacitance
     assert result.ceff_steps == 0
@@ -289,7 +294,7 @@ def test_cli_prints_one_row_per_sink(capsys):
     lines = out.splitlines()
     assert re.fullmatch(rf"stage branches: {DRIVER} A rise, input slew 0\.1 ns, {CORNER} at 25 C", lines[0])
     assert re.fullmatch(r"  pi model: near [0-9.]+ fF, R [0-9.]+ ohm, far [0-9.]+ fF; total C [0-9.]+ fF", lines[1])
-    method = re.fullmatch(r"  method: Ceff of the whole net ([0-9.]+) fF after ([0-9]+) steps; Liberty at Ceff "
+    method = re.fullmatch(r"  method: Ceff of the whole net ([0-9.]+) fF after ([0-9]+) evaluations; Liberty at Ceff "
                           r"([0-9.]+) ps, slew ([0-9.]+) ps; source ramp ([0-9.]+) ps from (-?[0-9.]+) ps into the "
                           r"cell's own output current surface; net integrated in time", lines[2])
     assert method, lines[2]
@@ -297,8 +302,8 @@ def test_cli_prints_one_row_per_sink(capsys):
     # Hold the printed figures to the stage's own result
     result = branches()
     assert method.groups() == (f"{result.ceff / FF:.3f}", str(result.ceff_steps), f"{result.driver.delay / PS:.2f}",
-                               f"{result.driver.slew / PS:.2f}", f"{result.thevenin.ramp / PS:.2f}",
-                               f"{result.thevenin.t0 / PS:.2f}")
+                               f"{result.driver.slew / PS:.2f}", f"{result.source.ramp / PS:.2f}",
+                               f"{result.source.t0 / PS:.2f}")
     assert lines[1].endswith(f"; total C {result.total_capacitance / FF:.3f} fF")
     assert result.ceff < result.total_capacitance
 

@@ -17,24 +17,30 @@ from toric.films import catalog
 from toric.kit import ROOT
 from toric.liberty.functions import function_of, parse
 from toric.net.build import stage_network
-from toric.net.driver import driver_arc, liberty_path, pin_capacitance
 from toric.net.netfile import read_net
 from toric.net.network import GROUND
-from toric.net.stage import side_when
 from toric.net.stagefile import read_stage
+from toric.stage.delay import side_when
+from toric.stage.driver import driver_arc, liberty_path, pin_capacitance
 
 CASES = ROOT / "tests" / "cases"
 GENERATOR = CASES / "generate.py"
 LIBS = ROOT / "libs"
 CORNER = "tt_025C_1v80"
-SETS = {"tune": 180, "heldout": 64}
+SETS = {"tune": 196, "heldout": 72}
 INV_DRIVERS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2")
 CELL_DRIVERS = tuple(f"sky130_fd_sc_{library}__{base}"
                      for base in ("buf_8", "clkbuf_4", "nand3_1", "mux2_1", "a21oi_1") for library in ("hd", "hdll"))
-DRIVERS = INV_DRIVERS + CELL_DRIVERS
-# The sets of the ten drivers beyond the inv_2 pair, by the first letter of their names
-CELL_SETS = {"u": ("tune", 8), "g": ("heldout", 4)}   # prefix: (folder, stages per driver)
-GROUPS = ("tune", "heldout", "u", "g")
+NAND2_DRIVERS = ("sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hdll__nand2_1")
+DRIVERS = INV_DRIVERS + CELL_DRIVERS + NAND2_DRIVERS
+# The sets of the drivers beyond the inv_2 pair, by the first letter of their names
+CELL_SETS = {   # prefix: (folder, stages per driver, drivers)
+    "u": ("tune", 8, CELL_DRIVERS),
+    "g": ("heldout", 4, CELL_DRIVERS),
+    "v": ("tune", 8, NAND2_DRIVERS),
+    "k": ("heldout", 4, NAND2_DRIVERS),
+}
+GROUPS = ("tune", "heldout", *CELL_SETS)
 EDGES = ("rise", "fall")
 KINDS = ("res_high_po", "res_generic_po", "rnwell", "li", "m1", "mim", "capacitor")
 LAYER_OF = {wire.resistor: wire.layer for wire in catalog.WIRES}
@@ -71,7 +77,7 @@ def cases_of(group):
 
 
 def drivers_of(group):
-    return CELL_DRIVERS if group in CELL_SETS else DRIVERS
+    return CELL_SETS[group][2] if group in CELL_SETS else DRIVERS
 
 
 def inputs_of(cell):
@@ -193,7 +199,7 @@ def test_set_requirements(set_name):
     if set_name in SETS:
         assert len(cases) == SETS[set_name]
     else:
-        assert len(cases) == CELL_SETS[set_name][1] * len(CELL_DRIVERS)
+        assert len(cases) == CELL_SETS[set_name][1] * len(drivers_of(set_name))
 
     # Check the drivers, input edges and sink counts
     pairs = {(stage.driver, stage.input_edge) for stage, _, _ in cases}
@@ -241,7 +247,7 @@ def test_every_driver_has_its_stages(prefix):
     for stage, _, _ in cases_of(prefix):
         counts[stage.driver] = counts.get(stage.driver, 0) + 1
     print(f"\n{prefix}: {counts}")
-    assert counts == {driver: per_driver for driver in CELL_DRIVERS}
+    assert counts == {driver: per_driver for driver in drivers_of(prefix)}
 
 
 @pytest.mark.parametrize("set_name", SETS)
@@ -257,7 +263,7 @@ def test_side_inputs_sensitise_the_input(set_name):
 
 @pytest.mark.parametrize("prefix", CELL_SETS)
 def test_every_input_edge_and_sense(prefix):
-    for driver in CELL_DRIVERS:
+    for driver in drivers_of(prefix):
         stages = [stage for stage, _, _ in cases_of(prefix) if stage.driver == driver]
         edges = {stage.input_edge for stage in stages}
         found = {(stage.input_pin, sense_of(driver, stage.input_pin, stage.sides)) for stage in stages}
@@ -268,7 +274,7 @@ def test_every_input_edge_and_sense(prefix):
 
 
 def test_every_input_sense_meets_both_edges():
-    for driver in CELL_DRIVERS:
+    for driver in CELL_DRIVERS + NAND2_DRIVERS:
         found = {(stage.input_pin, sense_of(driver, stage.input_pin, stage.sides), stage.input_edge)
                  for prefix in CELL_SETS for stage, _, _ in cases_of(prefix) if stage.driver == driver}
         wanted = {(pin, sense, edge) for pin in inputs_of(driver) for sense in senses_of(driver, pin) for edge in EDGES}
@@ -281,7 +287,7 @@ def test_mux_select_has_both_senses():
     for driver in ("sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hdll__mux2_1"):
         assert senses_of(driver, "S") == {"positive", "negative"}
         pairs = set()
-        for prefix in CELL_SETS:
+        for prefix in ("u", "g"):
             stages = [stage for stage, _, _ in cases_of(prefix) if stage.driver == driver and stage.input_pin == "S"]
             states = {tuple(sorted(stage.sides.items())) for stage in stages}
             pairs |= {(tuple(sorted(stage.sides.items())), stage.input_edge) for stage in stages}
@@ -293,24 +299,27 @@ def test_mux_select_has_both_senses():
 
 
 @pytest.mark.parametrize("set_name", SETS)
-def test_sinks_load_input_pins_of_the_twelve_cells(set_name):
+def test_sinks_load_input_pins_of_the_fourteen_cells(set_name):
     for stage, _, _ in built(set_name):
         for sink in stage.sinks:
             assert sink.cell in DRIVERS and sink.pin in inputs_of(sink.cell), f"{stage.name} {sink}"
 
 
-def test_new_sets_load_every_input_pin():
-    loaded = {(sink.cell, sink.pin) for prefix in CELL_SETS for stage, _, _ in cases_of(prefix) for sink in stage.sinks}
-    every = {(cell, pin) for cell in DRIVERS for pin in inputs_of(cell)}
-    print(f"\n{len(loaded)} of {len(every)} input pins loaded; missing {sorted(every - loaded)}")
-    assert loaded == every
+@pytest.mark.parametrize("prefixes, cells", [(("u", "g"), INV_DRIVERS + CELL_DRIVERS), (("v", "k"), NAND2_DRIVERS)],
+                         ids=["twelve cells", "nand2_1 pair"])
+def test_new_sets_load_every_input_pin(prefixes, cells):
+    loaded = {(sink.cell, sink.pin) for prefix in prefixes for stage, _, _ in cases_of(prefix) for sink in stage.sinks}
+    every = {(cell, pin) for cell in cells for pin in inputs_of(cell)}
+    print(f"\n{len(loaded & every)} of {len(every)} input pins loaded; missing {sorted(every - loaded)}")
+    assert loaded >= every
+    assert loaded <= {(cell, pin) for cell in DRIVERS for pin in inputs_of(cell)}
 
 
 def test_lone_sinks_scale_with_the_driver():
     films = {}
     for prefix in CELL_SETS:
         lone = lone_cases(prefix)
-        assert {stage.driver for stage, _, _, _ in lone} == set(CELL_DRIVERS), prefix
+        assert {stage.driver for stage, _, _, _ in lone} == set(drivers_of(prefix)), prefix
         for stage, arc, network, devices in lone:
             total = larger_total(stage, arc, network)
             load = max(LONE_FARADS, LONE_SHARE * arc.max_capacitance)
@@ -324,8 +333,9 @@ def test_lone_sinks_scale_with_the_driver():
 
     # Keep the held-out lone film apart from the tune one
     print(f"\nlone films {films}")
-    assert len(films["u"]) == 1 and len(films["g"]) == 1
-    assert films["u"] != films["g"]
+    for tune, heldout in (("u", "g"), ("v", "k")):
+        assert len(films[tune]) == 1 and len(films[heldout]) == 1
+        assert films[tune] != films[heldout]
 
 
 def test_side_checks_on_known_states():

@@ -3,8 +3,8 @@
 import pytest
 
 from toric.kit import LIMITS
-from toric.net import compare
 from toric.net.network import NetError
+from toric.stage import compare
 
 PS = 1e-12
 

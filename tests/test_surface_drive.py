@@ -5,9 +5,9 @@ import random
 import pytest
 
 from toric.kit import ROOT
-from toric.net.driver import driver_arc, liberty_path
 from toric.net.network import NetError
-from toric.net.thevenin import Thevenin, solve_node
+from toric.stage.driver import driver_arc, liberty_path
+from toric.stage.source import Source, solve_node
 
 LIBS = ROOT / "libs"
 CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2")
@@ -22,7 +22,7 @@ def arc(cell, edge):
 def test_exact_step_solve_against_newton_on_the_lookup(cell, edge):
     # the per-step solve reads the surface piece by piece; Newton on Surface.lookup is the second source
     found = arc(cell, edge)
-    source = Thevenin(0.0, 1e-10, found.drive, found.vdd)
+    source = Source(0.0, 1e-10, found.drive, found.vdd)
     draw = random.Random(7)
     worst = 0.0
     for _ in range(400):

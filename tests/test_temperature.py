@@ -17,12 +17,12 @@ from toric.liberty.arcs import enumerate_arcs
 from toric.liberty.characterize import CellResult, Characterizer
 from toric.liberty.reader import read_library
 from toric.liberty.writer import write_liberty
-from toric.net import driver
-from toric.net.models import Models, blended_drive, models_at
 from toric.net.network import NetError
-from toric.net.stage import compute
 from toric.net.stagefile import read_stage
 from toric.spice.pool import Pool
+from toric.stage import driver
+from toric.stage.delay import compute
+from toric.stage.models import Models, blended_drive, models_at
 
 CELL = "sky130_fd_sc_hd__inv_2"
 COMMAND = "pytest tests/test_temperature.py"

@@ -7,9 +7,9 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from toric import kit
-from toric.spice import runner
 from toric.films.table import DATA, TableError
 from toric.liberty.netlist import NetlistError
+from toric.spice import runner
 from toric.spice.pool import Pool, default_jobs
 
 FIRST_PAIR = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2"]
@@ -184,11 +184,11 @@ def films(arguments):
 
 
 def stage(arguments):
-    from toric.net import check
-    from toric.net.compare import floor_seconds
-    from toric.net.stage import compute
     from toric.net.stagefile import read_stage
     from toric.spice.header import write_header
+    from toric.stage import check
+    from toric.stage.compare import floor_seconds
+    from toric.stage.delay import compute
 
     known = kit.load_corners()
     if arguments.corner not in known:
@@ -231,10 +231,10 @@ def print_stage(result, values=None):
     ps = 1e12
     print(f"stage {stage.name}: {stage.driver} {stage.input_pin} {stage.input_edge}, input slew {stage.slew_ns:g} ns, "
           f"{result.corner.name} at {result.temperature:g} C")
-    source = result.thevenin
+    source = result.source
     print(f"  pi model: near {pi.near * 1e15:.3f} fF, R {pi.resistance:.1f} ohm, far {pi.far * 1e15:.3f} fF; "
           f"total C {result.total_capacitance * 1e15:.3f} fF")
-    print(f"  method: Ceff of the whole net {result.ceff * 1e15:.3f} fF after {result.ceff_steps} steps; Liberty at Ceff "
+    print(f"  method: Ceff of the whole net {result.ceff * 1e15:.3f} fF after {result.ceff_steps} evaluations; Liberty at Ceff "
           f"{result.driver.delay * ps:.2f} ps, slew {result.driver.slew * ps:.2f} ps; source ramp "
           f"{source.ramp * ps:.2f} ps from {source.t0 * ps:.2f} ps into the cell's own output current surface; "
           f"net integrated in time")
@@ -275,7 +275,7 @@ def build_parser():
 
     command = commands.add_parser("characterize", help="characterise drivers into one Liberty file per cell and corner")
     command.add_argument("--cells", nargs="+", default=FIRST_PAIR,
-                         help="full kit cell names, or all for the limits file's twelve")
+                         help="full kit cell names, or all for the limits file's fourteen")
     command.add_argument("--corner", nargs="+", default=["tt_025C_1v80"],
                          help="corner names of the limits file, or all")
     command.add_argument("--out", default="libs", help="folder that receives CORNER/CELL.lib")

@@ -6,8 +6,9 @@
 Run it from the project's root with .venv/bin/python tests/cases/generate.py. The seeds are fixed, so a
 rerun writes the same files. Element values are chosen at tt and 25 C from the committed film and wire
 tables, and every case's total capacitance, sink pins included, stays within its driver's max_capacitance.
-Each folder holds two sets: the inv_2 pair's first cases (t and h) and the cases of the other ten drivers
-(u and g), whose sinks load any input pin of the twelve cells.
+Each folder holds three sets: the inv_2 pair's first cases (t and h), the cases of the next ten drivers
+(u and g), whose sinks load any input pin of those twelve cells, and the cases of the nand2_1 pair (v and k),
+whose sinks load any input pin of the fourteen.
 """
 
 import random
@@ -20,8 +21,8 @@ from toric.films.table import film_strip, load_tables, mim_plate, wire_segment
 from toric.kit import ROOT
 from toric.liberty.arcs import enumerate_arcs
 from toric.liberty.functions import function_of, parse
-from toric.net.driver import NS, driver_arc, liberty_path, pin_capacitance
 from toric.net.network import NetError
+from toric.stage.driver import NS, driver_arc, liberty_path, pin_capacitance
 
 HERE = Path(__file__).resolve().parent
 CORNER = "tt_025C_1v80"
@@ -90,6 +91,22 @@ CELLS_DRAWN_AGAINST = {
     "sky130_fd_sc_hd__a21oi_1": {"max_capacitance": 0.07041, "A1": 0.001783482, "A2": 0.001902509, "B1": 0.002012527},
     "sky130_fd_sc_hdll__a21oi_1": {"max_capacitance": 0.07314, "A1": 0.001958707, "A2": 0.002096412,
                                    "B1": 0.002189878},
+}
+
+# Sets of the nand2_1 pair, drawn after the method of the stage solver was final. They have sets of their
+# own, so that the cases drawn before stay byte for byte as they were.
+NAND2_SETS = {
+    "tune_nand2": ("tune", 51307, "v", "res_high_po", "rise",
+                   ("lone", "straight", "mesh", "far", "tree", "far", "straight", "tree")),
+    "heldout_nand2": ("heldout", 93722, "k", "rnwell", "fall", ("lone", "straight", "mesh", "far")),
+}
+NAND2_DRIVERS = ("sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hdll__nand2_1")
+NAND2_SINK_PINS = CELL_SINK_PINS + tuple((cell, pin) for cell in NAND2_DRIVERS
+                                         for pin in parse(function_of(cell)[1]).pins)
+NAND2_DRAWN_AGAINST = {
+    **CELLS_DRAWN_AGAINST,
+    "sky130_fd_sc_hd__nand2_1": {"max_capacitance": 0.1415, "A": 0.001827573, "B": 0.001933673},
+    "sky130_fd_sc_hdll__nand2_1": {"max_capacitance": 0.153, "A": 0.0020058, "B": 0.002122157},
 }
 
 TABLES = load_tables("tt")
@@ -407,20 +424,21 @@ def arc_choices(driver):
     return first + second + [state for state in states if state not in first + second]
 
 
-def cell_slots(plans_of_driver, first_edge="rise"):
-    """Slots of the ten drivers, driver by driver: the arc choices in turn, the input edge alternating
+def cell_slots(plans_of_driver, first_edge="rise", drivers=CELL_DRIVERS, drawn=CELLS_DRAWN_AGAINST,
+               sink_pins=CELL_SINK_PINS):
+    """Slots of a set's drivers, driver by driver: the arc choices in turn, the input edge alternating
     within each turn and flipping from one turn to the next, so that every state meets both edges."""
     slots = []
-    for position, driver in enumerate(CELL_DRIVERS):
+    for position, driver in enumerate(drivers):
         choices = arc_choices(driver)
-        budget = CELLS_DRAWN_AGAINST[driver]["max_capacitance"] * PF
+        budget = drawn[driver]["max_capacitance"] * PF
         for index in range(len(plans_of_driver)):
             state = choices[index % len(choices)]
             edge = EDGES[(EDGES.index(first_edge) + index % len(choices) + index // len(choices)) % 2]
             plan = plans_of_driver[(index + position) % len(plans_of_driver)]
             sides = {pin: int(level) for pin, level in state.values.items()}
-            slots.append(Slot(plan, driver, state.pin, sides, state.when or None, edge, CELLS_DRAWN_AGAINST,
-                              CELL_SINK_PINS, max(LONE_LOAD, LONE_SHARE * budget),
+            slots.append(Slot(plan, driver, state.pin, sides, state.when or None, edge, drawn,
+                              sink_pins, max(LONE_LOAD, LONE_SHARE * budget),
                               max(FIRST_CAPACITANCE, LEAST_SHARE * budget), FILM_SHARE))
     return slots
 
@@ -442,9 +460,9 @@ def check_set(set_name, cases, drivers):
     return far
 
 
-def check_arcs(set_name, cases):
+def check_arcs(set_name, cases, drivers=CELL_DRIVERS):
     """Every input of every driver in the set, in each sense that its states give (both for mux2_1 S)."""
-    for driver in CELL_DRIVERS:
+    for driver in drivers:
         output, text = function_of(driver)
         wanted = {(state.pin, state.sense) for arc in enumerate_arcs(output, text) for state in arc.states}
         states = {(state.pin, state.when or None): state.sense
@@ -473,11 +491,18 @@ def main():
                                    CELL_DRIVERS)
         check_arcs(set_name, drawn[set_name][2])
 
-    # Check that the new sets between them load every input pin of the twelve cells
-    loaded = {pin for set_name in CELL_SETS for case in drawn[set_name][2] for pin in case.pins}
-    unloaded = [f"{cell}/{pin}" for cell, pin in CELL_SINK_PINS if (cell, pin) not in loaded]
-    if unloaded:
-        raise CaseError(f"no sink of {', '.join(CELL_SETS)} loads {', '.join(unloaded)}; change a seed")
+    for set_name, (folder, seed, prefix, lone_film, first_edge, plans_of_driver) in NAND2_SETS.items():
+        slots = cell_slots(plans_of_driver, first_edge, NAND2_DRIVERS, NAND2_DRAWN_AGAINST, NAND2_SINK_PINS)
+        drawn[set_name] = draw_set(set_name, folder, seed, prefix, lone_film, slots, NAND2_DRIVERS)
+        check_arcs(set_name, drawn[set_name][2], NAND2_DRIVERS)
+
+    # Check that the u and g sets between them load every input pin of the twelve cells, and that the
+    # nand2_1 sets load both of its pins
+    for sets, pins in ((CELL_SETS, CELL_SINK_PINS), (NAND2_SETS, NAND2_SINK_PINS[len(CELL_SINK_PINS):])):
+        loaded = {pin for set_name in sets for case in drawn[set_name][2] for pin in case.pins}
+        unloaded = [f"{cell}/{pin}" for cell, pin in pins if (cell, pin) not in loaded]
+        if unloaded:
+            raise CaseError(f"no sink of {', '.join(sets)} loads {', '.join(unloaded)}; change a seed")
 
     for _, _, cases in drawn.values():
         for case in cases:

@@ -1,1 +1,1 @@
-# Nets and stage delay
+# Nets

@@ -7,9 +7,9 @@ from pathlib import Path
 
 from toric.films import catalog
 from toric.films.table import DATA, TableError, film_strip, load_tables, mim_plate
-from toric.net.models import one_corner
 from toric.net.netfile import FILMS_BY_DEVICE, WIDTH_TOLERANCE
 from toric.net.network import GROUND, NetError, Network
+from toric.stage.models import one_corner
 
 RESISTORS = ("film", "wire")
 EDGES = ("rise", "fall")

@@ -5,13 +5,13 @@ import time
 from pathlib import Path
 
 from toric.kit import ROOT
-from toric.net import check
-from toric.net.compare import floor_seconds, median, worst
-from toric.net.stage import compute
 from toric.net.stagefile import read_stage
 from toric.spice import runner
 from toric.spice.header import write_header
 from toric.spice.pool import Pool
+from toric.stage import check
+from toric.stage.compare import floor_seconds, median, worst
+from toric.stage.delay import compute
 
 SETS = ("heldout", "tune")
 CASES = ROOT / "tests" / "cases"
@@ -83,12 +83,24 @@ def summary_table(results, values, floor):
 
 
 def spec_bound(name, path=ROOT / "signoff" / "toric.toml"):
-    """The max of a [[spec]] row of the sign-off configuration."""
+    """The max of a [[spec]] row of the sign-off configuration or of the limits file that it includes."""
     import tomllib
 
-    rows = [row for row in tomllib.loads(Path(path).read_text()).get("spec", []) if row.get("name") == name]
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+        files = [(path, data)]
+
+        # Follow the include from the project's root, as sign-off runs
+        included = data.get("include")
+        if included:
+            limits = path.parent.parent / included
+            files.append((limits, tomllib.loads(limits.read_text())))
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{path} or its include cannot be read: {error}") from None
+    rows = [row for _, found in files for row in found.get("spec", []) if row.get("name") == name]
     if len(rows) != 1 or "max" not in rows[0]:
-        raise ValueError(f"{path}: {len(rows)} [[spec]] rows named {name} with a max")
+        raise ValueError(f"{path} and its include: {len(rows)} [[spec]] rows named {name} with a max")
     return float(rows[0]["max"])
 
 

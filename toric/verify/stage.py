@@ -6,14 +6,14 @@ import time
 from pathlib import Path
 
 from toric.kit import ROOT, Corner
-from toric.net import check
-from toric.net.compare import floor_seconds
-from toric.net.models import models_at
 from toric.net.network import NetError
-from toric.net.stage import compute
 from toric.net.stagefile import read_stage
 from toric.spice import runner
 from toric.spice.pool import Pool
+from toric.stage import check
+from toric.stage.compare import floor_seconds
+from toric.stage.delay import compute
+from toric.stage.models import models_at
 from toric.verify.films import BenchError, check_package, environment
 
 HELDOUT = ROOT / "tests" / "cases" / "heldout"

@@ -8,11 +8,12 @@ from pathlib import Path
 
 from toric import kit
 from toric.kit import ROOT
-from toric.net import check
-from toric.net.stage import compute
+from toric.net.network import NetError
 from toric.net.stagefile import read_stage
 from toric.spice.header import write_header
 from toric.spice.pool import Pool
+from toric.stage import check
+from toric.stage.delay import compute
 
 CASES = ROOT / "tests" / "cases"
 
@@ -21,14 +22,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m toric.verify.stage_speed",
                                      description="time per stage of Toric and of the gate's ngspice reference")
     parser.add_argument("--corner", default="tt_025C_1v80")
-    parser.add_argument("--set", default="heldout", choices=("heldout", "tune"))
+    chosen = parser.add_mutually_exclusive_group()
+    chosen.add_argument("--set", default="heldout", choices=("heldout", "tune"))
+    chosen.add_argument("--stages", nargs="+", type=Path, metavar="FILE", help="stage files to time instead of a set")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once (Toric itself uses one core)")
     arguments = parser.parse_args(argv)
 
     corner = kit.corner(arguments.corner)
-    stages = [read_stage(path) for path in sorted((CASES / arguments.set).glob("*.toml"))]
-    if not stages:
-        print(f"stage speed: no stage files in {CASES / arguments.set}", file=sys.stderr)
+    if arguments.stages:
+        paths = arguments.stages
+        label = f"the stage file {paths[0]}" if len(paths) == 1 else f"the stage files {paths[0]} to {paths[-1]}"
+    else:
+        paths = sorted((CASES / arguments.set).glob("*.toml"))
+        label = f"tests/cases/{arguments.set}"
+        if not paths:
+            print(f"stage speed: no stage files in {CASES / arguments.set}", file=sys.stderr)
+            return 1
+    try:
+        stages = [read_stage(path) for path in paths]
+    except NetError as error:
+        print(f"stage speed: {error}", file=sys.stderr)
         return 1
 
     # Time Toric on every stage
@@ -50,7 +63,7 @@ def main(argv=None):
 
     count = len(stages)
     run = runs["caps"]
-    print(f"{count} stages of tests/cases/{arguments.set} at {corner.name}")
+    print(f"{count} stages of {label} at {corner.name}")
     print(f"toric: {toric_seconds / count * 1e3:.2f} ms per stage ({toric_seconds:.2f} s in all, one core)")
     print(f"reference: {reference_seconds / count * 1e3:.1f} ms per stage ({reference_seconds:.1f} s in all, "
           f"{len(run.groups)} sessions, {run.transients} transients, {arguments.jobs} ngspice at once)")

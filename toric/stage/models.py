@@ -11,8 +11,8 @@ import numpy as np
 from toric import kit
 from toric.liberty import drive as drive_module
 from toric.liberty.reader import Table
-from toric.net import driver
 from toric.net.network import NetError
+from toric.stage import driver
 
 LIBS = kit.ROOT / "libs"
 # Supplies closer than this, in V, are the same supply
@@ -159,7 +159,7 @@ def blended_drive(stamps, weights, cell, pin, when, input_edge, output_edge):
 
     One object per files, weights, state and edge, so that fits made for it are found again in later stages.
     """
-    from toric.net.thevenin import SurfaceDrive
+    from toric.stage.source import SurfaceDrive
 
     # Read every state of the pin at every corner
     paths = [Path(path) for path, _, _ in stamps]

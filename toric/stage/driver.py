@@ -29,7 +29,7 @@ class DriverArc:
     max_capacitance: float   # F
     max_transition: float    # s
     when: str = None
-    drive: object = None     # the output's own current surface, driven from this input (thevenin.SurfaceDrive)
+    drive: object = None     # the output's own current surface, driven from this input (source.SurfaceDrive)
 
     @property
     def slew_range(self):
@@ -141,7 +141,7 @@ def drive_of(library_path, pin, when, input_edge, output_edge):
 def _drive(path, stamp, pin, when, input_edge, output_edge):
     # one object per file, state and edge, so that fits made for it are found again in later stages
     from toric.liberty import drive as drive_module
-    from toric.net.thevenin import SurfaceDrive
+    from toric.stage.source import SurfaceDrive
 
     try:
         surface = drive_module.drive_surface(Path(path), pin, when)

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from toric.net.network import NetError
-from toric.net.thevenin import ramp_response
+from toric.stage.source import ramp_response
 
 LN4 = math.log(4.0)
 

@@ -12,6 +12,7 @@ from toric.net.network import NetError
 
 LN2 = math.log(2.0)
 LN4 = math.log(4.0)
+LEVELS = (0.2, 0.5, 0.8)
 
 
 @dataclass(frozen=True)
@@ -57,6 +58,10 @@ class Drive:
         if self.linear:
             return self.resistance
         return max(self.resistance, 0.5 * vdd / self.amps(0.5 * vdd))
+
+    def rest_level(self, share):
+        """The ramp level at which an unloaded node stands at share of the swing: no drop, no current."""
+        return share
 
 
 @dataclass(frozen=True)
@@ -144,9 +149,30 @@ class SurfaceDrive:
             raise NetError(f"the surface of {self.surface.pin} drives no current towards an output {self.output_edge}")
         return 0.5 / current
 
+    def rest_level(self, share):
+        """The first ramp level at which an unloaded node stands at share of the swing.
+
+        With nothing to charge the node sits where the current is zero. The current falls with the node
+        voltage, so the node has reached share once the current there no longer pulls it back. The current
+        at share is read on the same bilinear surface that solve() uses, and is piecewise linear in the level.
+        """
+        columns, shares = self._columns, self._shares
+        index = min(max(bisect_right(columns, share) - 1, 0), len(columns) - 2)
+        across = (share - columns[index]) / (columns[index + 1] - columns[index])
+        currents = [row[index] + (row[index + 1] - row[index]) * across for row in self._rows]
+        if currents[0] >= 0:
+            raise NetError(f"the surface of {self.surface.pin} holds an unloaded output at {share:.0%} or beyond "
+                           f"before the input moves")
+        for row in range(1, len(currents)):
+            if currents[row] >= 0:
+                below, above = currents[row - 1], currents[row]
+                return shares[row - 1] + (shares[row] - shares[row - 1]) * below / (below - above)
+        raise NetError(f"the surface of {self.surface.pin} never brings an unloaded output {self.output_edge} "
+                       f"to {share:.0%}")
+
 
 @dataclass(frozen=True)
-class Thevenin:
+class Source:
     """The driver: a ramp that starts at t0 and rises from 0 to 1 over ramp seconds, and the drive through
     which it charges the driver node. The ramp's start and length reproduce the table's delay and slew at load.
     """
@@ -171,13 +197,13 @@ class Thevenin:
         return self.drive.current_and_conductance(level, volt, self.vdd)[1]
 
 
-def solve_node(thevenin, level, free, gain, guess):
+def solve_node(source, level, free, gain, guess):
     """Current per volt of swing and node voltage that solve v = free + gain * current(level, v).
 
     With gain zero this is the current at v = free. The root lies in the drive's bracket, so Newton is
     kept inside it and falls back to bisection.
     """
-    element, vdd = thevenin.drive, thevenin.vdd
+    element, vdd = source.drive, source.vdd
     if gain == 0.0:
         return element.current_and_conductance(level, free, vdd)[0], free
     low, high = element.bracket(level, free)
@@ -210,13 +236,14 @@ def fit(arc, slew, load, what="stage", drive=None):
     """Fit the ramp to the arc's delay and slew at an input slew (s) and a lumped load (F), behind the drive.
 
     Where even a step behind the drive is slower than the table's slew, the step is kept and the result says
-    so through a ramp of zero; the delay is still matched.
+    so through a ramp of zero; the delay is still matched. A load of zero holds no charge, so the node
+    follows the drive's rest voltage at each ramp level, and the ramp is scaled through that transfer curve.
     """
     drive = drive or arc.drive
     if drive is None:
         raise NetError(f"{what}: {arc.cell} has no drive surface; run toric characterize")
-    if not isinstance(load, (int, float)) or not math.isfinite(load) or load <= 0:
-        raise NetError(f"{what}: source fit at load {load!r} F, which is not a positive capacitance")
+    if not isinstance(load, (int, float)) or not math.isfinite(load) or load < 0:
+        raise NetError(f"{what}: source fit at load {load!r} F, which is not zero or a positive capacitance")
     delay = arc.delay(slew, load, what)
     output_slew = arc.slew(slew, load, what)
     if not output_slew > 0:
@@ -224,15 +251,21 @@ def fit(arc, slew, load, what="stage", drive=None):
     key = (id(drive), arc.vdd, delay, output_slew, load)
     if key in FITS:
         return FITS[key][0]
-    probe = Thevenin(0.0, 0.0, drive, arc.vdd, load)
+    probe = Source(0.0, 0.0, drive, arc.vdd, load)
 
-    # Find the ramp length whose response has the table's slew, then shift it to the table's delay
-    def crossings(ramp):
-        return lumped_crossings(replace(probe, ramp=ramp), load)
+    # Scale the ramp through the transfer curve where nothing loads the node
+    if load == 0:
+        low, middle, high = rest_levels(drive, what)
+        ramp = output_slew / (high - low)
+        half = middle * ramp
+    else:
+        # Find the ramp length whose response has the table's slew, then shift it to the table's delay
+        def crossings(ramp):
+            return lumped_crossings(replace(probe, ramp=ramp), load)
 
-    # Start from the same guess every time, so that a stage's figures do not depend on what ran before it
-    ramp = ramp_for_slew(lambda value: crossings(value)[1], output_slew, output_slew / 0.6, what, load)
-    half = crossings(ramp)[0]
+        # Start from the same guess every time, so that a stage's figures do not depend on what ran before it
+        ramp = ramp_for_slew(lambda value: crossings(value)[1], output_slew, output_slew / 0.6, what, load)
+        half = crossings(ramp)[0]
     result = replace(probe, t0=delay - half, ramp=ramp, delay=delay, slew=output_slew)
     if len(FITS) >= FIT_MEMORY:
         FITS.clear()
@@ -284,38 +317,99 @@ FITS = {}
 FIT_MEMORY = 4096
 
 
-def lumped_crossings(thevenin, load, steps=FIT_STEPS):
-    """50 % time (from t0) and 20 % to 80 % time of the source into a lumped load, by BDF2 on a scalar."""
-    drive, vdd = thevenin.drive, thevenin.vdd
-    if not (isinstance(load, (int, float)) and math.isfinite(load) and load > 0):
-        raise NetError(f"lumped load {load!r} F is not a positive capacitance")
+def lumped_crossings(source, load, steps=FIT_STEPS):
+    """50 % time (from t0) and 20 % to 80 % time of the source into a lumped load, by BDF2 on a scalar.
+
+    A load of zero is not integrated: the crossings come from the ramp through the drive's transfer curve.
+    """
+    drive, vdd = source.drive, source.vdd
+    if not (isinstance(load, (int, float)) and math.isfinite(load) and load >= 0):
+        raise NetError(f"lumped load {load!r} F is not zero or a positive capacitance")
     if not (isinstance(steps, int) and steps > 0):
         raise NetError(f"step count {steps!r} is not a positive count")
-    window = thevenin.ramp + 3.0 * drive.effective_resistance(vdd) * load
-    fast = isinstance(drive, SurfaceDrive)
+    if load == 0:
+        return unloaded_crossings(source)
+    window = source.ramp + 3.0 * drive.effective_resistance(vdd) * load
     for _ in range(6):
-        step = aligned_step(window / steps, thevenin.ramp)
-        count = int(math.ceil(window / step))
-        times, volts = [0.0], [0.0]
-        previous = older = volt = 0.0
-        for n in range(1, count + 1):
-            t = n * step
-            level = min(t / thevenin.ramp, 1.0) if thevenin.ramp > 0 else 1.0
-            if n == 1:
-                weight, past = load / step, previous * load / step
-            else:
-                weight, past = 1.5 * load / step, (2.0 * previous - 0.5 * older) * load / step
-            if fast:
-                volt = drive.solve(level, past / weight, 1.0 / weight)
-            else:
-                volt = solve_node(thevenin, level, past / weight, 1.0 / weight, volt)[1]
-            older, previous = previous, volt
-            times.append(t)
-            volts.append(volt)
+        step = aligned_step(window / steps, source.ramp)
+        grid = [n * step for n in range(int(math.ceil(window / step)) + 1)]
+        volts = lumped_march(source, load, grid)
         if volts[-1] >= 0.8:
-            return level_times(times, volts)
+            break
         window *= 2
-    raise NetError("the source never brings a lumped load past 80 %")
+    else:
+        raise NetError("the source never brings a lumped load past 80 %")
+
+    # Refine the grid across the edge where it holds too few samples: a two-stage cell's whole surface
+    # switches over a narrow band of the ramp, so its edge at a light load can span a few coarse steps
+    for _ in range(MAX_REFINEMENTS):
+        edge = [time for time, volt in zip(grid, volts) if 0.2 <= volt <= 0.8]
+        if len(edge) >= EDGE_SAMPLES:
+            break
+        half, slew = level_times(grid, volts)
+        low = half - slew
+        coarse = max(later - earlier for earlier, later in zip(grid, grid[1:]))
+        start, stop = max(0.0, low - slew - 2.0 * coarse), low + 2.0 * slew + 2.0 * coarse
+        fine = slew / EDGE_SAMPLES
+        inside = [start + n * fine for n in range(int(math.ceil((stop - start) / fine)) + 1)]
+        corners = [source.ramp] if start < source.ramp < stop else []
+        grid = sorted(set([time for time in grid if time < start or time > stop] + inside + corners))
+        volts = lumped_march(source, load, grid)
+    return level_times(grid, volts)
+
+
+# Least samples across the 20 % to 80 % edge of a lumped response, and the refinements allowed to get them
+EDGE_SAMPLES = 64
+MAX_REFINEMENTS = 3
+
+
+def lumped_march(source, load, grid):
+    """Node voltages (0 to 1) at the grid's times (from t0), by BDF2 with its variable-step weights, taking
+    backward Euler on the first step and wherever the step grows more than twofold."""
+    drive = source.drive
+    fast = isinstance(drive, SurfaceDrive)
+    volts = [0.0]
+    previous = older = volt = 0.0
+    last_step = None
+    for earlier, t in zip(grid, grid[1:]):
+        step = t - earlier
+
+        # Keep a step equal to the last one where they differ only by rounding, so that a uniform grid takes
+        # the plain BDF2 weights
+        if last_step is not None and abs(step - last_step) <= 1e-9 * last_step:
+            step = last_step
+        level = min(t / source.ramp, 1.0) if source.ramp > 0 else 1.0
+        if last_step is None or step > 2.0 * last_step:
+            weight, past = load / step, previous * load / step
+        else:
+            ratio = step / last_step
+            weight = (1.0 + 2.0 * ratio) / (1.0 + ratio) * load / step
+            past = ((1.0 + ratio) * previous - ratio * ratio / (1.0 + ratio) * older) * load / step
+        if fast:
+            volt = drive.solve(level, past / weight, 1.0 / weight)
+        else:
+            volt = solve_node(source, level, past / weight, 1.0 / weight, volt)[1]
+        older, previous, last_step = previous, volt, step
+        volts.append(volt)
+    return volts
+
+
+def rest_levels(drive, what="stage"):
+    """Ramp levels (0 to 1) at which the unloaded node stands at 20 %, 50 % and 80 % of the swing."""
+    try:
+        low, middle, high = (drive.rest_level(share) for share in LEVELS)
+    except NetError as error:
+        raise NetError(f"{what}: {error}") from None
+    if not high > low:
+        raise NetError(f"{what}: the unloaded output jumps from 20 % to 80 % at one input level, so no ramp "
+                       f"gives it a slew")
+    return low, middle, high
+
+
+def unloaded_crossings(source):
+    """50 % time (from t0) and 20 % to 80 % time of the source with no load on the node."""
+    low, middle, high = rest_levels(source.drive)
+    return middle * source.ramp, (high - low) * source.ramp
 
 
 def aligned_step(step, ramp):
@@ -335,23 +429,23 @@ def level_times(times, volts):
     return first(0.5), first(0.8) - first(0.2)
 
 
-def source(thevenin, t):
+def ramp_level(source, t):
     """The open-circuit source voltage (0 to 1) at times t."""
     t = np.asarray(t, dtype=float)
-    if thevenin.ramp == 0:
-        return np.where(t > thevenin.t0, 1.0, 0.0)
-    return np.clip((t - thevenin.t0) / thevenin.ramp, 0.0, 1.0)
+    if source.ramp == 0:
+        return np.where(t > source.t0, 1.0, 0.0)
+    return np.clip((t - source.t0) / source.ramp, 0.0, 1.0)
 
 
-def response(thevenin, load, t):
+def response(source, load, t):
     """The voltage (0 to 1) across a lumped load (F) driven by the source, at times t (s)."""
     t = np.asarray(t, dtype=float)
     if load == 0:
-        return source(thevenin, t)
-    if not (isinstance(thevenin.drive, Drive) and thevenin.drive.linear):
+        return ramp_level(source, t)
+    if not (isinstance(source.drive, Drive) and source.drive.linear):
         raise NetError("the closed-form response holds for a linear drive only")
-    tau = thevenin.drive.resistance * load
-    return ramp_response(thevenin.ramp / tau, (t - thevenin.t0) / tau)
+    tau = source.drive.resistance * load
+    return ramp_response(source.ramp / tau, (t - source.t0) / tau)
 
 
 def ramp_response(x, s):

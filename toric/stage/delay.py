@@ -10,11 +10,12 @@ from toric.films.table import DATA
 from toric.kit import ROOT
 from toric.liberty import functions
 from toric.liberty.arcs import SideState
-from toric.net import build, ceff, integrate, moments, pimodel, twopole
-from toric.net.driver import NS, PF
-from toric.net.models import models_at
+from toric.net import build
 from toric.net.network import NetError
 from toric.spice import runner
+from toric.stage import ceff, drivercheck, integrate, moments, pimodel, twopole
+from toric.stage.driver import NS, PF
+from toric.stage.models import models_at
 
 LIBS = ROOT / "libs"
 LN4 = math.log(4.0)
@@ -51,7 +52,7 @@ class StageResult:
     pi: object
     ceff: float
     ceff_steps: int
-    thevenin: object
+    source: object
     driver: Figure          # Liberty delay and slew at Ceff
     rows: list
     total_capacitance: float
@@ -99,6 +100,7 @@ def compute(stage, corner, libs=LIBS, tables=DATA, models=None, build_folder=Non
     arc = models.driver_arc(stage.driver, stage.input_pin, stage.input_edge, when=side_when(stage))
     slew = stage.slew_ns * NS
     arc.check(slew, arc.load_range[0], str(stage.path))
+    drivercheck.check_driver(arc, slew, str(stage.path))
 
     # Linear network with the sinks at their Liberty capacitance of the edge
     direct = None
@@ -115,7 +117,7 @@ def compute(stage, corner, libs=LIBS, tables=DATA, models=None, build_folder=Non
 
     # Waveforms of the whole net behind the fitted source
     indices = {sink.node: network.index(sink.node) for sink in stage.sinks}
-    waves = integrate.sink_waveforms(network, effective.thevenin, list(indices.values()))
+    waves = integrate.sink_waveforms(network, effective.source, list(indices.values()))
 
     # One row per sink
     rows = []
@@ -149,7 +151,7 @@ def compute(stage, corner, libs=LIBS, tables=DATA, models=None, build_folder=Non
             row.flags.append(f"max_transition {row.toric.slew / NS:.4g} > {limit / NS:.4g} ns")
 
     return StageResult(stage=stage, corner=corner, temperature=corner.temp, arc=arc, network=network, pi=pi,
-                       ceff=effective.ceff, ceff_steps=effective.steps, thevenin=effective.thevenin,
+                       ceff=effective.ceff, ceff_steps=effective.steps, source=effective.source,
                        driver=Figure(driver_delay, driver_slew, "liberty at ceff"), rows=rows,
                        total_capacitance=total, flags=flags, seconds=time.monotonic() - started,
                        stop_time=stop_time, models=models, models_label=models.label,

@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass
 
-from toric.net import reference
-from toric.net.compare import error, floor_seconds, worst
 from toric.net.network import NetError
+from toric.stage import reference
+from toric.stage.compare import error, floor_seconds, worst
 
 
 @dataclass
