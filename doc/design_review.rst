@@ -220,7 +220,7 @@ A set of 36 nets written outside the project was run through ``toric stage`` at 
      - No driver model was checked against its own Liberty before use. Where even a step behind the surface is slower than the table, the fit keeps a ramp of zero and matches the delay alone, and nothing said so.
      - high
      - Before a stage uses its driver, the model must reproduce its own Liberty delay and slew within 1 % into a lumped load at zero load and at the table's last load, at the stage's input slew, or the stage is an error that names the cell and the point (``toric/stage/drivercheck.py``). At zero load the node follows the surface's rest voltage, and the fit and the check read the same transfer curve, so there the check finds only a model that cannot be fitted.
-     - ``tests/test_drivercheck.py``. On a copy of hd inv_2 at tt_025C_1v80 with the drive surface's currents divided by 1.1 the check fails at 9.68 % (input fall) and 9.71 % (input rise) at the last load, and with ``rise_transition`` or ``fall_transition`` divided by 1.1 at 9.68 % and 9.71 %. Scalings that make the table slower than the model (a delay table scaled either way, a transition table or the surface scaled up by 1.1) are absorbed by the fit, at 0.21 % or less, and so is the surface divided by 1.1 at a 1.5 ns input, where the slow input sets the table's own slew. A one-off sweep of every arc of the 70 committed files at every input slew of its table, and at 75 °C between tt corners, found no model that misses 1 %.
+     - ``tests/test_drivercheck.py``. On a copy of hd inv_2 at tt_025C_1v80 with the drive surface's currents divided by 1.1 the check fails at 9.68 % (input fall) and 9.71 % (input rise) at the last load, and with ``rise_transition`` or ``fall_transition`` divided by 1.1 at 9.68 % and 9.71 %. Scalings that make the table slower than the model (a delay table scaled either way, a transition table or the surface scaled up by 1.1) are absorbed by the fit, at 0.21 % or less, and so is the surface divided by 1.1 at a 1.5 ns input, where the slow input sets the table's own slew. A one-off sweep of every timing group of the 70 committed files at every input slew of its table, and at 75 °C between tt corners (10,032 checks), found no model that misses 1 %, worst 0.17 % (hd a21oi_1 B1 at tt_n40C_1v80, 1.5 ns, last load). The unconditional groups of mux2_1 S were left out, because no stage can use a non-unate group without a side state.
    * - V2
      - hd buf_8 with a sink at 50 Ω and 5 fF and one behind 30 kΩ and 0.9 pF: uniform steps from 2,000, doubled four times, never settle, and the stage stops with an error.
      - high
