@@ -253,11 +253,12 @@ def fit(arc, slew, load, what="stage", drive=None):
         return FITS[key][0]
     probe = Source(0.0, 0.0, drive, arc.vdd, load)
 
-    # Scale the ramp through the transfer curve where nothing loads the node
+    # Scale the ramp through the transfer curve where nothing loads the node: there both crossings are
+    # proportional to the ramp
     if load == 0:
-        low, middle, high = rest_levels(drive, what)
-        ramp = output_slew / (high - low)
-        half = middle * ramp
+        unit_half, unit_slew = unloaded_crossings(replace(probe, ramp=1.0), what)
+        ramp = output_slew / unit_slew
+        half = unit_half * ramp
     else:
         # Find the ramp length whose response has the table's slew, then shift it to the table's delay
         def crossings(ramp):
@@ -406,9 +407,9 @@ def rest_levels(drive, what="stage"):
     return low, middle, high
 
 
-def unloaded_crossings(source):
+def unloaded_crossings(source, what="stage"):
     """50 % time (from t0) and 20 % to 80 % time of the source with no load on the node."""
-    low, middle, high = rest_levels(source.drive)
+    low, middle, high = rest_levels(source.drive, what)
     return middle * source.ramp, (high - low) * source.ramp
 
 
