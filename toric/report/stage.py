@@ -2,21 +2,26 @@
 
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from toric.kit import ROOT
+from toric.net.network import NetError
 from toric.net.stagefile import read_stage
 from toric.spice import runner
 from toric.spice.header import write_header
 from toric.spice.pool import Pool
 from toric.stage import check
-from toric.stage.compare import floor_seconds, median, worst
+from toric.stage.compare import error, floor_seconds, median, worst
 from toric.stage.delay import compute
 
 SETS = ("heldout", "tune")
 CASES = ROOT / "tests" / "cases"
 REPORT = ROOT / "reports" / "stage.md"
+SINKS = ROOT / "build" / "reports" / "stage_sinks.md"
 METHOD_NAMES = {"toric": "Toric", "two_pole": "two-pole", "d2m": "D2M", "elmore": "Elmore"}
+REFERENCES = {"caps": "Against the gate's reference (sinks as capacitors)",
+              "cells": "Against the real sink cells (not gated)"}
 PS = 1e12
 
 
@@ -39,6 +44,17 @@ def run_set(name, corner, pool, build, libs):
     return results, values, runs, seconds
 
 
+def reference(values, mode, stage, node):
+    """One sink's reference delay and slew in s."""
+    try:
+        pair = values[mode][stage][node]
+    except (KeyError, TypeError):
+        raise NetError(f"stage {stage} sink {node}: no {mode} reference value") from None
+    if not isinstance(pair, (tuple, list)) or len(pair) != 2:
+        raise NetError(f"stage {stage} sink {node}: {mode} reference {pair!r} is not a delay and a slew")
+    return pair
+
+
 def sink_table(results, values):
     lines = [
         "| Stage | Sink | Edge | ngspice delay | Toric | two-pole | D2M | Elmore | ngspice slew | Toric | two-pole "
@@ -46,14 +62,12 @@ def sink_table(results, values):
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
-        gate = values["caps"][result.stage.name]
-        cells = values["cells"][result.stage.name]
         for row in result.rows:
-            delay, slew = gate[row.node]
-            real_delay, real_slew = cells[row.node]
+            delay, slew = reference(values, "caps", result.stage.name, row.node)
+            real_delay, real_slew = reference(values, "cells", result.stage.name, row.node)
 
-            def cell(value, reference):
-                return f"{value * PS:.2f} ({100 * (value / reference - 1):+.2f} %)"
+            def cell(value, measured):
+                return f"{value * PS:.2f} ({100 * (value / measured - 1):+.2f} %)"
 
             figures = [row.toric, row.two_pole, row.d2m, row.elmore]
             lines.append(
@@ -65,21 +79,67 @@ def sink_table(results, values):
     return lines
 
 
-def summary_table(results, values, floor):
-    """Worst (above the floor) and median error per driver and edge for each method."""
-    lines = ["| Driver | Input edge | Method | Worst delay % | Median delay % | Worst slew % | Median slew % |",
-             "|---|---|---|---|---|---|---|"]
-    groups = sorted({(result.stage.driver, result.stage.input_edge) for result in results})
-    for driver, edge in groups:
-        members = [result for result in results if (result.stage.driver, result.stage.input_edge) == (driver, edge)]
+def groups(results, values, method, mode):
+    """Delay and slew errors of one method against one reference, keyed by driver, output edge and corner."""
+    found = {}
+    for result in results:
+        for row in result.rows:
+            delay, slew = reference(values, mode, result.stage.name, row.node)
+            figure = getattr(row, method)
+            label = f"{result.stage.name} {row.node}"
+            delays, slews = found.setdefault((result.stage.driver, row.edge, result.corner.name), ([], []))
+            delays.append(error(figure.delay, delay, label))
+            slews.append(error(figure.slew, slew, label))
+    return dict(sorted(found.items()))
+
+
+@dataclass
+class GroupRow:
+    driver: str
+    edge: str
+    corner: str
+    method: str
+    sinks: int
+    worst_delay: tuple      # percent, and the Error that gave it or None within the floor
+    median_delay: float     # percent
+    worst_slew: tuple
+    median_slew: float
+
+
+def group_rows(results, values, floor, mode):
+    """Count, worst (above the floor) and median error per driver, output edge and corner for each method."""
+    by_method = {method: groups(results, values, method, mode) for method in check.METHODS}
+    rows = []
+    for key in by_method[check.METHODS[0]]:
         for method in check.METHODS:
-            delays, slews = check.errors(members, values, method)
-            delay = worst(delays, floor)[0]
-            slew = worst(slews, floor)[0]
-            lines.append(f"| {driver} | {edge} | {METHOD_NAMES[method]} | {delay:.2f} | "
-                         f"{median([item.percent for item in delays]):.2f} | {slew:.2f} | "
-                         f"{median([item.percent for item in slews]):.2f} |")
+            delays, slews = by_method[method][key]
+            rows.append(GroupRow(*key, method, len(delays),
+                                 worst(delays, floor), median([item.percent for item in delays]),
+                                 worst(slews, floor), median([item.percent for item in slews])))
+    return rows
+
+
+def group_table(results, values, floor, mode):
+    def worst_cell(found):
+        percent, pick = found
+        return f"{percent:.2f} ({pick.label})" if pick else f"0.00 (none above {floor * PS:g} ps)"
+
+    lines = ["| Driver | Output edge | Corner | Method | Sinks | Worst delay % (stage sink) | Median delay % "
+             "| Worst slew % (stage sink) | Median slew % |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in group_rows(results, values, floor, mode):
+        lines.append(f"| {row.driver} | {row.edge} | {row.corner} | {METHOD_NAMES[row.method]} | {row.sinks} "
+                     f"| {worst_cell(row.worst_delay)} | {row.median_delay:.2f} "
+                     f"| {worst_cell(row.worst_slew)} | {row.median_slew:.2f} |")
     return lines
+
+
+def shown(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT.resolve()))
+    except ValueError:
+        return str(path)
 
 
 def spec_bound(name, path=ROOT / "signoff" / "toric.toml"):
@@ -120,9 +180,11 @@ def main(argv=None):
     from toric import kit
     import argparse
 
-    parser = argparse.ArgumentParser(prog="python -m toric.report.stage", description="reports/stage.md")
+    parser = argparse.ArgumentParser(prog="python -m toric.report.stage",
+                                     description="reports/stage.md and its listing of every sink")
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--out", default=str(REPORT))
+    parser.add_argument("--sinks", default=str(SINKS))
     parser.add_argument("--build", default=str(runner.BUILD))
     parser.add_argument("--jobs", type=int)
     arguments = parser.parse_args(argv)
@@ -143,32 +205,47 @@ def main(argv=None):
     finally:
         pool.close()
 
+    generated = (f"Generated by `python -m toric.report.stage --corner {corner.name}` (`make stage-report`), at "
+                 f"{corner.name} ({corner.temp:g} °C), with {version()} and the kit's ngspice settings "
+                 f"({', '.join(runner.init_lines())}).")
     lines = [
         "# Stage delay against ngspice",
         "",
-        f"Generated by `python -m toric.report.stage --corner {corner.name}` (`make stage-report`), at "
-        f"{corner.name} ({corner.temp:g} °C), with {version()} and the kit's ngspice settings "
-        f"({', '.join(runner.init_lines())}). Rerun it to change this file.",
+        f"{generated} Rerun it to change this file.",
         "",
-        "Each row compares one sink with the gate's reference, a transistor-level ngspice run of the driver's "
+        "Each table row gathers the sinks of one driver, output edge and corner for one method and compares them "
+        "with one of two references. The gate's reference is a transistor-level ngspice run of the driver's "
         "kit netlist driving the net with each sink as its Liberty pin capacitance for its edge. The real-sink "
-        "columns come from a second run with the sink cells themselves, each driving 5 fF, and are not gated. "
-        f"Times are in ps. Summary figures leave out errors of {floor * PS:g} ps or less, as the gate does. "
+        "reference is a second run with the sink cells themselves, each driving 5 fF, and is not gated. "
+        "Errors are in percent of the reference, and the worst error names the stage and sink node that gave it. "
+        f"The worst leaves out errors of {floor * PS:g} ps or less, as the gate does, while the median takes "
+        "every sink. "
         "Toric's figure is the time integration of the whole net, driven by the cell's own DC output current "
         "surface behind an input ramp fitted to the Liberty delay and slew at Ceff, with Ceff matched on the whole net. "
+        "A driver with an inner stage (buf_8, clkbuf_4 and mux2_1) is its output stage's own surface instead, with "
+        "its own capacitance, driven by the inner node's waveform from the characterisation, fitted the same way. "
         "The two-pole figure feeds the Liberty ramp at Ceff through a two-pole fit of the sink's m1 to m3. "
         "D2M and Elmore add their wire delay to the Liberty delay at Ceff, and their slews combine the "
         "Liberty slew with a step slew of ln 4 times the Elmore delay or the impulse response's spread.",
+        "",
+        f"The same run writes every sink's delay and slew in ps, by each method and against both references, "
+        f"to `{shown(arguments.sinks)}`. That listing is not committed.",
     ]
+    listing = ["# Stage delay against ngspice, every sink", "", generated, "",
+               "The ngspice delay and slew come from the gate's reference with each sink as its Liberty pin "
+               "capacitance, and the real-sink columns from the run with the sink cells themselves. Times are in "
+               "ps, and each error is in percent of the reference."]
     for name in SETS:
         results, values, runs, seconds = sections[name]
         run = runs["caps"]
-        lines += ["", f"## {'Held-out set' if name == 'heldout' else 'Tune set'}", "",
+        heading = f"## {'Held-out set' if name == 'heldout' else 'Tune set'}"
+        lines += ["", heading, "",
                   f"{len(results)} stages of `tests/cases/{name}/`. Toric took {seconds:.2f} s for all of them on "
                   f"one core. The gate's reference took {len(run.groups)} ngspice sessions, of which {run.transients} "
-                  f"were simulated in this run (the others came from the cache of an identical deck).", ""]
-        lines += summary_table(results, values, floor)
-        lines += [""] + sink_table(results, values)
+                  f"were simulated in this run (the others came from the cache of an identical deck)."]
+        for mode, title in REFERENCES.items():
+            lines += ["", f"### {title}", ""] + group_table(results, values, floor, mode)
+        listing += ["", heading, ""] + sink_table(results, values)
         if name == "tune":
             missed = misses(results, values, floor, bound)
             lines += ["", f"Tune stages whose worst sink misses {bound:g} %: "
@@ -179,6 +256,11 @@ def main(argv=None):
                       f"at {corner.name} (bound {bound:g} %)")
     Path(arguments.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {arguments.out}", file=sys.stderr)
+
+    # Write the sink listing under build, outside the committed report
+    Path(arguments.sinks).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.sinks).write_text("\n".join(listing) + "\n")
+    print(f"wrote {arguments.sinks}", file=sys.stderr)
     return 0
 
 
