@@ -5,7 +5,7 @@ VENV = .venv
 CORNER = tt_025C_1v80
 PAIR = sky130_fd_sc_hd__inv_2 sky130_fd_sc_hdll__inv_2
 
-.PHONY: venv run test libs pairs films cases stage-report stage-speed sample clean
+.PHONY: venv run test libs pairs films cases stage-report stage-speed playback sample clean
 
 $(VENV)/ready: pyproject.toml
 	rm -rf $(VENV)
@@ -35,6 +35,10 @@ cases: venv
 
 stage-report: venv
 	$(VENV)/bin/python -m toric.report.stage --corner $(CORNER)
+
+# Every driver's model data played back in ngspice against its transistor netlist
+playback: venv
+	$(VENV)/bin/python -m toric.verify.playback --corner $(CORNER)
 
 # Largest hd/hdll differences of each pair at every corner
 pairs: venv

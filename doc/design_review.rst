@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of Toric was reviewed twice before its parts were built. The first review gave findings R1 to R11, the second gave the cases S1 to S3, and a review of the stage design gave T1 to T6. Building the stage method found U1 to U3, and building the other drivers and corners found U4 to U6. A review of the third revision gave V1 to V5, and a set of nets written outside the project gave W1 to W3. Building the stage solver of that review found U7 to U9. This table keeps each finding with the fix that the design now carries and the test or run that covers it. A finding whose part is not built yet says so, and its rule stands in the reason of that part's row in ``signoff/pending`` until the part lands.
+The plan of Toric was reviewed twice before its parts were built. The first review gave findings R1 to R11, the second gave the cases S1 to S3, and a review of the stage design gave T1 to T6. Building the stage method found U1 to U3, and building the other drivers and corners found U4 to U6. A review of the third revision gave V1 to V5, and a set of nets written outside the project gave W1 to W3. Building the stage solver of that review found U7 to U9, and building the model of drivers with an inner stage found U10 and U11. This table keeps each finding with the fix that the design now carries and the test or run that covers it. A finding whose part is not built yet says so, and its rule stands in the reason of that part's row in ``signoff/pending`` until the part lands.
 
 First review
 ------------
@@ -205,7 +205,7 @@ Found while building the other drivers and corners
 Review of the third revision and nets written outside the project
 ------------------------------------------------------------------
 
-A set of 36 nets written outside the project was run through ``toric stage`` at all five corners. Toric missed on two of them, which now stand in ``tests/fixtures/review/``. One reviewer then read the whole plan again. V3 and V5 belong to the ladder of tt corners and W1 to the model of drivers with an inner stage, which are not built in this release.
+A set of 36 nets written outside the project was run through ``toric stage`` at all five corners. Toric missed on two of them, which now stand in ``tests/fixtures/review/``. One reviewer then read the whole plan again. V3 and V5 belong to the ladder of tt corners, which is not built in this release.
 
 .. list-table::
    :header-rows: 1
@@ -244,8 +244,8 @@ A set of 36 nets written outside the project was run through ``toric stage`` at 
    * - W1
      - hdll clkbuf_4, A rising at 0.077 ns, into about 3.4 kΩ of poly and li and 8.7 fF: the sink slew is 7.7 % low at tt_025C_1v80.
      - high
-     - Drivers with an inner stage get a model of their own output stage.
-     - Not built yet. The case runs at every corner in ``tests/test_review_cases.py`` and misses at four of them, so it stands in ``signoff/pending`` as ``misses:stage:review-hdll_clkbuf_4_light_route`` with its errors.
+     - Drivers with an inner stage get a model of their own output stage (U10).
+     - ``tests/test_review_cases.py`` runs the case at every corner, and it now holds at all five: at tt_025C_1v80 the sink slew is 58.74 ps against 60.34 ps (-2.64 %, 1.59 ps). The tune stages w01 to w24 (seed 60417) hold that class, and the held-out stages x01 to x40 were drawn for it once the model was final.
    * - W2
      - hd buf_8, A rising at 0.229 ns, through 10 kΩ of n-well into 32 fF and an li route: plain substitution of Ceff cycles and stops after 50 steps at tt_025C_1v80.
      - high
@@ -284,3 +284,63 @@ Found while building the stage solver
      - medium
      - Both cells are characterised at every corner on one grid like the others (hd 15 by 21, hdll 15 by 16 points), and the generator draws sets of their own for them (tune v01 to v16, seed 51307, and held-out k01 to k08, seed 93722) beside the older sets, which stay byte for byte.
      - Sign-off's liberty, logic and arcs checks on the ten new files, and the held-out bench at every corner with k01 to k08. The first held-out seed (93716) drew a net equal to g33, which ``tests/test_stage_cases.py::test_sets_share_no_net`` refuses, and seeds 93717 to 93721 missed a set requirement, before any of them was run.
+
+Found while building the model of drivers with an inner stage
+-------------------------------------------------------------
+
+buf_8, clkbuf_4 and mux2_1 drive their output from an inner node. Such a cell is modelled as its output stage: that stage's own DC current surface I(Vinner, Vout), measured in the kit's cell netlist with the inner node forced by a voltage source on its hierarchical name, the output's own capacitance and its capacitance to the inner node, from a small-signal run at 1 MHz averaged over three inner and seven output levels, and the inner node's waveform, which the arc transients of the characterisation measure at every grid point as the crossing times of 13 levels from 2 % to 98 %. The waveform of a stage is interpolated in input slew and load, carried on to both rails, and started and stretched so that the model reproduces the Liberty delay and slew at Ceff. The inner node's swing pushes its charge through the gate-drain capacitance into the output. The forms below were run on the 72 tune stages of two-stage drivers (48 of u01 to u80 and w01 to w24) at tt_025C_1v80 against the gate's reference, each figure the worst relative error among the 207 sinks above 2 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14 10
+
+   * - Form
+     - u delay
+     - u slew
+     - w delay
+     - w slew
+     - w misses
+   * - Ramp through the whole cell's surface (the model before)
+     - +2.50 %
+     - -1.72 %
+     - -2.67 %
+     - +12.06 %
+     - 18 of 52
+   * - Output stage and inner waveform, no charge of its own
+     - -0.64 %
+     - -1.65 %
+     - within 2 ps
+     - within 2 ps
+     - 0
+   * - As above, with the output's own capacitance
+     - -0.45 %
+     - -0.85 %
+     - -2.10 %
+     - -4.78 %
+     - 0
+   * - As above, with the gate-drain charge of the inner node's swing (kept)
+     - +0.61 %
+     - -0.78 %
+     - within 2 ps
+     - within 2 ps
+     - 0
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - U10
+     - The ramp through the whole cell's surface missed on the light, resistive loads of two-stage drivers: on the tune stages w01 to w24 the sink slew of hd buf_8 w02 (input falling at 0.048 ns, 12.3 fF behind 1.3 and 3.0 kΩ) came out 12.06 % high, and 18 of 52 sinks missed 5 % or 2 ps.
+     - high
+     - The form with the output stage's own surface, its own capacitance and the gate-drain charge of the inner node's swing, which also carries the physics of finding V1. The inner data stands beside each Liberty file (``CELL.inner.csv`` and the stage's surface in ``CELL.stage.csv``), and the driver's netlist decides which model a cell takes (``toric/liberty/inner.py``, ``toric/stage/inner.py``).
+     - ``tests/test_inner.py``: the model picked for each of the fourteen cells and ``nokit__inv_2`` refused; the data read back, missing, garbled and truncated; hd buf_8 at zero load and at its last load, at both ends of the input slew axis, within 0.061 % of its own Liberty with the new model and within 0.022 % with the whole cell's surface; three points off the grid against a direct ngspice run (two listed misses, where the Liberty between its points or the inner waveform's tail misses the test's 1 %). ``tests/test_playback.py`` plays every cell's data back in ngspice against its transistors.
+   * - U11
+     - With the gate-drain charge in the charge balance of Ceff, u01, u14 and w01 had no Ceff: behind 30 kΩ or 3.7 kΩ the dip that the charge causes held the net's charge below zero at the driver node's 50 %.
+     - high
+     - The balance integrates the net behind the same source without that charge, which arrives in a lumped load and in the net alike, while the fit and the waveforms keep it.
+     - The three stages compute, and the tune stages of two-stage drivers hold at tt_025C_1v80 (above), ss_n40C_1v44 (worst -3.08 % slew, w01) and ff_100C_1v95 (worst -0.81 % slew, u05).

@@ -273,7 +273,7 @@ class FakeCharacterizer:
         failing = frozenset({("load", 1)}) if need is not None and need not in loads else frozenset()
         return SimpleNamespace(corner=self.corner, cell=cell, slews=slews, loads=loads, failing=failing,
                                met=not failing, arcs=[], between={"A": 0.0}, worst_between=0.0, transients=0,
-                               dc_sessions=0, seconds=0.0, drive={})
+                               dc_sessions=0, seconds=0.0, drive={}, stage=None)
 
 
 def test_a_miss_at_one_corner_grows_the_grid_of_every_corner(monkeypatch, tmp_path, capsys):

@@ -463,7 +463,7 @@ def test_command_writes_the_drive_file_only_beside_a_written_liberty(tmp_path, m
     def fake_characterize(self, cell, axes):
         return SimpleNamespace(cell=cell, corner=self.corner, arcs=[], slews=[0.1], loads=[0.1], worst_between=0.5,
                                between={}, transients=0, dc_sessions=1, seconds=0.0, drive=surfaces,
-                               met=cell == HD_INV, failing=frozenset())
+                               met=cell == HD_INV, failing=frozenset(), stage=None)
 
     def fake_liberty(result, folder, command):
         path = Path(folder) / result.corner.name / f"{result.cell}.lib"

@@ -19,7 +19,7 @@ from toric.net.stagefile import read_stage
 from toric.stage import integrate as integrate_module
 from toric.stage.delay import compute
 from toric.stage.integrate import (SETTLE_FLOOR, SETTLE_SHARE, START_TOLERANCE, crossing_time, level_time,
-                                   reduce, sink_waveforms, unsettled)
+                                   reduce, sink_waveforms, unsettled, with_own)
 from toric.stage.source import Drive, Source, ramp_response
 from toric.verify import stage_speed
 
@@ -136,9 +136,15 @@ def test_v2_tree_steps_grow_and_meet_the_ramp_end():
 
 
 def radau_crossings(system, source, index, stop):
-    """Delay and slew of one kept node from Radau on the reduced system, whose driver node holds no charge."""
+    """Delay and slew of one kept node from Radau on the reduced system, with the driver's own capacitance at
+    the driver node where its model has one; without it the driver node holds no charge and is solved at
+    each time."""
+    system = with_own(system, source)
     capacitance, conductance = system.capacitance, system.conductance
-    assert not capacitance[0].any() and not system.charges
+    assert not system.charges
+    held = bool(capacitance[0, 0])
+    if not held:
+        assert not capacitance[0].any()
 
     def level(t):
         return min(max((t - source.t0) / source.ramp, 0.0), 1.0)
@@ -147,18 +153,24 @@ def radau_crossings(system, source, index, stop):
         return brentq(lambda v: source.current(level(t), v) - conductance[0, 0] * v - conductance[0, 1:] @ rest,
                       -1.0, 2.0, xtol=1e-16, rtol=1e-15)
 
-    def right(t, rest):
-        state = np.concatenate([[driver(t, rest)], rest])
-        return np.linalg.solve(capacitance[1:, 1:], -(conductance @ state)[1:])
+    def right(t, state):
+        if held:
+            flow = -(conductance @ state)
+            flow[0] += source.current(level(t), state[0])
+            return np.linalg.solve(capacitance, flow)
+        whole = np.concatenate([[driver(t, state)], state])
+        return np.linalg.solve(capacitance[1:, 1:], -(conductance @ whole)[1:])
 
-    # Integrate over the ramp and after it, so that no step straddles its corner
-    solutions, start = [], np.zeros(len(system.kept) - 1)
-    for begin, end in ((source.t0, source.t0 + source.ramp), (source.t0 + source.ramp, stop)):
+    # Integrate between the corners of the source, so that no step straddles one
+    shares = sorted(set(getattr(source.drive, "times", ())) | {0.0, 1.0})
+    corners = [source.t0 + share * source.ramp for share in shares] + [stop]
+    solutions, start = [], np.zeros(len(system.kept) - (0 if held else 1))
+    for begin, end in zip(corners, corners[1:]):
         solution = solve_ivp(right, (begin, end), start, method="Radau", rtol=1e-11, atol=1e-15, dense_output=True)
         assert solution.success, solution.message
         solutions.append(solution)
         start = solution.y[:, -1]
-    place = int(np.flatnonzero(system.kept == index)[0]) - 1
+    place = int(np.flatnonzero(system.kept == index)[0]) - (0 if held else 1)
 
     def voltage(times):
         times = np.atleast_1d(times)

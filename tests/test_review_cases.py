@@ -18,10 +18,7 @@ BOUND_PCT = 5.0
 PS = 1e-12
 
 # Stages that still miss, each with its row in signoff/pending and the corners where it misses
-MISSES = {
-    "hdll_clkbuf_4_light_route": ("misses:stage:review-hdll_clkbuf_4_light_route",
-                                  ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95", "tt_n40C_1v80")),
-}
+MISSES = {}
 
 
 @functools.cache

@@ -11,6 +11,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy
 import pytest
 
 from toric.films import catalog
@@ -18,7 +19,7 @@ from toric.kit import ROOT
 from toric.liberty.functions import function_of, parse
 from toric.net.build import stage_network
 from toric.net.netfile import read_net
-from toric.net.network import GROUND
+from toric.net.network import GROUND, Network
 from toric.net.stagefile import read_stage
 from toric.stage.delay import side_when
 from toric.stage.driver import driver_arc, liberty_path, pin_capacitance
@@ -27,7 +28,7 @@ CASES = ROOT / "tests" / "cases"
 GENERATOR = CASES / "generate.py"
 LIBS = ROOT / "libs"
 CORNER = "tt_025C_1v80"
-SETS = {"tune": 196, "heldout": 72}
+SETS = {"tune": 220, "heldout": 112}
 INV_DRIVERS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2")
 CELL_DRIVERS = tuple(f"sky130_fd_sc_{library}__{base}"
                      for base in ("buf_8", "clkbuf_4", "nand3_1", "mux2_1", "a21oi_1") for library in ("hd", "hdll"))
@@ -49,6 +50,20 @@ LONE_OHMS = 30e3
 # Lone sink load of the new sets: 50 fF, or a sixth of max_capacitance where that is more
 LONE_FARADS = 50e-15
 LONE_SHARE = 1 / 6
+# Sets with light stages of the two-stage drivers, and the light class
+LIGHT_SETS = {  # prefix: (folder, light stages per driver)
+    "w": ("tune", 4),
+    "x": ("heldout", 2),
+}
+LIGHT_DRIVERS = tuple(f"sky130_fd_sc_{library}__{base}"
+                      for base in ("buf_8", "clkbuf_4", "mux2_1") for library in ("hd", "hdll"))
+# The held-out set drawn after the method for drivers with an inner stage was final
+FINAL_PREFIX = "x"
+FINAL_STAGES = 40
+LIGHT_SLEWS_NS = (0.01, 0.1)
+LIGHT_FARADS = 15e-15
+LIGHT_OHMS = (1000.0, 6000.0)
+LIGHT_KINDS = {"res_high_po", "res_generic_po", "li", "capacitor"}
 
 
 def stage_paths(set_name):
@@ -73,7 +88,8 @@ def cases_of(group):
     """The stages of a folder, or of the set whose names begin with a prefix."""
     if group in SETS:
         return built(group)
-    return tuple(entry for entry in built(CELL_SETS[group][0]) if entry[0].name.startswith(group))
+    folder = CELL_SETS[group][0] if group in CELL_SETS else LIGHT_SETS[group][0]
+    return tuple(entry for entry in built(folder) if entry[0].name.startswith(group))
 
 
 def drivers_of(group):
@@ -156,6 +172,23 @@ def least_resistance(network):
 def sink_resistances(network):
     best = least_resistance(network)
     return [best[index] for index in network.sink_nodes.values()]
+
+
+def effective_resistances(network):
+    """Resistance in ohm from the driver node to every sink with every path in parallel and the other
+    sinks open."""
+    size = len(network.nodes)
+    conductance = numpy.zeros((size, size))
+    for first, second, ohms in network.resistors:
+        for node, other in ((first, second), (second, first)):
+            conductance[node, node] += 1.0 / ohms
+            conductance[node, other] -= 1.0 / ohms
+    found = []
+    for index in network.sink_nodes.values():
+        current = numpy.zeros(size - 1)
+        current[index - 1] = 1.0
+        found.append(float(numpy.linalg.solve(conductance[1:, 1:], current)[index - 1]))
+    return found
 
 
 def has_loop(net):
@@ -352,6 +385,213 @@ def test_side_checks_on_known_states():
     assert sense_of(inverter, "A", {}) == "negative"
     assert senses_of(nand, "B") == {"negative"} and senses_of("sky130_fd_sc_hd__buf_8", "A") == {"positive"}
     assert cases_of("g") and all(stage.name.startswith("g") for stage, _, _ in cases_of("g"))
+
+
+# Light stages of the two-stage drivers
+
+def final_classes():
+    """Names of the x set's light and ordinary stages, as the generator draws them."""
+    module = generator()
+    _, _, prefix, _, plans, light_plans = module.FINAL_SETS["heldout_final"]
+    names = {True: set(), False: set()}
+    for index, (_, light) in enumerate(module.final_slots(plans, light_plans)):
+        names[light].add(f"{prefix}{index + 1:02d}")
+    return names[True], names[False]
+
+
+def light_cases(prefix):
+    """The light stages of a set: every stage of w, and the stages of x that the generator draws as light."""
+    cases = cases_of(prefix)
+    if prefix == FINAL_PREFIX:
+        light = final_classes()[0]
+        cases = tuple(entry for entry in cases if entry[0].name in light)
+    return cases
+
+
+@pytest.mark.parametrize("prefix", LIGHT_SETS)
+def test_light_set_meets_its_class(prefix):
+    cases = light_cases(prefix)
+    counts = {}
+    outputs = {}
+    for stage, arc, network in cases:
+        total = larger_total(stage, arc, network)
+        least = sink_resistances(network)
+        parallel = effective_resistances(network)
+        kinds = {element_kind(element) for element in stage.net.elements}
+        print(f"\n{stage.name}: {stage.driver} {stage.input_pin} {stage.input_edge} to {arc.output_edge}, "
+              f"{stage.slew_ns} ns, {total * 1e15:.2f} fF, least {[round(ohms) for ohms in least]} ohm, "
+              f"effective {[round(ohms) for ohms in parallel]} ohm, {sorted(kinds)}", end="")
+        counts[stage.driver] = counts.get(stage.driver, 0) + 1
+        outputs.setdefault(stage.driver, set()).add(arc.output_edge)
+        assert LIGHT_SLEWS_NS[0] <= stage.slew_ns <= LIGHT_SLEWS_NS[1], stage.name
+        assert total < LIGHT_FARADS, stage.name
+        assert all(LIGHT_OHMS[0] <= ohms <= LIGHT_OHMS[1] for ohms in least + parallel), stage.name
+        assert kinds <= LIGHT_KINDS, stage.name
+        assert all(sink.cell in DRIVERS and sink.pin in inputs_of(sink.cell) for sink in stage.sinks), stage.name
+
+    # Check the drivers and that each gives both output edges
+    assert counts == {driver: LIGHT_SETS[prefix][1] for driver in LIGHT_DRIVERS}
+    assert outputs == {driver: set(EDGES) for driver in LIGHT_DRIVERS}
+
+
+def test_final_set_has_its_stages():
+    light, ordinary = final_classes()
+    cases = cases_of(FINAL_PREFIX)
+    print(f"\n{FINAL_PREFIX}: light {sorted(light)}\nordinary {sorted(ordinary)}")
+    assert len(cases) == FINAL_STAGES and not light & ordinary
+    assert {stage.name for stage, _, _ in cases} == light | ordinary
+
+    # Check two light stages of each two-stage driver, and two ordinary stages of every driver with both input edges
+    light_counts = {}
+    ordinary_edges = {}
+    for stage, _, _ in cases:
+        if stage.name in light:
+            light_counts[stage.driver] = light_counts.get(stage.driver, 0) + 1
+        else:
+            ordinary_edges.setdefault(stage.driver, []).append(stage.input_edge)
+    assert light_counts == {driver: 2 for driver in LIGHT_DRIVERS}
+    assert {driver: sorted(edges) for driver, edges in ordinary_edges.items()} == {
+        driver: sorted(EDGES) for driver in DRIVERS}
+
+    # Check that the lone sinks sit behind the held-out film and load as g's and k's do
+    lone = lone_cases(FINAL_PREFIX)
+    held_films = {devices[0] for prefix in ("g", "k") for _, _, _, devices in lone_cases(prefix)}
+    assert len(held_films) == 1 and lone and {stage.name for stage, _, _, _ in lone} <= ordinary
+    for stage, arc, network, devices in lone:
+        total = larger_total(stage, arc, network)
+        load = max(LONE_FARADS, LONE_SHARE * arc.max_capacitance)
+        print(f"{stage.name}: {stage.driver} lone sink through {devices}, {total * 1e15:.2f} fF against "
+              f"{load * 1e15:.2f} fF")
+        assert devices == sorted(held_films), stage.name
+        assert total == pytest.approx(load, rel=0.02), stage.name
+
+
+def test_effective_resistance_on_known_nets():
+    # Two 2 kOhm paths in parallel behind 1 kOhm, a second sink open on one of them
+    network = Network("x", ["drv", "a", "s1", "s2"], [(0, 1, 1000.0), (1, 2, 2000.0), (1, 2, 2000.0),
+                                                         (2, 3, 500.0)], sink_nodes={"s1": 2, "s2": 3})
+    assert effective_resistances(network) == pytest.approx([2000.0, 2500.0])
+    assert sink_resistances(network) == pytest.approx([3000.0, 3500.0])
+
+
+def test_generator_light_check_limits():
+    module = generator()
+    slot = module.light_slots(("lone",))[0]
+    case = module.draw_light_case(random.Random(3), "x01", slot)
+    module.check_light(case)
+    print(f"\nx01: {case.net.lines}")
+
+    # Put the input slew at each end of its window and just past it
+    for slew in LIGHT_SLEWS_NS:
+        module.check_light(dataclasses.replace(case, slew=slew))
+    for slew in (0.0099, 0.1001):
+        with pytest.raises(module.CaseError, match=f"x01: input slew {slew} ns is outside"):
+            module.check_light(dataclasses.replace(case, slew=slew))
+
+    # Put the total 0.01 fF under 15 fF, then on it and above it
+    module.check_light(dataclasses.replace(case, total=14.99e-15))
+    for farads in (15e-15, 15.01e-15):
+        with pytest.raises(module.CaseError, match="x01: .* fF is not under 15 fF"):
+            module.check_light(dataclasses.replace(case, total=farads))
+
+    # Put one sink just inside and just outside each end, and a far sink before and after a near one
+    def net_of(*paths):
+        net = module.Net("x01")
+        net.kinds = {"res_generic_po"}
+        per_square = module.film_row("res_generic_po", 1.0)["rs_ohm_per_sq"]
+        for number, (node, ohms) in enumerate(paths, 1):
+            net.lines.append(f"X{number} drv {node} sky130_fd_pr__res_generic_po w=1 l={ohms / per_square:.2f}")
+        return net
+
+    def with_sinks(*paths):
+        sinks = sorted({node for node, _ in paths})
+        return dataclasses.replace(case, sinks=sinks, pins=[case.pins[0]] * len(sinks), net=net_of(*paths))
+
+    for ohms in (1001.0, 5999.0):
+        module.check_light(with_sinks(("s1", ohms)))
+    for ohms in (999.0, 6001.0):
+        with pytest.raises(module.CaseError, match=f"x01: least series resistance {ohms:.0f} ohm to s1"):
+            module.check_light(with_sinks(("s1", ohms)))
+    for paths in ((("s1", 1500.0), ("s2", 6001.0)), (("s1", 6001.0), ("s2", 1500.0))):
+        far = next(node for node, ohms in paths if ohms > 6000.0)
+        with pytest.raises(module.CaseError, match=f"least series resistance 6001 ohm to {far}"):
+            module.check_light(with_sinks(*paths))
+
+    # Put two 1.5 kOhm paths in parallel, whose least series resistance alone is within the class
+    with pytest.raises(module.CaseError, match="x01: effective resistance 750 ohm to s1"):
+        module.check_light(with_sinks(("s1", 1500.0), ("s1", 1500.0)))
+
+    # Leave a sink unconnected, then on an island of its own
+    with pytest.raises(module.CaseError, match="x01: s2 is not reached from drv"):
+        module.check_light(dataclasses.replace(with_sinks(("s1", 2000.0)), sinks=["s1", "s2"]))
+    island = with_sinks(("s1", 2000.0))
+    island.net.lines.append("X9 n9 s2 sky130_fd_pr__res_generic_po w=1 l=40")
+    with pytest.raises(module.CaseError, match="x01: s2 is not reached from drv"):
+        module.check_light(dataclasses.replace(island, sinks=["s1", "s2"]))
+
+    # Give the net an rnwell resistor, then the stage a driver outside the class and a state that holds the output
+    kinds = with_sinks(("s1", 2000.0))
+    kinds.net.kinds.add("rnwell")
+    with pytest.raises(module.CaseError, match="x01: holds rnwell"):
+        module.check_light(kinds)
+    inverter = dataclasses.replace(slot, driver="sky130_fd_sc_hd__inv_2")
+    with pytest.raises(module.CaseError, match="x01: sky130_fd_sc_hd__inv_2 is not a two-stage driver"):
+        module.check_light(dataclasses.replace(case, slot=inverter))
+    held = dataclasses.replace(slot, driver="sky130_fd_sc_hd__mux2_1", pin="S", sides={"A0": 1, "A1": 1})
+    with pytest.raises(module.CaseError, match="does not move the output"):
+        module.check_light(dataclasses.replace(case, slot=held))
+
+
+def test_generator_light_set_refusals():
+    module = generator()
+    folder, seed, prefix, plans = module.LIGHT_SETS["tune_light"]
+    rng = random.Random(seed)
+    cases = [module.draw_light_case(rng, f"{prefix}{index + 1:02d}", slot)
+             for index, slot in enumerate(module.light_slots(plans))]
+    module.check_light_set("tune_light", cases)
+
+    # Drop the falling outputs of hdll mux2_1, whose S stage falls at its input and rises at its output
+    mux = "sky130_fd_sc_hdll__mux2_1"
+    falling = [case for case in cases if case.slot.driver == mux and module.output_edge_of(case.slot) == "fall"]
+    assert {case.slot.edge for case in falling} == {"fall"} and len(falling) == 2
+    with pytest.raises(module.CaseError, match=f"no case of {mux} with a fall output"):
+        module.check_light_set("short", [case for case in cases if case not in falling])
+    rising = [case for case in cases if case.slot.driver == mux and module.output_edge_of(case.slot) == "rise"]
+    assert {case.slot.edge for case in rising} == {"rise", "fall"}
+    with pytest.raises(module.CaseError, match=f"no case of {mux} with a rise output"):
+        module.check_light_set("short", [case for case in cases if case not in rising])
+
+    # Keep only the stages without li
+    without = [case for case in cases if "li" not in case.net.kinds]
+    with pytest.raises(module.CaseError, match="short: no case holds li"):
+        module.check_light_set("short", without)
+
+
+def test_generator_writes_nothing_when_a_light_stage_misses(tmp_path, monkeypatch):
+    module = generator()
+    monkeypatch.setattr(module, "HERE", tmp_path)
+    monkeypatch.setattr(module, "LIGHT_LOAD", 10e-15)
+    with pytest.raises(module.CaseError, match="fF is not under 10 fF"):
+        module.main()
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_generator_refuses_a_net_drawn_twice():
+    module = generator()
+    slot = module.final_slots(("straight",), ("lone",))[-1][0]
+    first, second, again = (module.draw_case(random.Random(seed), name, slot, "rnwell")
+                            for seed, name in ((1, "x01"), (2, "x02"), (1, "x03")))
+    print(f"\nx01: {first.net.lines}\nx02: {second.net.lines}")
+    module.check_nets_apart({"tune": ("tune", 1, [first]), "heldout": ("heldout", 2, [second])})
+
+    # Repeat a net within one set, then across the folders in both orders
+    assert first.net.lines == again.net.lines
+    with pytest.raises(module.CaseError, match="x03 has the net of x01; change the seed"):
+        module.check_nets_apart({"heldout": ("heldout", 2, [first, second, again])})
+    with pytest.raises(module.CaseError, match="x03 has the net of x01"):
+        module.check_nets_apart({"tune": ("tune", 1, [first]), "heldout": ("heldout", 2, [second, again])})
+    with pytest.raises(module.CaseError, match="x01 has the net of x03"):
+        module.check_nets_apart({"heldout": ("heldout", 2, [again]), "tune": ("tune", 1, [second, first])})
 
 
 # Generator reruns

@@ -18,6 +18,7 @@ FIRST_PAIR = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2"]
 def characterize(arguments):
     from toric.liberty.characterize import AXIS_CORNER, Characterizer, axes_of, characterize_cell
     from toric.liberty.drive import describe, write_drive
+    from toric.liberty.inner import write_inner
     from toric.liberty.functions import function_of
     from toric.liberty.writer import write_liberty
 
@@ -71,6 +72,8 @@ def characterize(arguments):
                 command = f"toric characterize --corner {corners_text} --cells {cell}"
                 path = write_liberty(result, arguments.out, command)
                 write_drive(result, arguments.out, command)
+                if result.stage is not None:
+                    write_inner(result, arguments.out, command)
             done.append((result, path))
         return done
 
@@ -234,10 +237,14 @@ def print_stage(result, values=None):
     source = result.source
     print(f"  pi model: near {pi.near * 1e15:.3f} fF, R {pi.resistance:.1f} ohm, far {pi.far * 1e15:.3f} fF; "
           f"total C {result.total_capacitance * 1e15:.3f} fF")
+    if source.own_capacitance:
+        element = (f"inner node waveform stretched to {source.ramp * ps:.2f} ps from {source.t0 * ps:.2f} ps into the "
+                   f"output stage's own current surface, with {source.own_capacitance * 1e15:.3f} fF of its own")
+    else:
+        element = (f"source ramp {source.ramp * ps:.2f} ps from {source.t0 * ps:.2f} ps into the cell's own output "
+                   f"current surface")
     print(f"  method: Ceff of the whole net {result.ceff * 1e15:.3f} fF after {result.ceff_steps} evaluations; Liberty at Ceff "
-          f"{result.driver.delay * ps:.2f} ps, slew {result.driver.slew * ps:.2f} ps; source ramp "
-          f"{source.ramp * ps:.2f} ps from {source.t0 * ps:.2f} ps into the cell's own output current surface; "
-          f"net integrated in time")
+          f"{result.driver.delay * ps:.2f} ps, slew {result.driver.slew * ps:.2f} ps; {element}; net integrated in time")
     if result.models is not None:
         print(f"  driver and sink tables: {result.models_label} (weights {result.models.weights_text})")
     if result.extrapolated:

@@ -8,13 +8,21 @@ rerun writes the same files. Element values are chosen at tt and 25 C from the c
 tables, and every case's total capacitance, sink pins included, stays within its driver's max_capacitance.
 Each folder holds three sets: the inv_2 pair's first cases (t and h), the cases of the next ten drivers
 (u and g), whose sinks load any input pin of those twelve cells, and the cases of the nand2_1 pair (v and k),
-whose sinks load any input pin of the fourteen.
+whose sinks load any input pin of the fourteen. The tune folder holds a fourth set (w) of the two-stage
+drivers (buf_8, clkbuf_4 and mux2_1 of both libraries) into light routes: input slews of 0.01 to 0.1 ns,
+totals under 15 fF with the sink pins, and every sink 1 to 6 kOhm of poly and li from the driver, with
+rising and falling outputs for every driver. The held-out folder holds a fourth set (x), drawn after the
+method for drivers with an inner stage was final: four stages of each two-stage driver, two of them of the
+light class of w and two by the held-out plans of g and k, and two stages by those plans of each other
+driver, one with each input edge.
 """
 
 import random
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy
 
 from toric.films import catalog
 from toric.films.table import film_strip, load_tables, mim_plate, wire_segment
@@ -109,6 +117,43 @@ NAND2_DRAWN_AGAINST = {
     "sky130_fd_sc_hdll__nand2_1": {"max_capacitance": 0.153, "A": 0.0020058, "B": 0.002122157},
 }
 
+# Set of the two-stage drivers into light poly and li routes, the class of the clkbuf_4 stage that missed
+# at the review. It draws against the Liberty values of the nand2_1 sets, which the characterisation at
+# tt_025C_1v80 still gave when this set was first written.
+LIGHT_SETS = {
+    # name: (folder, seed, file prefix, plans of each driver)
+    "tune_light": ("tune", 60417, "w", ("lone", "line", "tree", "mesh")),
+}
+LIGHT_DRIVERS = tuple(f"sky130_fd_sc_{library}__{base}"
+                      for base in ("buf_8", "clkbuf_4", "mux2_1") for library in ("hd", "hdll"))
+LIGHT_SLEWS_NS = (0.01, 0.1)
+LIGHT_RESISTANCE = (1000.0, 6000.0)
+LIGHT_LOAD = 15e-15
+LIGHT_KINDS = ("res_high_po", "res_generic_po", "li")
+POLY_KINDS = ("res_high_po", "res_generic_po")
+# Targets are drawn inside the class, so that lengths rounded to 0.01 um and capacitors to four digits
+# never carry a stage out of it
+LIGHT_TARGETS = (1100.0, 5600.0)
+LIGHT_MOST = 14.5e-15
+LIGHT_PIN_ROOM = 7.5e-15
+LIGHT_STEPS = (100.0, 800.0)
+LIGHT_LEAST_CAPACITANCE = 0.3e-15
+# Share of the free capacitance that an li ladder may take
+LADDER_SHARE = 0.5
+
+# Held-out set drawn after the method for drivers with an inner stage was final, so that none of its stages
+# could have steered that method. It draws against the Liberty values of the nand2_1 sets, which the
+# characterisation at tt_025C_1v80 still gave when this set was first written. Seeds 30853 to 30858 were
+# refused because a lone stage at 50 fF repeated the net of a committed case.
+FINAL_SETS = {
+    # name: (folder, seed, file prefix, film of the lone sink behind 30 kOhm, held-out plans, light plans)
+    "heldout_final": ("heldout", 30859, "x", "rnwell", ("lone", "straight", "mesh", "far"),
+                      ("lone", "line", "tree", "mesh")),
+}
+FINAL_DRIVERS = LIGHT_DRIVERS + tuple(f"sky130_fd_sc_{library}__{base}"
+                                      for base in ("inv_2", "nand2_1", "nand3_1", "a21oi_1")
+                                      for library in ("hd", "hdll"))
+
 TABLES = load_tables("tt")
 ROWS = {key: table.at(25.0) for key, table in TABLES.items()}
 
@@ -191,10 +236,10 @@ class Net:
         self.count += 1
         return f"{letter}{self.count}"
 
-    def resistor(self, rng, a, b, ohms, kind=None, room=None):
+    def resistor(self, rng, a, b, ohms, kind=None, room=None, kinds=KINDS):
         """One resistor of about ohms between a and b, of a kind that can make it, and with room given, whose
         own capacitance fits in that room."""
-        choices = [(k, w) for k in KINDS for w in widths(k)
+        choices = [(k, w) for k in kinds for w in widths(k)
                    if resistor_range(k, w)[0] <= ohms <= resistor_range(k, w)[1]]
         if kind is not None:
             choices = [(k, w) for k, w in choices if k == kind]
@@ -320,19 +365,113 @@ def draw_case(rng, name, slot, lone_film="rnwell"):
     return Case(name, slot, slew, sinks, pins, net, total)
 
 
-def resistance_to(net_lines, sink):
-    """Least series resistance from drv to a node, from the written values at 25 C (for the plan checks)."""
-    graph = {}
+def draw_light_case(rng, name, slot):
+    """One stage of the light set: slew, sink pins within their room, a net by the slot's plan ("lone",
+    "line", "tree" or "mesh") that puts every sink 1 to 6 kOhm from the driver, then capacitors up to a
+    total drawn below 15 fF."""
+    slew = round(log_uniform(rng, *LIGHT_SLEWS_NS), 4)
+    if slot.plan == "lone":
+        count = 1
+    elif slot.plan == "line":
+        count = rng.randint(1, 2)
+    else:
+        count = rng.randint(2, 4)
+    sinks = [f"s{number}" for number in range(1, count + 1)]
+
+    # sink pins, each drawn from those that leave room for the lightest pin on every sink still to come
+    pins = []
+    pin_load = 0.0
+    lightest = min(slot.drawn[cell][pin] * PF for cell, pin in slot.sink_pins)
+    for number in range(count, 0, -1):
+        fitting = [(cell, pin) for cell, pin in slot.sink_pins
+                   if pin_load + slot.drawn[cell][pin] * PF + (number - 1) * lightest <= LIGHT_PIN_ROOM]
+        cell, pin = rng.choice(fitting)
+        pins.append((cell, pin))
+        pin_load += slot.drawn[cell][pin] * PF
+    free = LIGHT_MOST - pin_load
+    net = Net(name)
+    paths = {"drv": 0.0}
+
+    def room():
+        return slot.film_share * (free - net.capacitance)
+
+    def step(parent, node, ohms, kinds=LIGHT_KINDS):
+        net.resistor(rng, parent, node, ohms, room=room(), kinds=kinds)
+        paths[node] = paths[parent] + ohms
+
+    def attach(sink, least, parents):
+        parent = rng.choice([node for node in parents if paths[node] + least <= LIGHT_TARGETS[1]])
+        target = log_uniform(rng, max(LIGHT_TARGETS[0], paths[parent] + least), LIGHT_TARGETS[1])
+        net.resistor(rng, parent, sink, target - paths[parent], room=room(), kinds=LIGHT_KINDS)
+
+    if slot.plan == "lone":
+        step("drv", "s1", log_uniform(rng, *LIGHT_TARGETS), POLY_KINDS)
+    elif slot.plan == "line":
+        # Poly at the driver, then a ladder of li to the far sink. The ladder is held to a share of the free
+        # capacitance at the narrowest li, because li brings about 2.6 fF per kOhm.
+        target = log_uniform(rng, *LIGHT_TARGETS)
+        narrowest = min(widths("li"))
+        per_ohm = strip_capacitance("li", narrowest, 1000.0) / 1000.0
+        ladder = min(0.7 * target, LADDER_SHARE * free / per_ohm) * rng.uniform(0.5, 0.85)
+        segments = rng.randint(3, 8)
+        step("drv", "n1", target - ladder, POLY_KINDS)
+        start = net.capacitance
+        for number in range(1, segments + 1):
+            node = sinks[0] if number == segments else f"n{number + 1}"
+            share = (LADDER_SHARE * free - (net.capacitance - start)) / (segments - number + 1)
+            net.resistor(rng, f"n{number}", node, ladder / segments, room=share, kinds=("li",))
+            paths[node] = paths[f"n{number}"] + ladder / segments
+
+        # a second sink taps the ladder
+        del paths[sinks[0]]
+        for sink in sinks[1:]:
+            attach(sink, LIGHT_STEPS[0], [node for node in paths if node != "drv"])
+    elif slot.plan == "tree":
+        for number in range(1, rng.randint(1, 3) + 1):
+            step(rng.choice(list(paths)), f"n{number}", log_uniform(rng, *LIGHT_STEPS))
+        for sink in sinks:
+            attach(sink, LIGHT_STEPS[0], list(paths))
+    else:
+        # A trunk into a fork whose two ends are joined. Every sink hangs from the trunk or the fork by at
+        # least 1.1 kOhm, so that the loop can never bring its resistance below 1 kOhm.
+        step("drv", "n1", log_uniform(rng, *LIGHT_STEPS))
+        step("n1", "n2", log_uniform(rng, *LIGHT_STEPS))
+        step("n1", "n3", log_uniform(rng, *LIGHT_STEPS))
+        net.resistor(rng, "n2", "n3", log_uniform(rng, *LIGHT_STEPS), room=room(), kinds=LIGHT_KINDS)
+        for sink in sinks:
+            attach(sink, LIGHT_TARGETS[0], ["n1", "n2", "n3"])
+
+    # capacitors up to a total drawn between what the films and pins bring and 14.5 fF
+    floor = pin_load + net.capacitance
+    if floor + LIGHT_LEAST_CAPACITANCE > LIGHT_MOST:
+        raise CaseError(f"{name}: films and sink pins take {floor * 1e15:.2f} fF, no room for a capacitor")
+    left = log_uniform(rng, floor + LIGHT_LEAST_CAPACITANCE, LIGHT_MOST) - floor
+    places = [node for node in paths if node != "drv"] + [sink for sink in sinks if sink not in paths]
+    weights = [rng.random() for _ in places]
+    for node, weight in zip(places, weights):
+        net.capacitor(rng, node, left * weight / sum(weights))
+    return Case(name, slot, slew, sinks, pins, net, net.capacitance + pin_load)
+
+
+def resistor_values(net_lines):
+    """Every resistor of a net as (node, node, ohm), from the written values at 25 C."""
+    found = []
     for line in net_lines:
         words = line.split()
         if words[0][0] not in "XR" or "cap_mim" in line:
             continue
-        a, b = words[1], words[2]
         device = next(word for word in words[3:] if word.startswith(("sky130", "rnwell")))
         width = float(next(word for word in words if word.startswith("w="))[2:])
         length = float(next(word for word in words if word.startswith("l="))[2:])
         name = device.replace("sky130_fd_pr__", "")
-        ohms = film_strip(film_row(name, width), length / width, width)[0]
+        found.append((words[1], words[2], film_strip(film_row(name, width), length / width, width)[0]))
+    return found
+
+
+def resistance_to(net_lines, sink):
+    """Least series resistance from drv to a node, from the written values at 25 C (for the plan checks)."""
+    graph = {}
+    for a, b, ohms in resistor_values(net_lines):
         graph.setdefault(a, []).append((b, ohms))
         graph.setdefault(b, []).append((a, ohms))
     best = {"drv": 0.0}
@@ -473,6 +612,169 @@ def check_arcs(set_name, cases, drivers=CELL_DRIVERS):
             raise CaseError(f"{set_name}: no case of {driver} from {', '.join(sorted(map(str, wanted - found)))}")
 
 
+def effective_resistance(net_lines, sink):
+    """Resistance in ohm between drv and a node with every other node left open, from the written values."""
+    resistors = resistor_values(net_lines)
+
+    # keep the nodes that drv reaches, since an island would leave the matrix singular
+    reached = {"drv"}
+    grown = True
+    while grown:
+        grown = False
+        for a, b, _ in resistors:
+            if (a in reached) != (b in reached):
+                reached |= {a, b}
+                grown = True
+    if sink not in reached:
+        raise CaseError(f"no resistor path joins drv to {sink}")
+
+    nodes = sorted(reached - {"drv"})
+    index = {node: place for place, node in enumerate(nodes)}
+    conductance = numpy.zeros((len(nodes), len(nodes)))
+    for a, b, ohms in resistors:
+        if a not in reached:
+            continue
+        for node, other in ((a, b), (b, a)):
+            if node != "drv":
+                conductance[index[node], index[node]] += 1.0 / ohms
+                if other != "drv":
+                    conductance[index[node], index[other]] -= 1.0 / ohms
+    current = numpy.zeros(len(nodes))
+    current[index[sink]] = 1.0
+    return float(numpy.linalg.solve(conductance, current)[index[sink]])
+
+
+def output_edge_of(slot):
+    """The output edge that the slot's input edge gives at its side levels."""
+    function = parse(function_of(slot.driver)[1])
+    low = function.evaluate({**slot.sides, slot.pin: 0})
+    high = function.evaluate({**slot.sides, slot.pin: 1})
+    if low == high:
+        raise CaseError(f"{slot.driver} {slot.pin} at {slot.sides} does not move the output")
+    return slot.edge if high else EDGES[1 - EDGES.index(slot.edge)]
+
+
+def light_slots(plans_of_driver, drivers=LIGHT_DRIVERS):
+    """Slots of the two-stage drivers: the arc choices in turn, the output edge alternating within each driver
+    and starting on the other edge for each next driver, the plans turned by one place for each hd/hdll pair."""
+    slots = []
+    for position, driver in enumerate(drivers):
+        choices = arc_choices(driver)
+        for index in range(len(plans_of_driver)):
+            state = choices[index % len(choices)]
+            output = EDGES[(index + position) % 2]
+            edge = output if state.sense == "positive_unate" else EDGES[1 - EDGES.index(output)]
+            plan = plans_of_driver[(index + position // 2) % len(plans_of_driver)]
+            sides = {pin: int(level) for pin, level in state.values.items()}
+            slots.append(Slot(plan, driver, state.pin, sides, state.when or None, edge, NAND2_DRAWN_AGAINST,
+                              NAND2_SINK_PINS, None, None, FILM_SHARE))
+    return slots
+
+
+def check_light(case):
+    """The light class for one stage: a two-stage driver, an input slew of 0.01 to 0.1 ns, a total under
+    15 fF with the sink pins, only poly and li resistors, and every sink 1 to 6 kOhm from the driver both as
+    the least series resistance and with every path in parallel."""
+    name, slot = case.name, case.slot
+    if slot.driver not in LIGHT_DRIVERS:
+        raise CaseError(f"{name}: {slot.driver} is not a two-stage driver")
+    if not LIGHT_SLEWS_NS[0] <= case.slew <= LIGHT_SLEWS_NS[1]:
+        raise CaseError(f"{name}: input slew {case.slew} ns is outside {LIGHT_SLEWS_NS[0]} to {LIGHT_SLEWS_NS[1]} ns")
+    if not case.total < LIGHT_LOAD:
+        raise CaseError(f"{name}: {case.total * 1e15:.2f} fF is not under {LIGHT_LOAD * 1e15:.0f} fF")
+    strange = case.net.kinds - set(LIGHT_KINDS) - {"capacitor"}
+    if strange:
+        raise CaseError(f"{name}: holds {', '.join(sorted(strange))}, which is neither poly nor li")
+    output_edge_of(slot)
+    for sink in case.sinks:
+        try:
+            least = resistance_to(case.net.lines, sink)
+            parallel = effective_resistance(case.net.lines, sink)
+        except (KeyError, CaseError) as error:
+            raise CaseError(f"{name}: {sink} is not reached from drv ({error})") from None
+        for what, ohms in (("least series", least), ("effective", parallel)):
+            if not LIGHT_RESISTANCE[0] <= ohms <= LIGHT_RESISTANCE[1]:
+                raise CaseError(f"{name}: {what} resistance {ohms:.0f} ohm to {sink} is outside "
+                                f"{LIGHT_RESISTANCE[0]:.0f} to {LIGHT_RESISTANCE[1]:.0f} ohm")
+
+
+def check_light_set(set_name, cases, drivers=LIGHT_DRIVERS):
+    """The light class for every stage, every poly and li kind in the set, and a rising and a falling
+    output for every driver."""
+    for case in cases:
+        check_light(case)
+    kinds = set().union(*(case.net.kinds for case in cases))
+    missing = set(LIGHT_KINDS) - kinds
+    if missing:
+        raise CaseError(f"{set_name}: no case holds {', '.join(sorted(missing))}; change the seed")
+    for driver in drivers:
+        edges = {output_edge_of(case.slot) for case in cases if case.slot.driver == driver}
+        for edge in EDGES:
+            if edge not in edges:
+                raise CaseError(f"{set_name}: no case of {driver} with a {edge} output")
+
+
+def final_slots(plans_of_driver, light_plans, drivers=FINAL_DRIVERS):
+    """Slots of the final held-out set as (slot, light) pairs, driver by driver. A two-stage driver takes four
+    arc choices in turn, light and ordinary by turns, its light pair with both output edges; every other driver
+    takes two ordinary stages. Each driver's ordinary pair has both input edges, and the plans of both classes
+    turn by one place from driver to driver."""
+    slots = []
+    for position, driver in enumerate(drivers):
+        choices = arc_choices(driver)
+        budget = NAND2_DRAWN_AGAINST[driver]["max_capacitance"] * PF
+        count = 4 if driver in LIGHT_DRIVERS else 2
+        for index in range(count):
+            state = choices[index % len(choices)]
+            sides = {pin: int(level) for pin, level in state.values.items()}
+            light = count == 4 and index % 2 == 0
+            turn = index // 2 if count == 4 else index
+            if light:
+                output = EDGES[(turn + position) % 2]
+                edge = output if state.sense == "positive_unate" else EDGES[1 - EDGES.index(output)]
+                slot = Slot(light_plans[(turn + position) % len(light_plans)], driver, state.pin, sides,
+                            state.when or None, edge, NAND2_DRAWN_AGAINST, NAND2_SINK_PINS, None, None, FILM_SHARE)
+            else:
+                slot = Slot(plans_of_driver[(turn + position) % len(plans_of_driver)], driver, state.pin, sides,
+                            state.when or None, EDGES[(turn + position) % 2], NAND2_DRAWN_AGAINST, NAND2_SINK_PINS,
+                            max(LONE_LOAD, LONE_SHARE * budget), max(FIRST_CAPACITANCE, LEAST_SHARE * budget),
+                            FILM_SHARE)
+            slots.append((slot, light))
+    return slots
+
+
+def draw_final_set(set_name, folder, seed, prefix, lone_film, plans_of_driver, light_plans):
+    """The final held-out set, its light stages checked as the w set's are and its ordinary stages as g's."""
+    rng = random.Random(seed)
+    cases = []
+    light = []
+    ordinary = []
+    for index, (slot, is_light) in enumerate(final_slots(plans_of_driver, light_plans)):
+        name = f"{prefix}{index + 1:02d}"
+        if is_light:
+            light.append(draw_light_case(rng, name, slot))
+        else:
+            ordinary.append(draw_case(rng, name, slot, lone_film))
+        cases.append((light if is_light else ordinary)[-1])
+    check_light_set(set_name, light)
+    far = check_set(set_name, ordinary, FINAL_DRIVERS)
+    print(f"{set_name}: {len(cases)} cases for {folder}, {len(light)} light, {far} with a sink behind 10 kOhm "
+          f"or more", file=sys.stderr)
+    return folder, seed, cases
+
+
+def check_nets_apart(drawn):
+    """No two cases of any set, in either folder, with the same element lines, so that no held-out net is also
+    a tune net and no net stands in a folder twice."""
+    seen = {}
+    for _, _, cases in drawn.values():
+        for case in cases:
+            lines = tuple(case.net.lines)
+            if lines in seen:
+                raise CaseError(f"{case.name} has the net of {seen[lines]}; change the seed")
+            seen[lines] = case.name
+
+
 def draw_set(set_name, folder, seed, prefix, lone_film, slots, drivers):
     rng = random.Random(seed)
     cases = [draw_case(rng, f"{prefix}{index + 1:02d}", slot, lone_film) for index, slot in enumerate(slots)]
@@ -496,6 +798,17 @@ def main():
         drawn[set_name] = draw_set(set_name, folder, seed, prefix, lone_film, slots, NAND2_DRIVERS)
         check_arcs(set_name, drawn[set_name][2], NAND2_DRIVERS)
 
+    for set_name, (folder, seed, prefix, plans_of_driver) in LIGHT_SETS.items():
+        rng = random.Random(seed)
+        cases = [draw_light_case(rng, f"{prefix}{index + 1:02d}", slot)
+                 for index, slot in enumerate(light_slots(plans_of_driver))]
+        check_light_set(set_name, cases)
+        print(f"{set_name}: {len(cases)} cases for {folder}, every sink 1 to 6 kOhm from its driver", file=sys.stderr)
+        drawn[set_name] = (folder, seed, cases)
+
+    for set_name, (folder, seed, prefix, lone_film, plans_of_driver, light_plans) in FINAL_SETS.items():
+        drawn[set_name] = draw_final_set(set_name, folder, seed, prefix, lone_film, plans_of_driver, light_plans)
+
     # Check that the u and g sets between them load every input pin of the twelve cells, and that the
     # nand2_1 sets load both of its pins
     for sets, pins in ((CELL_SETS, CELL_SINK_PINS), (NAND2_SETS, NAND2_SINK_PINS[len(CELL_SINK_PINS):])):
@@ -504,6 +817,7 @@ def main():
         if unloaded:
             raise CaseError(f"no sink of {', '.join(sets)} loads {', '.join(unloaded)}; change a seed")
 
+    check_nets_apart(drawn)
     for _, _, cases in drawn.values():
         for case in cases:
             check_live(case)

@@ -12,4 +12,5 @@ let delay_{{index}} = t50_{{index}} - {{tin}}
 let slew_{{index}} = {{slew_expr}}
 print delay_{{index}}
 print slew_{{index}}
+{{inner}}
 destroy all

@@ -11,7 +11,7 @@ import numpy as np
 
 from toric import kit
 from toric.liberty import arcs as arcs_module
-from toric.liberty import drive, functions, netlist
+from toric.liberty import drive, functions, inner, netlist
 from toric.liberty.reader import Table
 from toric.spice import deck, header, runner
 from toric.spice.pool import Pool
@@ -79,6 +79,8 @@ class CellResult:
     transients: int = 0
     dc_sessions: int = 0
     drive: dict = field(default_factory=dict)   # (pin, when) -> drive.Surface
+    stage: object = None                        # inner.OutputStage of a cell with an inner stage
+    inner: dict = field(default_factory=dict)   # (pin, when, input edge, slew, load) -> inner crossing times in s
     seconds: float = 0.0
     area: float = 0.0
     failing: frozenset = frozenset()   # intervals to split, ("slew", i) and ("load", j), where the check misses
@@ -139,7 +141,9 @@ class Characterizer:
         self.log = log or (lambda text: print(text, file=sys.stderr, flush=True))
         self.header = header.write_header(corner.process, self.build / "headers")
         self.points = {}
-        self.measured = {}      # cell -> (current surfaces, pin capacitance), which the grid does not change
+        self.inner_points = {}  # (job key, slew, load) -> inner crossing times in s, for cells with an inner stage
+        self.nodes = {}         # cell -> inner node or None
+        self.measured = {}      # cell -> (current surfaces, pin capacitance, output stage), which the grid does not change
         self.transients = {}    # cell -> transients run, since cells may run side by side
         self.dc_sessions = {}
         self._lock = threading.Lock()
@@ -154,8 +158,14 @@ class Characterizer:
 
     # Deck building
 
+    def inner_node(self, cell):
+        if cell not in self.nodes:
+            self.nodes[cell] = inner.inner_node(cell)
+        return self.nodes[cell]
+
     def _session_text(self, job, cell_netlist, netlist_path, items, margin):
         vdd = self.corner.vdd
+        node = self.inner_node(job.cell)
         rising = job.input_edge == "rise"
         output_rising = job.output_edge == "rise"
         blocks = []
@@ -165,6 +175,7 @@ class Characterizer:
             window = (estimate * 1e-9) / SLEW_SHARE
             tstop = tstart + tramp + margin * (window + 50e-12)
             tmax = max_step(tramp, window)
+            tin = deck.spice_number(tstart + 0.5 * tramp)
             blocks.append(deck.render_template(
                 "arc_point.sp", index=index, slew=slew, load=load,
                 tstart=deck.spice_number(tstart), tramp=deck.spice_number(tramp),
@@ -172,8 +183,9 @@ class Characterizer:
                 tstep=deck.spice_number(tmax), tstop=deck.spice_number(tstop), tmax=deck.spice_number(tmax),
                 output=job.output.lower(), edge="rise" if output_rising else "fall",
                 v50=deck.spice_number(0.5 * vdd), v20=deck.spice_number(0.2 * vdd),
-                v80=deck.spice_number(0.8 * vdd), tin=deck.spice_number(tstart + 0.5 * tramp),
-                slew_expr=(f"t80_{index} - t20_{index}" if output_rising else f"t20_{index} - t80_{index}")))
+                v80=deck.spice_number(0.8 * vdd), tin=tin,
+                slew_expr=(f"t80_{index} - t20_{index}" if output_rising else f"t20_{index} - t80_{index}"),
+                inner=inner.measures(index, node, vdd, job.output_edge, tin) if node else ""))
         title = f"{job.cell} {job.pin} {job.input_edge} {job.state.when or 'no side inputs'} at {self.corner.name}"
         return deck.render_template(
             "arc_tran.sp", title=title, header=self.header, netlist=netlist_path, vdd=vdd,
@@ -189,6 +201,9 @@ class Characterizer:
         for attempt in range(RETRIES + 1):
             text = self._session_text(job, cell_netlist, netlist_path, items, margin)
             expect = [f"{name}_{index}" for index in range(len(items)) for name in ("delay", "slew")]
+            node = self.inner_node(job.cell)
+            if node:
+                expect += [name for index in range(len(items)) for name in inner.measure_names(index)]
             try:
                 values = runner.run(text, expect, self.corner.temp, run_dir, build=self.build,
                                     on_run=lambda: self._count(job.cell, len(items)))
@@ -197,7 +212,10 @@ class Characterizer:
                     raise
                 margin *= 2
                 continue
-            return [(values[f"delay_{index}"] * 1e9, values[f"slew_{index}"] * 1e9) for index in range(len(items))]
+            points = [(values[f"delay_{index}"] * 1e9, values[f"slew_{index}"] * 1e9) for index in range(len(items))]
+            crossings = [tuple(values[name] for name in inner.measure_names(index)) if node else None
+                         for index in range(len(items))]
+            return points, crossings
 
     def simulate(self, requests, label):
         """requests: (job, slew, load, estimate) tuples; returns {(job.key, slew, load): (delay, slew)}."""
@@ -215,9 +233,11 @@ class Characterizer:
         if tasks:
             self.log(f"  {label}: {sum(len(task[3]) for task in tasks)} points in {len(tasks)} sessions")
             results = self.pool.map(self._run_session, tasks, label=label)
-            for task, values in zip(tasks, results):
-                for (slew, load, _), value in zip(task[3], values):
+            for task, (values, crossings) in zip(tasks, results):
+                for (slew, load, _), value, times in zip(task[3], values, crossings):
                     self.points[(task[0].key, slew, load)] = value
+                    if times is not None:
+                        self.inner_points[(task[0].key, slew, load)] = times
         return self.points
 
     # Load range
@@ -359,6 +379,22 @@ class Characterizer:
         return drive.measure_surfaces(self.corner, cell, output, cell_arcs, run_dir, self.header, self.build,
                                       SIMULATOR_OPTIONS, on_run=lambda: self._count_dc(cell))
 
+    # Output stage of a cell with an inner stage
+
+    def _stage(self, cell, output):
+        node = self.inner_node(cell)
+        if node is None:
+            return None
+        [stage] = self.pool.map(self._run_stage, [(cell, output, node)], label=f"{cell} {self.corner.name} output stage")
+        self.log(f"  {cell} {self.corner.name} output stage over {node}: {stage.output_capacitance * 1e15:.3f} fF at "
+                 f"the output, {stage.coupling_capacitance * 1e15:.3f} fF to the inner node")
+        return stage
+
+    def _run_stage(self, task, run_dir):
+        cell, output, node = task
+        return inner.measure_stage(self.corner, cell, output, node, run_dir, self.header, self.build,
+                                   SIMULATOR_OPTIONS, on_run=lambda: self._count_dc(cell))
+
     # Whole cell
 
     def initial_axes(self, cell):
@@ -382,7 +418,7 @@ class Characterizer:
 
         # measure the current surfaces first, since they take one short session and a bad cell fails here
         if cell not in self.measured:
-            self.measured[cell] = (self._drive(cell, cell_arcs, output), None)
+            self.measured[cell] = (self._drive(cell, cell_arcs, output), None, self._stage(cell, output))
         estimates = {}
         self._probe(jobs, estimates)
 
@@ -397,16 +433,26 @@ class Characterizer:
         if failing:
             splits = self._splits(cell_arcs, jobs, estimates, slews, loads, tables, unconditional, failing)
 
-        surfaces, capacitance = self.measured[cell]
+        surfaces, capacitance, stage = self.measured[cell]
         if capacitance is None:
             capacitance = self._capacitance(cell, cell_arcs, output)
-            self.measured[cell] = (surfaces, capacitance)
+            self.measured[cell] = (surfaces, capacitance, stage)
+        waveforms = {}
+        if stage is not None:
+            for job in jobs:
+                for slew in slews:
+                    for load in loads:
+                        times = self.inner_points[(job.key, slew, load)]
+                        inner.check_times(times, f"{cell} {job.pin} {job.state.when or 'no side inputs'} "
+                                                 f"{job.input_edge} at {slew:g} ns, {load:g} pF")
+                        waveforms[(job.pin, job.state.when or "", job.input_edge, slew, load)] = times
         return CellResult(cell=cell, corner=self.corner, output=output, function=function, arcs=cell_arcs,
                           slews=slews, loads=loads, tables=tables, unconditional=unconditional,
                           capacitance=capacitance, between=errors, largest_load=loads[-1],
                           transients=self.transients.get(cell, 0) - transients,
                           dc_sessions=self.dc_sessions.get(cell, 0) - dc_sessions,
-                          drive=surfaces, seconds=time.monotonic() - started, area=cell_area(cell),
+                          drive=surfaces, stage=stage, inner=waveforms,
+                          seconds=time.monotonic() - started, area=cell_area(cell),
                           failing=splits)
 
 

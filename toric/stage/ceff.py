@@ -2,7 +2,7 @@
 # Dartu, Menezes and Pileggi, "Performance computation for precharacterized CMOS gates with RC loads"
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from toric.net.network import NetError
 from toric.stage.driver import OutOfTable
@@ -61,9 +61,15 @@ def effective_capacitance(arc, slew, pi, network, name, max_evaluations=MAX_EVAL
     system = reduce(network, {})
     sources = {}
 
+    # Leave the inner node's coupling out of the balance: its charge arrives in the lumped load and in the
+    # net alike, and behind a large resistor the dip that it causes can hold the net's charge below zero
+    # at the driver node's 50 %
     def charged(load):
         sources[load] = fit(arc, slew, load, name, drive)
-        return charge_at_half(network, sources[load], ITERATION_STEPS, system=system) / 0.5
+        balanced = sources[load]
+        if hasattr(balanced.drive, "uncoupled"):
+            balanced = replace(balanced, drive=balanced.drive.uncoupled())
+        return charge_at_half(network, balanced, ITERATION_STEPS, system=system) / 0.5
 
     # End the bracket inside the table: a net above max_capacitance behind a resistor can still have its Ceff there
     last = arc.load_range[1]

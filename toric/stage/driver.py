@@ -29,7 +29,7 @@ class DriverArc:
     max_capacitance: float   # F
     max_transition: float    # s
     when: str = None
-    drive: object = None     # the output's own current surface, driven from this input (source.SurfaceDrive)
+    drive: object = None     # the driver model: source.SurfaceDrive, or inner.InnerModel for a cell with an inner stage
 
     @property
     def slew_range(self):
@@ -100,7 +100,9 @@ def driver_arc(library_path, cell, pin, input_edge, when=None, vdd=None, with_dr
         edge = output_edge(timing.timing_sense, input_edge)
         if output.max_capacitance is None:
             raise NetError(f"{library_path}: {cell} pin {output.name} has no max_capacitance")
-        drive = drive_of(library_path, pin, when, input_edge, edge) if with_drive else None
+        drive = None
+        if with_drive:
+            drive = model_of(library_path, cell, pin, when, input_edge, edge)
         return DriverArc(
             cell=cell, pin=pin, output=output.name, input_edge=input_edge, output_edge=edge,
             delay_table=timing.table(f"cell_{edge}"), slew_table=timing.table(f"{edge}_transition"),
@@ -125,6 +127,15 @@ def drive_path(library_path):
 
     path = Path(library_path)
     return path.with_name(path.stem + SUFFIX)
+
+
+def model_of(library_path, cell, pin, when, input_edge, output_edge):
+    """The driver model of an arc: the inner stage's where the cell has one, else the whole cell's surface."""
+    from toric.stage import inner
+
+    if inner.node_of(cell) is not None:
+        return inner.model_of(library_path, cell, pin, when, input_edge, output_edge)
+    return drive_of(library_path, pin, when, input_edge, output_edge)
 
 
 def drive_of(library_path, pin, when, input_edge, output_edge):

@@ -89,7 +89,7 @@ def sink_waveforms(network, source, nodes, charges=None, system=None, tolerance=
     system is the net's reduce() where the caller already has it.
     """
     check_source(network, source)
-    system = system or reduce(network, charges or {})
+    system = with_own(system or reduce(network, charges or {}), source)
     keys = list(nodes)
     if not keys:
         raise NetError(f"{network.name}: no nodes to measure")
@@ -143,7 +143,7 @@ def charge_at_half(network, source, steps=START_STEPS, charges=None, system=None
     check_source(network, source)
     if not (isinstance(steps, int) and steps > 0):
         raise NetError(f"{network.name}: step count {steps!r} is not a positive count")
-    system = system or reduce(network, charges or {})
+    system = with_own(system or reduce(network, charges or {}), source)
     window = source.ramp + STOP_ELMORE * max(elmore_with_source(network, source, system, [0]))
     for _ in range(MAX_EXTENSIONS + 1):
         time, drive, states = march(network, system, source, window, steps)
@@ -161,11 +161,21 @@ def charge_at_half(network, source, steps=START_STEPS, charges=None, system=None
     if driver[-1] < 0.5:
         raise NetError(f"{network.name}: the driver node falls short of 50 % in the second window")
 
-    # Interpolate the stored charge at the crossing
-    stored = states @ system.capacitance.sum(axis=0)
+    # Interpolate the charge stored in the net at the crossing, the driver's own left out
+    stored = states @ system.capacitance.sum(axis=0) - source.own_capacitance * driver
     for place, items in system.charges.items():
         stored = stored + sum(np.vectorize(item.charge)(states[:, place]) for item in items)
     return float(np.interp(level_time(time, driver, 0.5), time, stored))
+
+
+def with_own(system, source):
+    """The system with the driver's own capacitance at the driver node."""
+    own = source.own_capacitance
+    if not own:
+        return system
+    capacitance = system.capacitance.copy()
+    capacitance[0, 0] += own
+    return replace(system, capacitance=capacitance)
 
 
 def reduce(network, charges):
@@ -204,6 +214,7 @@ def elmore_with_source(network, source, system, indices):
     conductance = conductance.tolil()
     conductance[0, 0] += 1.0 / source.drive.effective_resistance(source.vdd)
     load = np.asarray(capacitance.sum(axis=0)).ravel()
+    load[0] += source.own_capacitance
     for place, items in system.charges.items():
         load[system.kept[place]] += sum(item.capacitance(0.5) for item in items)
     delays = splu(conductance.tocsc()).solve(load)

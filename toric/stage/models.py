@@ -99,6 +99,12 @@ class Models:
                        drive=self.drive(paths, cell, pin, when, input_edge, first.output_edge))
 
     def drive(self, paths, cell, pin, when, input_edge, output_edge):
+        from toric.stage import inner
+
+        if inner.node_of(cell) is not None:
+            models = [inner.model_of(path, cell, pin, when, input_edge, output_edge) for path in paths]
+            weights = tuple(weight for _, weight in self.parts)
+            return blended_inner(tuple(models), weights, f"{cell} {pin} {input_edge} at {self.label}")
         stamps = []
         for path in paths:
             surface_path = driver.drive_path(path)
@@ -187,6 +193,14 @@ def blended_drive(stamps, weights, cell, pin, when, input_edge, output_edge):
     except drive_module.DriveError as error:
         raise NetError(str(error)) from error
     return SurfaceDrive(surface, input_edge, output_edge)
+
+
+@functools.lru_cache(maxsize=64)
+def blended_inner(models, weights, where):
+    """The weighted inner model of one arc, one object per models and weights so that fits are found again."""
+    from toric.stage import inner
+
+    return inner.weighted(list(models), list(weights), where)
 
 
 def ladder(corner, corners):

@@ -184,6 +184,16 @@ class Source:
     delay: float = None      # s, the table's at load
     slew: float = None
 
+    def __post_init__(self):
+        # Give a drive whose current depends on the ramp's length its ramp
+        if hasattr(self.drive, "bind") and self.drive.ramp != self.ramp:
+            object.__setattr__(self, "drive", self.drive.bind(self.ramp))
+
+    @property
+    def own_capacitance(self):
+        """Capacitance in F that the driver itself holds at its output, which a Liberty load leaves out."""
+        return getattr(self.drive, "own_capacitance", 0.0)
+
     @property
     def resistance(self):
         return self.drive.effective_resistance(self.vdd)
@@ -242,6 +252,8 @@ def fit(arc, slew, load, what="stage", drive=None):
     drive = drive or arc.drive
     if drive is None:
         raise NetError(f"{what}: {arc.cell} has no drive surface; run toric characterize")
+    if hasattr(drive, "at"):
+        drive = drive.at(slew, load, what)
     if not isinstance(load, (int, float)) or not math.isfinite(load) or load < 0:
         raise NetError(f"{what}: source fit at load {load!r} F, which is not zero or a positive capacitance")
     delay = arc.delay(slew, load, what)
@@ -255,7 +267,7 @@ def fit(arc, slew, load, what="stage", drive=None):
 
     # Scale the ramp through the transfer curve where nothing loads the node: there both crossings are
     # proportional to the ramp
-    if load == 0:
+    if load + probe.own_capacitance == 0:
         unit_half, unit_slew = unloaded_crossings(replace(probe, ramp=1.0), what)
         ramp = output_slew / unit_slew
         half = unit_half * ramp
@@ -328,6 +340,7 @@ def lumped_crossings(source, load, steps=FIT_STEPS):
         raise NetError(f"lumped load {load!r} F is not zero or a positive capacitance")
     if not (isinstance(steps, int) and steps > 0):
         raise NetError(f"step count {steps!r} is not a positive count")
+    load = load + source.own_capacitance
     if load == 0:
         return unloaded_crossings(source)
     window = source.ramp + 3.0 * drive.effective_resistance(vdd) * load

@@ -2,7 +2,7 @@
 
 Toric (Temperature-Ordered RC Interconnect Calculator) computes the delay of one logic stage, a sky130 hd or hdll driver and the RC net that it drives, at any temperature from -40 to 125 °C. Its models come from its own ngspice runs on the SKY130A kit, and every number that it reports is held against transistor-level ngspice.
 
-This release computes stage delay (use case 1) and film tables over temperature (use case 2) for the fourteen drivers of the specification, seven hd/hdll pairs (inv_2, buf_8, clkbuf_4, nand3_1, mux2_1, a21oi_1 and nand2_1), at all five corners. The nand2_1 pair is there because Yosys's ABC maps no design onto a library without a two-input NAND or AND gate. `toric characterize` runs the kit's own cell netlists (the hd SPICE netlist, and the hdll CDL netlist turned into model instances) through ngspice with the continuous device models of `libs.tech/combined`, and writes one whole one-cell library per cell and corner, such as `libs/tt_025C_1v80/sky130_fd_sc_hd__inv_2.lib`, with the cell's DC output current surface beside it. Arcs come from each cell's function: every side-input state in which an input controls the output gets a timing group with `when` and `sdf_cond`, and an unconditional group holds the slowest state at each point. `toric films` tabulates the sheet resistance, end resistance and stray capacitance of the kit's resistor films, the resistance and capacitance of li and metal 1 wires, and the MIM capacitance, over -40 to 125 °C. `toric stage` computes the delay and slew at every sink of a driver and its RC net, at a corner or at any temperature between the tt corners. The use cases and parts not built yet are listed in `signoff/pending`.
+This release computes stage delay (use case 1) and film tables over temperature (use case 2) for the fourteen drivers of the specification, seven hd/hdll pairs (inv_2, buf_8, clkbuf_4, nand3_1, mux2_1, a21oi_1 and nand2_1), at all five corners. The nand2_1 pair is there because Yosys's ABC maps no design onto a library without a two-input NAND or AND gate. `toric characterize` runs the kit's own cell netlists (the hd SPICE netlist, and the hdll CDL netlist turned into model instances) through ngspice with the continuous device models of `libs.tech/combined`, and writes one whole one-cell library per cell and corner, such as `libs/tt_025C_1v80/sky130_fd_sc_hd__inv_2.lib`, with the cell's DC output current surface beside it. For a cell whose output stage is driven by an inner node (buf_8, clkbuf_4 and mux2_1) it also writes that stage's own current surface and capacitances and the inner node's waveform at every grid point (`CELL.stage.csv` and `CELL.inner.csv`). Arcs come from each cell's function: every side-input state in which an input controls the output gets a timing group with `when` and `sdf_cond`, and an unconditional group holds the slowest state at each point. `toric films` tabulates the sheet resistance, end resistance and stray capacitance of the kit's resistor films, the resistance and capacitance of li and metal 1 wires, and the MIM capacitance, over -40 to 125 °C. `toric stage` computes the delay and slew at every sink of a driver and its RC net, at a corner or at any temperature between the tt corners. The use cases and parts not built yet are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -56,12 +56,13 @@ Sign-off holds the tables to `film_table_error_pct`, at most 0.5 %. Its bench, `
 .venv/bin/toric stage tests/cases/tune/t0*.toml --corner tt_025C_1v80 --check --jobs 4
 ```
 
-A stage is a driver cell, its switching input and input slew, and the RC net that it drives, written as a SPICE subcircuit of kit devices and a short TOML file. `doc/nets.rst` describes both files, the method and the output. Toric builds the net at the corner's temperature from the film tables, fits a ramp on the driver's input that drives the cell's own DC output current surface so that it reproduces the Liberty delay and slew at Ceff, checks that this driver model reproduces its own Liberty within 1 % at zero load and at the table's last load, finds Ceff as the root of the charge balance on the whole net by a bracketing search, and integrates the whole net in time with local error control, tightening the tolerance until every sink's delay and slew settle. Each sink's row shows Toric's delay and slew beside the two-pole, D2M and Elmore figures. With `--check` it also runs two ngspice references: the driver's transistor netlist driving the net with each sink as its Liberty pin capacitance (the gate's reference), and the same with the real sink cells (reported, not gated).
+A stage is a driver cell, its switching input and input slew, and the RC net that it drives, written as a SPICE subcircuit of kit devices and a short TOML file. `doc/nets.rst` describes both files, the method and the output. Toric builds the net at the corner's temperature from the film tables, fits a ramp on the driver's input that drives the cell's own DC output current surface (or, for a driver with an inner stage, the inner node's waveform driving the output stage) so that it reproduces the Liberty delay and slew at Ceff, checks that this driver model reproduces its own Liberty within 1 % at zero load and at the table's last load, finds Ceff as the root of the charge balance on the whole net by a bracketing search, and integrates the whole net in time with local error control, tightening the tolerance until every sink's delay and slew settle. Each sink's row shows Toric's delay and slew beside the two-pole, D2M and Elmore figures. With `--check` it also runs two ngspice references: the driver's transistor netlist driving the net with each sink as its Liberty pin capacitance (the gate's reference), and the same with the real sink cells (reported, not gated).
 
 | Command | What it does |
 |---|---|
 | `make cases` | rewrites `tests/cases/tune/` and `tests/cases/heldout/` from `tests/cases/generate.py`, whose seeds are fixed |
-| `make stage-report` | writes `reports/stage.md`: every held-out and tune sink against both references, and the worst and median error per driver and edge for each method |
+| `make stage-report` | writes `reports/stage.md`: the worst and median error per driver, output edge and corner for each method, set and reference, with the worst sinks named; the listing of every sink goes to `build/reports/stage_sinks.md`, which is not committed |
+| `make playback` | plays every driver's model data back in ngspice against its transistor netlist, one point per cell and input edge at tt_025C_1v80 (also run by `make test`) |
 | `make stage-speed` | prints Toric's time per held-out stage, the reference's, and their ratio (`python -m toric.verify.stage_speed --stages FILE...` times given stage files) |
 
 A stage runs at the corner's temperature unless `--temp` gives another. At a temperature between two tt corners (-40, 25 and 125 °C) the driver's tables, its current surface and the sinks' pin capacitances are interpolated linearly between the two nearest tt corners, the film tables are taken at that temperature, and the stage's heading names the corners and weights used. Outside -40 to 125 °C the nearest pair is extended, the film, wire and MIM values come from direct ngspice runs at that temperature (one session per table, in `--build`), and the heading marks both as an extrapolation of the models. At ss_n40C_1v44 and ff_100C_1v95 a stage runs at the corner's own temperature only.
