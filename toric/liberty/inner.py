@@ -366,9 +366,6 @@ def read_inner(path):
 
 def _number(text, name, where):
     try:
-        value = float(text)
-    except ValueError:
-        raise InnerError(f"{where}: {name} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise InnerError(f"{where}: {name} {text} is not finite")
-    return value
+        return drive._number(text, name, where)
+    except drive.DriveError as error:
+        raise InnerError(str(error)) from None

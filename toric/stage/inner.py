@@ -61,6 +61,23 @@ class InnerDrive(SurfaceDrive):
     base: object = field(default=None, compare=False)
 
     def __post_init__(self):
+        # Share the rows of the drive that this one was bound from, since a ramp changes only the coupling
+        if self.base is not None:
+            for name in ("_shares", "_columns", "_rows"):
+                object.__setattr__(self, name, getattr(self.base, name))
+        else:
+            self.lay_out()
+
+        # Take the injected current per segment of the shape, per volt of swing towards the final rail
+        injection = ()
+        if self.ramp:
+            injection = tuple(-self.coupling * (high - low) / ((upper - lower) * self.ramp)
+                              for lower, upper, low, high in zip(self.times, self.times[1:],
+                                                                 self.shares, self.shares[1:]))
+        object.__setattr__(self, "_injection", injection)
+
+    def lay_out(self):
+        """Rows of the output stage's current over the node voltage towards the final rail, at ramp levels."""
         if len(self.times) != len(self.shares) or len(self.times) < 2:
             raise NetError("an inner waveform needs matching time levels and shares, at least two")
         if any(later <= earlier for earlier, later in zip(self.times, self.times[1:])):
@@ -80,7 +97,7 @@ class InnerDrive(SurfaceDrive):
         inner_shares = np.interp(levels, self.times, self.shares)
         volts = inner_shares * vdd if self.input_edge == "rise" else (1.0 - inner_shares) * vdd
 
-        # Lay the rows out over the node voltage towards the final rail, as SurfaceDrive does
+        # Lay the rows out as SurfaceDrive does
         output_shares = [level / vdd for level in surface.levels]
         if self.output_edge == "rise":
             columns, sign, order = output_shares, 1.0, slice(None)
@@ -94,33 +111,20 @@ class InnerDrive(SurfaceDrive):
         object.__setattr__(self, "_columns", tuple(columns))
         object.__setattr__(self, "_rows", tuple(rows))
 
-        # Take the injected current per segment of the shape, per volt of swing towards the final rail
-        injection = ()
-        if self.ramp:
-            injection = tuple(-self.coupling * (high - low) / ((upper - lower) * self.ramp)
-                              for lower, upper, low, high in zip(self.times, self.times[1:],
-                                                                 self.shares, self.shares[1:]))
-        object.__setattr__(self, "_injection", injection)
-
     def bind(self, ramp):
         """The drive with its coupling current for a ramp (s) of that length."""
-        base = self.base or self
-        if base.ramp is not None:
+        if self.base is None and self.ramp is not None:
             raise NetError("an inner drive bound to a ramp cannot be bound again")
-        return InnerDrive(base.surface, base.input_edge, base.output_edge, times=base.times, shares=base.shares,
-                          own_capacitance=base.own_capacitance, coupling=base.coupling, ramp=ramp, base=base)
+        return self.variant(self.coupling, ramp)
 
     def uncoupled(self):
         """The same drive with no coupling current, bound to the same ramp."""
-        base = self.base or self
-        if not base.coupling:
-            return self
-        if "_uncoupled" not in base.__dict__:
-            object.__setattr__(base, "_uncoupled", InnerDrive(
-                base.surface, base.input_edge, base.output_edge, times=base.times, shares=base.shares,
-                own_capacitance=base.own_capacitance, coupling=0.0))
-        free = base.__dict__["_uncoupled"]
-        return free if self.ramp is None else free.bind(self.ramp)
+        return self if not self.coupling else self.variant(0.0, self.ramp)
+
+    def variant(self, coupling, ramp):
+        return InnerDrive(self.surface, self.input_edge, self.output_edge, times=self.times, shares=self.shares,
+                          own_capacitance=self.own_capacitance, coupling=coupling, ramp=ramp,
+                          base=self.base or self)
 
     def injected(self, level):
         """Current per volt of swing that the coupling injects at a source level."""
@@ -135,20 +139,9 @@ class InnerDrive(SurfaceDrive):
 
     def current_and_conductance(self, level, volt, vdd):
         # Interpolate the rows in the level and the node voltage, as solve() does
-        shares, rows, columns = self._shares, self._rows, self._columns
-        top = len(shares) - 1
-        if level <= shares[0]:
-            low_row = high_row = rows[0]
-            across = 0.0
-        elif level >= shares[top]:
-            low_row = high_row = rows[top]
-            across = 0.0
-        else:
-            index = bisect_right(shares, level) - 1
-            across = (level - shares[index]) / (shares[index + 1] - shares[index])
-            low_row, high_row = rows[index], rows[index + 1]
-        last = len(columns) - 1
-        column = min(max(bisect_right(columns, volt) - 1, 0), last - 1)
+        columns = self._columns
+        low_row, high_row, across = self.rows_at(level)
+        column = min(max(bisect_right(columns, volt) - 1, 0), len(columns) - 2)
         width = columns[column + 1] - columns[column]
         at_low = low_row[column] + (high_row[column] - low_row[column]) * across
         at_high = low_row[column + 1] + (high_row[column + 1] - low_row[column + 1]) * across
@@ -237,16 +230,21 @@ def _read(path, stamp):
     return inner_data.read_inner(Path(path))
 
 
-def read(library_path):
-    """The InnerData beside a Liberty file, read once for as long as the file is unchanged."""
+def files(library_path):
+    """The resolved path of the inner data beside a Liberty file and the stamp of it and its stage file."""
     path = inner_path(library_path)
     stage = path.with_name(path.name[:-len(inner_data.SUFFIX)] + inner_data.STAGE_SUFFIX)
     try:
         stamp = tuple((info.st_mtime_ns, info.st_size) for info in (path.stat(), stage.stat()))
     except OSError as error:
         raise NetError(f"{path}: no inner data: {error}") from None
+    return str(path.resolve()), stamp
+
+
+def read(library_path):
+    """The InnerData beside a Liberty file, read once for as long as the file is unchanged."""
     try:
-        return _read(str(path.resolve()), stamp)
+        return _read(*files(library_path))
     except inner_data.InnerError as error:
         raise NetError(str(error)) from None
 
@@ -258,12 +256,11 @@ def _model(path, stamp, pin, when, input_edge, output_edge, where):
 
 def model_of(library_path, cell, pin, when, input_edge, output_edge):
     """The inner model of an arc beside a Liberty file, one object per file and arc."""
-    read(library_path)
-    path = inner_path(library_path)
-    stage = path.with_name(path.name[:-len(inner_data.SUFFIX)] + inner_data.STAGE_SUFFIX)
-    stamp = tuple((info.st_mtime_ns, info.st_size) for info in (path.stat(), stage.stat()))
     where = f"{cell} {drive_module.describe(pin, when)} {input_edge}"
-    return _model(str(path.resolve()), stamp, pin, when, input_edge, output_edge, where)
+    try:
+        return _model(*files(library_path), pin, when, input_edge, output_edge, where)
+    except inner_data.InnerError as error:
+        raise NetError(str(error)) from None
 
 
 def weighted(models, weights, where):

@@ -95,21 +95,22 @@ class SurfaceDrive:
         object.__setattr__(self, "_columns", tuple(columns))
         object.__setattr__(self, "_rows", tuple(tuple(sign * value / vdd for value in row) for row in rows))
 
+    def rows_at(self, level):
+        """The two rows around a ramp level and the share of the way from the first to the second."""
+        shares, rows = self._shares, self._rows
+        top = len(shares) - 1
+        if level <= shares[0]:
+            return rows[0], rows[0], 0.0
+        if level >= shares[top]:
+            return rows[top], rows[top], 0.0
+        index = bisect_right(shares, level) - 1
+        return rows[index], rows[index + 1], (level - shares[index]) / (shares[index + 1] - shares[index])
+
     def solve(self, level, free, gain):
         """The node voltage v = free + gain * c(level, v), each piece of c solved exactly, with the row at
         this level interpolated only where the search looks."""
-        shares, rows, columns = self._shares, self._rows, self._columns
-        top = len(shares) - 1
-        if level <= shares[0]:
-            low_row = high_row = rows[0]
-            across = 0.0
-        elif level >= shares[top]:
-            low_row = high_row = rows[top]
-            across = 0.0
-        else:
-            index = bisect_right(shares, level) - 1
-            across = (level - shares[index]) / (shares[index + 1] - shares[index])
-            low_row, high_row = rows[index], rows[index + 1]
+        columns = self._columns
+        low_row, high_row, across = self.rows_at(level)
 
         last = len(columns) - 1
         first_current = low_row[0] + (high_row[0] - low_row[0]) * across
@@ -252,10 +253,10 @@ def fit(arc, slew, load, what="stage", drive=None):
     drive = drive or arc.drive
     if drive is None:
         raise NetError(f"{what}: {arc.cell} has no drive surface; run toric characterize")
-    if hasattr(drive, "at"):
-        drive = drive.at(slew, load, what)
     if not isinstance(load, (int, float)) or not math.isfinite(load) or load < 0:
         raise NetError(f"{what}: source fit at load {load!r} F, which is not zero or a positive capacitance")
+    if hasattr(drive, "at"):
+        drive = drive.at(slew, load, what)
     delay = arc.delay(slew, load, what)
     output_slew = arc.slew(slew, load, what)
     if not output_slew > 0:
