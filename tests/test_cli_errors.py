@@ -48,9 +48,9 @@ def stage_file(tmp_path, driver):
 
 
 def assert_names_limits_corners(stderr):
-    assert "'no_such_corner'" in stderr and "limits file" in stderr
+    assert "'no_such_corner'" in stderr and "the configuration has" in stderr
     corners = kit.load_corners()
-    assert len(corners) == 5
+    assert len(corners) == 9
     for name in corners:
         assert name in stderr
 

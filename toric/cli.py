@@ -29,7 +29,7 @@ def characterize(arguments):
         arguments.cells = kit.load_cells()
     for name in arguments.corner:
         if name not in known:
-            raise kit.KitError(f"unknown corner {name!r}; the limits file has {', '.join(known)}")
+            raise kit.KitError(f"unknown corner {name!r}; the configuration has {', '.join(known)}")
     for cell in arguments.cells:
         function_of(cell)
 
@@ -195,7 +195,7 @@ def stage(arguments):
 
     known = kit.load_corners()
     if arguments.corner not in known:
-        raise kit.KitError(f"unknown corner {arguments.corner!r}; the limits file has {', '.join(known)}")
+        raise kit.KitError(f"unknown corner {arguments.corner!r}; the configuration has {', '.join(known)}")
     corner = known[arguments.corner]
     if arguments.temp is not None:
         corner = kit.Corner(corner.name, corner.process, corner.vdd, arguments.temp)
@@ -246,7 +246,7 @@ def print_stage(result, values=None):
     print(f"  method: Ceff of the whole net {result.ceff * 1e15:.3f} fF after {result.ceff_steps} evaluations; Liberty at Ceff "
           f"{result.driver.delay * ps:.2f} ps, slew {result.driver.slew * ps:.2f} ps; {element}; net integrated in time")
     if result.models is not None:
-        print(f"  driver and sink tables: {result.models_label} (weights {result.models.weights_text})")
+        print(f"  driver tables: {result.models_label} (weights {result.models_weights})")
     if result.extrapolated:
         print(f"  flag: EXTRAPOLATION of the models at {result.temperature:g} C")
     if build.outside_grid(result.temperature):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "toric.limits.toml"
+CONFIG = ROOT / "signoff" / "toric.toml"
 KIT = "sky130A"
 
 
@@ -67,22 +68,50 @@ def library_of(cell):
     return library, base
 
 
-def load_corners(path=LIMITS):
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
+def config_entries(path, key, seen=()):
+    """Every [[key]] entry of a sign-off configuration and of the files that it includes, in order."""
+    path = Path(path)
+    if path.resolve() in seen:
+        raise KitError(f"{path} includes itself")
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"{path}: {error}") from error
+    includes = data.get("include", [])
+    entries = []
+    for name in [includes] if isinstance(includes, str) else includes:
+        entries += config_entries(ROOT / name, key, seen + (path.resolve(),))
+    return entries + list(data.get(key, []))
+
+
+def load_corners(path=CONFIG):
+    """The corners of the project's configuration, each merged from every entry that names it."""
+    merged = {}
+    for entry in config_entries(path, "corner"):
+        name = entry.get("name")
+        if not name:
+            raise KitError(f"{path}: a [[corner]] has no name")
+        known = merged.setdefault(name, {})
+        for key, value in entry.items():
+            if key in known and known[key] != value:
+                raise KitError(f"{path}: corner {name} has {key} {known[key]!r} and {value!r}")
+            known[key] = value
     corners = {}
-    for entry in data.get("corner", []):
-        corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-        corners[corner.name] = corner
+    for name, entry in merged.items():
+        missing = [key for key in ("process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise KitError(f"{path}: corner {name} has no {' or '.join(missing)}")
+        corners[name] = Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
     if not corners:
         raise KitError(f"{path} lists no corner")
     return corners
 
 
-def corner(name, path=LIMITS):
+def corner(name, path=CONFIG):
     corners = load_corners(path)
     if name not in corners:
-        raise KitError(f"unknown corner {name!r}; {path.name} has {', '.join(corners)}")
+        raise KitError(f"unknown corner {name!r}; {Path(path).name} has {', '.join(corners)}")
     return corners[name]
 
 
