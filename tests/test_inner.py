@@ -452,10 +452,10 @@ def test_output_stage_measurement_refuses_bad_values(measured_stage, monkeypatch
 def test_models_between_tt_corners_weight_the_inner_data():
     from toric.stage.models import models_at
 
-    corner = kit.Corner("tt_025C_1v80", "tt", 1.8, 75.0)
+    corner = kit.Corner("tt_025C_1v80", "tt", 1.8, 62.5)
     arc = models_at(corner, LIBS).driver_arc(HD_BUF, "A", "rise")
-    low, high = (committed_arc("rise").drive, driver.driver_arc(LIBS / "tt_125C_1v80" / f"{HD_BUF}.lib", HD_BUF, "A",
-                                                                 "rise").drive)
+    low, high = (driver.driver_arc(LIBS / name / f"{HD_BUF}.lib", HD_BUF, "A", "rise").drive
+                 for name in ("tt_050C_1v80", "tt_075C_1v80"))
     assert isinstance(arc.drive, model.InnerModel)
     assert np.allclose(arc.drive.times, 0.5 * low.times + 0.5 * high.times, rtol=1e-12, atol=0)
     assert arc.drive.stage.output_capacitance == pytest.approx(

@@ -22,12 +22,14 @@ from toric.net.stagefile import read_stage
 from toric.spice.pool import Pool
 from toric.stage import driver
 from toric.stage.delay import compute
-from toric.stage.models import Models, blended_drive, models_at
+from toric.stage.models import MAX_BRACKET, Models, WideBracket, blended_drive, models_at, parts_at
 
 CELL = "sky130_fd_sc_hd__inv_2"
 COMMAND = "pytest tests/test_temperature.py"
 CORNERS = kit.load_corners()
-TT = ("tt_n40C_1v80", "tt_025C_1v80", "tt_125C_1v80")
+# The tt ladder at 1.80 V, coolest first
+TT = tuple(name for name, corner in sorted(CORNERS.items(), key=lambda item: item[1].temp)
+           if corner.process == "tt" and corner.vdd == 1.8)
 SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.0, 0.01, 0.05]
 KIND_SCALE = {"cell_rise": 1.0, "rise_transition": 1.3, "cell_fall": 0.8, "fall_transition": 1.1}
@@ -105,13 +107,16 @@ def bilinear(table, i, j, slew, load):
 
 # Interpolation in temperature and in both axes
 
-# (temperature, lower corner, upper corner, weight of the upper one by hand)
-INTERVALS = [(0.0, "tt_n40C_1v80", "tt_025C_1v80", 40 / 65), (75.0, "tt_025C_1v80", "tt_125C_1v80", 50 / 100)]
+# (temperature, lower corner, upper corner, weight of the upper one by hand): the middle of the first and
+# last intervals, and just inside each end of one in between
+INTERVALS = [(-20.0, "tt_n40C_1v80", "tt_000C_1v80", 20 / 40), (112.5, "tt_100C_1v80", "tt_125C_1v80", 12.5 / 25),
+             (50.001, "tt_050C_1v80", "tt_075C_1v80", 0.001 / 25), (74.999, "tt_050C_1v80", "tt_075C_1v80", 24.999 / 25)]
+INTERVAL_IDS = ["-20 C", "112.5 C", "50.001 C", "74.999 C"]
 # (slew ns, load pF, cell of the grid): off the grid in the first interval of both axes, and in the last
 POINTS = [(0.05, 0.004, 0, 0), (0.4, 0.03, 1, 1)]
 
 
-@pytest.mark.parametrize("temperature, lower, upper, share", INTERVALS, ids=["0 C", "75 C"])
+@pytest.mark.parametrize("temperature, lower, upper, share", INTERVALS, ids=INTERVAL_IDS)
 @pytest.mark.parametrize("slew, load, i, j", POINTS, ids=["first interval", "last interval"])
 @pytest.mark.parametrize("input_edge, output_edge", [("rise", "fall"), ("fall", "rise")])
 def test_tables_interpolate_in_temperature(libs, temperature, lower, upper, share, slew, load, i, j, input_edge,
@@ -129,9 +134,12 @@ def test_tables_interpolate_in_temperature(libs, temperature, lower, upper, shar
         found = table.lookup(slew, load)
         print(f"{kind} at {slew} ns, {load} pF: {found:.9f} ns, by hand {expected:.9f} ns "
               f"({lower} {bilinear(low, i, j, slew, load):.9f}, {upper} {bilinear(high, i, j, slew, load):.9f})")
-        assert found == pytest.approx(expected, rel=1e-12)
-        assert not np.isclose(expected, bilinear(low, i, j, slew, load), rtol=1e-3)
-        assert not np.isclose(expected, bilinear(high, i, j, slew, load), rtol=1e-3)
+        assert found == pytest.approx(expected, rel=1e-12, abs=0)
+        # Tell the two corners apart, except where the weight leaves one of them almost alone
+        if 0.01 < share < 0.99:
+            assert not np.isclose(expected, bilinear(low, i, j, slew, load), rtol=1e-3)
+            assert not np.isclose(expected, bilinear(high, i, j, slew, load), rtol=1e-3)
+        assert bilinear(low, i, j, slew, load) != bilinear(high, i, j, slew, load)
 
     # Look up in seconds and farads through the arc as well
     expected_delay = (1 - share) * bilinear(values(libs, lower, f"cell_{output_edge}"), i, j, slew, load) \
@@ -139,7 +147,7 @@ def test_tables_interpolate_in_temperature(libs, temperature, lower, upper, shar
     assert arc.delay(slew * NS, load * PF) == pytest.approx(expected_delay * NS, rel=1e-12)
 
 
-@pytest.mark.parametrize("temperature, lower, upper, share", INTERVALS, ids=["0 C", "75 C"])
+@pytest.mark.parametrize("temperature, lower, upper, share", INTERVALS, ids=INTERVAL_IDS)
 def test_drive_and_pins_interpolate_in_temperature(libs, temperature, lower, upper, share):
     models = at(temperature, folder=libs)
     arc = models.driver_arc(CELL, "A", "rise")
@@ -180,6 +188,9 @@ def test_same_files_give_the_same_drive_object(libs):
 @pytest.mark.parametrize("name, temperature, own", [
     ("tt_025C_1v80", 25.0, "tt_025C_1v80"), ("tt_025C_1v80", 125.0, "tt_125C_1v80"),
     ("tt_125C_1v80", -40.0, "tt_n40C_1v80"), ("tt_n40C_1v80", -40.0, "tt_n40C_1v80"),
+    ("tt_025C_1v80", 0.0, "tt_000C_1v80"), ("tt_025C_1v80", 50.0, "tt_050C_1v80"),
+    ("tt_n40C_1v80", 75.0, "tt_075C_1v80"), ("tt_125C_1v80", 100.0, "tt_100C_1v80"),
+    ("tt_075C_1v80", 75.0, "tt_075C_1v80"),
 ])
 def test_corner_temperature_takes_that_corner_alone(libs, name, temperature, own):
     models = at(temperature, name, libs)
@@ -216,12 +227,12 @@ def test_ss_and_ff_run_at_their_own_temperature(name, temperature):
 # Extrapolation
 
 @pytest.mark.parametrize("temperature, lower, upper, extrapolated", [
-    (130.0, "tt_025C_1v80", "tt_125C_1v80", True),
-    (-45.0, "tt_n40C_1v80", "tt_025C_1v80", True),
-    (125.001, "tt_025C_1v80", "tt_125C_1v80", True),
-    (-40.001, "tt_n40C_1v80", "tt_025C_1v80", True),
-    (124.999, "tt_025C_1v80", "tt_125C_1v80", False),
-    (-39.999, "tt_n40C_1v80", "tt_025C_1v80", False),
+    (130.0, "tt_100C_1v80", "tt_125C_1v80", True),
+    (-45.0, "tt_n40C_1v80", "tt_000C_1v80", True),
+    (125.001, "tt_100C_1v80", "tt_125C_1v80", True),
+    (-40.001, "tt_n40C_1v80", "tt_000C_1v80", True),
+    (124.999, "tt_100C_1v80", "tt_125C_1v80", False),
+    (-39.999, "tt_n40C_1v80", "tt_000C_1v80", False),
 ])
 def test_extrapolation_is_flagged_and_uses_the_nearest_interval(libs, temperature, lower, upper, extrapolated):
     models = at(temperature, folder=libs)
@@ -230,13 +241,13 @@ def test_extrapolation_is_flagged_and_uses_the_nearest_interval(libs, temperatur
     print(f"\n{temperature:g} C: {models.label}; {models.weights_text}")
     assert models.names == (lower, upper) and models.extrapolated == extrapolated
     assert ("EXTRAPOLATION" in models.label) == extrapolated
-    assert [weight for _, weight in models.parts] == pytest.approx([1 - share, share], rel=1e-12)
+    assert [weight for _, weight in models.parts] == pytest.approx([1 - share, share], rel=1e-12, abs=1e-12)
 
     # Extend the nearest interval's line at one off-grid point
     arc = models.driver_arc(CELL, "A", "rise")
     expected = ((1 - share) * bilinear(values(libs, lower, "cell_fall"), 1, 1, 0.4, 0.03)
                 + share * bilinear(values(libs, upper, "cell_fall"), 1, 1, 0.4, 0.03))
-    assert arc.delay_table.lookup(0.4, 0.03) == pytest.approx(expected, rel=1e-12)
+    assert arc.delay_table.lookup(0.4, 0.03) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_net_outside_the_film_tables_needs_direct_runs():
@@ -273,7 +284,7 @@ def test_extrapolated_stage_takes_films_from_direct_runs(tmp_path):
     table = build_network(stage.net, "tt", 125.0)
     tabled_r = sum(value for _, _, value in table.resistors)
     tabled_c = sum(value for _, _, value in table.capacitors)
-    libs = real_pair(tmp_path)
+    libs = real_pair(tmp_path, ("tt_100C_1v80", "tt_125C_1v80"))
     result = compute(stage, Corner("tt_025C_1v80", "tt", 1.8, 130.0), libs, build_folder=tmp_path / "build")
     hot_r = sum(value for _, _, value in result.network.resistors)
     print(f"\nnet at 125 C from the tables: {tabled_r:.3f} ohm, {tabled_c * 1e15:.4f} fF; at 130 C by direct runs: "
@@ -295,57 +306,104 @@ def text_change(path, old, new):
 
 
 def test_mismatched_grid_fails(libs):
-    write_cell(libs, "tt_125C_1v80", loads=[0.0, 0.012, 0.05])
+    write_cell(libs, "tt_075C_1v80", loads=[0.0, 0.012, 0.05])
     with pytest.raises(NetError) as caught:
-        at(75.0, folder=libs).driver_arc(CELL, "A", "rise")
+        at(62.5, folder=libs).driver_arc(CELL, "A", "rise")
     message = str(caught.value)
     print(f"\n{message}")
     assert "index_2 differs" in message
-    assert str(libs / "tt_025C_1v80" / f"{CELL}.lib") in message and str(libs / "tt_125C_1v80" / f"{CELL}.lib") in message
+    assert str(libs / "tt_050C_1v80" / f"{CELL}.lib") in message and str(libs / "tt_075C_1v80" / f"{CELL}.lib") in message
 
 
 def test_mismatched_max_capacitance_fails(libs):
-    text_change(libs / "tt_125C_1v80" / f"{CELL}.lib", "max_capacitance : 0.05;", "max_capacitance : 0.04;")
+    text_change(libs / "tt_075C_1v80" / f"{CELL}.lib", "max_capacitance : 0.05;", "max_capacitance : 0.04;")
     with pytest.raises(NetError) as caught:
-        at(75.0, folder=libs).driver_arc(CELL, "A", "rise")
+        at(62.5, folder=libs).driver_arc(CELL, "A", "rise")
     print(f"\n{caught.value}")
-    assert "max_capacitance differs" in str(caught.value) and "tt_125C_1v80" in str(caught.value)
+    assert "max_capacitance differs" in str(caught.value) and "tt_075C_1v80" in str(caught.value)
 
 
 def test_mismatched_surface_levels_fail(libs):
-    write_cell(libs, "tt_125C_1v80", vdd=1.7)
+    write_cell(libs, "tt_075C_1v80", vdd=1.7)
     with pytest.raises(NetError) as caught:
-        at(75.0, folder=libs).driver_arc(CELL, "A", "rise")
+        at(62.5, folder=libs).driver_arc(CELL, "A", "rise")
     message = str(caught.value)
     print(f"\n{message}")
     assert "levels differ" in message
-    assert f"tt_025C_1v80/{CELL}.drive.csv" in message and f"tt_125C_1v80/{CELL}.drive.csv" in message
+    assert f"tt_050C_1v80/{CELL}.drive.csv" in message and f"tt_075C_1v80/{CELL}.drive.csv" in message
 
 
-@pytest.mark.parametrize("suffix, words", [(".lib", "has no Liberty at tt_125C_1v80"),
-                                           (".drive.csv", "no drive surface of A")])
-def test_missing_corner_file_fails(libs, suffix, words):
-    (libs / "tt_125C_1v80" / f"{CELL}{suffix}").unlink()
+def test_missing_drive_file_fails(libs):
+    (libs / "tt_075C_1v80" / f"{CELL}.drive.csv").unlink()
     with pytest.raises(NetError) as caught:
-        at(75.0, folder=libs).driver_arc(CELL, "A", "rise")
+        at(62.5, folder=libs).driver_arc(CELL, "A", "rise")
     print(f"\n{caught.value}")
-    assert words in str(caught.value) and "tt_125C_1v80" in str(caught.value)
-
-
-def test_missing_pin_file_fails(libs):
-    shutil.rmtree(libs / "tt_n40C_1v80")
-    with pytest.raises(NetError) as caught:
-        at(0.0, folder=libs).pin_capacitance(CELL, "A", "rise")
-    print(f"\n{caught.value}")
-    assert "interpolated at 0 C" in str(caught.value) and "has no Liberty at tt_n40C_1v80" in str(caught.value)
+    assert "no drive surface of A" in str(caught.value) and "tt_075C_1v80" in str(caught.value)
 
 
 def test_garbled_corner_file_fails(libs):
-    text_change(libs / "tt_125C_1v80" / f"{CELL}.lib", "cell_fall", "cell_fall ((")
+    text_change(libs / "tt_075C_1v80" / f"{CELL}.lib", "cell_fall", "cell_fall ((")
     with pytest.raises(NetError) as caught:
-        at(75.0, folder=libs).driver_arc(CELL, "A", "rise")
+        at(62.5, folder=libs).driver_arc(CELL, "A", "rise")
     print(f"\n{caught.value}")
-    assert f"tt_125C_1v80/{CELL}.lib" in str(caught.value)
+    assert f"tt_075C_1v80/{CELL}.lib" in str(caught.value)
+
+
+# A ladder corner left out for one cell
+
+@pytest.mark.parametrize("temperature, gap", [(62.5, "tt_075C_1v80"), (75.0, "tt_075C_1v80"), (80.0, "tt_075C_1v80"),
+                                              (-20.0, "tt_n40C_1v80"), (-40.0, "tt_n40C_1v80"),
+                                              (130.0, "tt_125C_1v80")])
+def test_bracket_past_a_missing_corner_is_a_listed_miss(libs, temperature, gap):
+    (libs / gap / f"{CELL}.lib").unlink()
+    models = at(temperature, folder=libs)
+    for ask in (lambda: models.driver_arc(CELL, "A", "rise"), lambda: models.pin_capacitance(CELL, "A", "rise"),
+                lambda: models.max_transition(CELL, "Y")):
+        with pytest.raises(WideBracket) as caught:
+            ask()
+        print(f"\n{caught.value}")
+        assert caught.value.keys == (f"toric:liberty:{CELL}/{gap}/present",)
+        assert gap in str(caught.value)
+
+
+@pytest.mark.parametrize("temperature, parts", [
+    (50.0, (("tt_050C_1v80", 1.0),)), (100.0, (("tt_100C_1v80", 1.0),)),
+    (87.5, (("tt_075C_1v80", 0.5), ("tt_100C_1v80", 0.5))), (30.0, (("tt_025C_1v80", 0.8), ("tt_050C_1v80", 0.2))),
+])
+def test_cell_without_a_far_corner_keeps_its_pair(libs, temperature, parts):
+    # Beside a missing corner, a temperature on a corner takes it alone and a bracket of present corners stands
+    (libs / "tt_000C_1v80" / f"{CELL}.lib").unlink()
+    models = at(temperature, folder=libs)
+    found = models.parts_of(CELL)
+    print(f"\n{temperature:g} C: {models.label_of(CELL)}; {models.weights_of(CELL)}")
+    assert [name for name, _ in found] == [name for name, _ in parts]
+    assert [weight for _, weight in found] == pytest.approx([weight for _, weight in parts], rel=1e-12, abs=0)
+    models.driver_arc(CELL, "A", "rise")
+
+
+def test_pair_just_inside_the_widest_bracket_stands(tmp_path):
+    # A configuration whose corners lie exactly MAX_BRACKET apart interpolates, one a little wider refuses
+    corners = {name: CORNERS[name] for name in ("tt_n40C_1v80", "tt_000C_1v80")}
+    corners["tt_041C_1v80"] = Corner("tt_041C_1v80", "tt", 1.8, MAX_BRACKET + 1.0)
+    assert CORNERS["tt_000C_1v80"].temp - CORNERS["tt_n40C_1v80"].temp == MAX_BRACKET
+    parts, _ = parts_at(Corner("tt_n40C_1v80", "tt", 1.8, -10.0), corners)
+    assert parts == (("tt_n40C_1v80", 0.25), ("tt_000C_1v80", 0.75))
+    with pytest.raises(NetError) as caught:
+        parts_at(Corner("tt_n40C_1v80", "tt", 1.8, 40.5), corners)
+    print(f"\n{caught.value}")
+    assert "41 C apart" in str(caught.value) and "never interpolated over more than 40 C" in str(caught.value)
+
+
+@pytest.mark.parametrize("temperature, lower, upper", [(62.5, "tt_050C_1v80", "tt_075C_1v80"),
+                                                       (-0.001, "tt_n40C_1v80", "tt_000C_1v80"),
+                                                       (0.001, "tt_000C_1v80", "tt_025C_1v80")])
+def test_corner_picker_ignores_the_order_of_corners(temperature, lower, upper):
+    corner = Corner("tt_025C_1v80", "tt", 1.8, temperature)
+    forward = parts_at(corner, CORNERS)
+    backward = parts_at(corner, dict(reversed(list(CORNERS.items()))))
+    print(f"\n{temperature:g} C: {forward}")
+    assert forward == backward
+    assert [name for name, _ in forward[0]] == [lower, upper]
 
 
 @pytest.mark.parametrize("name, temperature, words", [
@@ -411,10 +469,10 @@ def test_weakest_state_is_taken_after_weighting(tmp_path, order):
 
 # toric stage --temp and the stage bench
 
-def real_pair(folder):
-    """A libs folder with the committed tt_025C_1v80 files at both tt_025C_1v80 and tt_125C_1v80."""
+def real_pair(folder, names=("tt_050C_1v80", "tt_075C_1v80")):
+    """A libs folder with the committed tt_025C_1v80 files of the inv_2 pair at two corners."""
     libs = folder / "libs"
-    for name in ("tt_025C_1v80", "tt_125C_1v80"):
+    for name in names:
         (libs / name).mkdir(parents=True)
         for suffix in (".lib", ".drive.csv"):
             for cell in (CELL, "sky130_fd_sc_hdll__inv_2"):
@@ -426,29 +484,41 @@ def test_interpolated_stage_carries_its_label(tmp_path):
     # Equal files at both corners weight to the same numbers, so only the films move with temperature
     libs = real_pair(tmp_path)
     stage = read_stage(FIXTURES / "branches.toml")
-    warm = Corner("tt_025C_1v80", "tt", 1.8, 75.0)
+    warm = Corner("tt_025C_1v80", "tt", 1.8, 62.5)
     result = compute(stage, warm, libs)
-    alone = compute(stage, warm, libs, models=Models(warm, libs, (("tt_025C_1v80", 1.0),)))
+    alone = compute(stage, warm, libs, models=Models(warm, libs, (("tt_050C_1v80", 1.0),)))
     print(f"\n{result.models_label}: {[round(row.toric.delay * 1e12, 4) for row in result.rows]} ps, "
           f"one corner {[round(row.toric.delay * 1e12, 4) for row in alone.rows]} ps")
-    assert result.models_label == "tt_025C_1v80 and tt_125C_1v80 interpolated at 75 C"
-    assert not result.extrapolated and result.temperature == 75.0
+    assert result.models_label == "tt_050C_1v80 and tt_075C_1v80 interpolated at 62.5 C"
+    assert result.models_weights == "tt_050C_1v80 0.5, tt_075C_1v80 0.5"
+    assert not result.extrapolated and result.temperature == 62.5
     assert [row.toric.delay for row in result.rows] == pytest.approx([row.toric.delay for row in alone.rows],
-                                                                     rel=1e-12)
+                                                                     rel=1e-12, abs=0)
 
 
 def test_cli_stage_at_a_temperature(tmp_path, capsys):
     libs = real_pair(tmp_path)
-    code = main(["stage", str(FIXTURES / "branches.toml"), "--corner", "tt_025C_1v80", "--temp", "75",
+    code = main(["stage", str(FIXTURES / "branches.toml"), "--corner", "tt_025C_1v80", "--temp", "55",
                  "--libs", str(libs)])
     out = capsys.readouterr().out
     print(f"\nexit {code}\n{out}")
     assert code == 0
     lines = out.splitlines()
-    assert lines[0].endswith("tt_025C_1v80 at 75 C")
-    assert ("  driver and sink tables: tt_025C_1v80 and tt_125C_1v80 interpolated at 75 C "
-            "(weights tt_025C_1v80 0.5, tt_125C_1v80 0.5)") in lines
+    assert lines[0].endswith("tt_025C_1v80 at 55 C")
+    assert ("  driver tables: tt_050C_1v80 and tt_075C_1v80 interpolated at 55 C "
+            "(weights tt_050C_1v80 0.8, tt_075C_1v80 0.2)") in lines
     assert not any("EXTRAPOLATION" in line for line in lines)
+
+
+def test_cli_stage_past_a_left_out_corner_names_its_row(tmp_path, capsys):
+    libs = real_pair(tmp_path, ("tt_050C_1v80", "tt_075C_1v80", "tt_100C_1v80"))
+    (libs / "tt_075C_1v80" / "sky130_fd_sc_hdll__inv_2.lib").unlink()
+    code = main(["stage", str(FIXTURES / "branches.toml"), "--corner", "tt_025C_1v80", "--temp", "62.5",
+                 "--libs", str(libs)])
+    captured = capsys.readouterr()
+    print(f"\nexit {code}\n{captured.err}")
+    assert code == 1 and captured.out == ""
+    assert "the stage is a miss under toric:liberty:sky130_fd_sc_hdll__inv_2/tt_075C_1v80/present" in captured.err
 
 
 @pytest.mark.parametrize("corner, temperature, words", [
@@ -467,7 +537,7 @@ def test_cli_stage_without_temperature_runs_at_the_corner(capsys):
     code = main(["stage", str(FIXTURES / "branches.toml"), "--corner", "tt_025C_1v80"])
     out = capsys.readouterr().out
     assert code == 0
-    assert "  driver and sink tables: tt_025C_1v80 at 25 C (weights tt_025C_1v80 1)" in out.splitlines()
+    assert "  driver tables: tt_025C_1v80 at 25 C (weights tt_025C_1v80 1)" in out.splitlines()
 
 
 def run_bench(folder, corner, process, vdd, temperature):
@@ -492,8 +562,8 @@ def test_bench_names_its_tables(tmp_path):
     # Past 125 C the bench names its extrapolated tables; the made-up header then stops the reference
     done = run_bench(tmp_path, "tt_025C_1v80", "tt", "1.8", "130")
     assert done.returncode != 0
-    assert ("stage bench at tt_025C_1v80, 130 C: driver and sink tables from tt_025C_1v80 and tt_125C_1v80 "
-            "extrapolated to 130 C, an EXTRAPOLATION of the models (weights tt_025C_1v80 -0.05, tt_125C_1v80 1.05), "
+    assert ("stage bench at tt_025C_1v80, 130 C: driver and sink tables from tt_100C_1v80 and tt_125C_1v80 "
+            "extrapolated to 130 C, an EXTRAPOLATION of the models (weights tt_100C_1v80 -0.2, tt_125C_1v80 1.2), "
             "film tables at 130 C") in done.stderr
     assert "stage_delay_error_pct" not in done.stdout
 
@@ -501,31 +571,35 @@ def test_bench_names_its_tables(tmp_path):
 @pytest.mark.ngspice
 def test_cli_stage_past_the_tables_is_marked(tmp_path, capsys):
     code = main(["stage", str(FIXTURES / "branches.toml"), "--corner", "tt_025C_1v80", "--temp", "130",
-                 "--libs", str(real_pair(tmp_path)), "--build", str(tmp_path / "build")])
+                 "--libs", str(real_pair(tmp_path, ("tt_100C_1v80", "tt_125C_1v80"))), "--build", str(tmp_path / "build")])
     out = capsys.readouterr().out
     print(out)
     assert code == 0
-    assert "an EXTRAPOLATION of the models (weights tt_025C_1v80 -0.05, tt_125C_1v80 1.05)" in out
+    assert "an EXTRAPOLATION of the models (weights tt_100C_1v80 -0.2, tt_125C_1v80 1.2)" in out
     assert "film, wire and MIM values from direct ngspice runs at 130 C" in out
 
 
-# Second source: one table entry at 75 C against ngspice at 75 C
+# Second source: one table entry against ngspice at that temperature
 
-# The middle grid point, and the grid point where the first run of this test missed
+# The middle grid point, and the grid point where the first run of this test missed when 75 C lay between
+# the corners at 25 and 125 C; at 75 C the ladder corner now stands alone, and 62.5 C lies between two
 SECOND_SOURCE_POINTS = [
-    pytest.param(None, id="middle"),
-    pytest.param((0.35839, 0.0070337), id="bend", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss misses:temperature:inv_2-75C in signoff/pending: the delay bends in "
-                            "temperature, so the straight line between 25 and 125 C overshoots near 75 C")),
+    pytest.param(75.0, None, id="75 C middle"),
+    pytest.param(75.0, (0.35839, 0.0070337), id="75 C bend"),
+    pytest.param(62.5, None, id="62.5 C middle"),
+    pytest.param(62.5, (0.35839, 0.0070337), id="62.5 C bend"),
+    pytest.param(-20.0, (1.5, 0.0018754), id="-20 C slow input", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss misses:temperature:hd-inv_2-n20C in signoff/pending: between tt_n40C_1v80 "
+                            "and tt_000C_1v80, 40 C apart, the delay bends in temperature at a 1.5 ns input")),
 ]
 
 
-@pytest.mark.parametrize("point", SECOND_SOURCE_POINTS)
-def test_interpolated_entry_against_ngspice(tmp_path, point):
-    for name in ("tt_025C_1v80", "tt_125C_1v80"):
+@pytest.mark.parametrize("temperature, point", SECOND_SOURCE_POINTS)
+def test_interpolated_entry_against_ngspice(tmp_path, temperature, point):
+    models = at(temperature)
+    for name in models.names:
         path = LIBS / name / f"{CELL}.lib"
         assert path.is_file(), f"{path} is not built yet; this test needs it and is never skipped"
-    models = at(75.0)
     arc = models.driver_arc(CELL, "A", "rise")
 
     # Take a grid point away from the table's corners
@@ -538,14 +612,14 @@ def test_interpolated_entry_against_ngspice(tmp_path, point):
     print(f"\n{models.label}: grid point {i}, {j} at {slew:g} ns and {load:g} pF: cell_fall {table_delay:.6f} ns, "
           f"fall_transition {table_slew:.6f} ns (cell_rise {rising:.6f} ns)")
 
-    # Simulate that one point at 75 C
+    # Simulate that one point at the temperature
     pool = Pool(jobs=1, build=tmp_path, quiet=True)
     try:
-        characterizer = Characterizer(Corner("tt_075C", "tt", 1.8, 75.0), pool=pool, build=tmp_path,
+        characterizer = Characterizer(Corner("tt_direct", "tt", 1.8, temperature), pool=pool, build=tmp_path,
                                       log=lambda text: print(text))
         _, _, _, jobs = characterizer._jobs(CELL)
         [job] = [job for job in jobs if job.pin == "A" and job.input_edge == "rise"]
-        points = characterizer.simulate([(job, slew, load, table_slew)], "inv_2 at 75 C")
+        points = characterizer.simulate([(job, slew, load, table_slew)], f"inv_2 at {temperature:g} C")
     finally:
         pool.close()
     simulated_delay, simulated_slew = points[(job.key, slew, load)]
@@ -553,7 +627,7 @@ def test_interpolated_entry_against_ngspice(tmp_path, point):
     # Hold the table to ngspice within 1 %
     delay_error = 100 * (table_delay / simulated_delay - 1)
     slew_error = 100 * (table_slew / simulated_slew - 1)
-    print(f"ngspice at 75 C: delay {simulated_delay:.6f} ns ({delay_error:+.4f} %), "
+    print(f"ngspice at {temperature:g} C: delay {simulated_delay:.6f} ns ({delay_error:+.4f} %), "
           f"slew {simulated_slew:.6f} ns ({slew_error:+.4f} %)")
     assert abs(delay_error) < 1.0 and abs(slew_error) < 1.0
     assert abs(rising / simulated_delay - 1) > 0.01, "a swapped edge would pass at this point"

@@ -1,14 +1,17 @@
 # Stage bench tests
 
 import os
+import shutil
 import subprocess
 import sys
 
 import pytest
 
-from toric.kit import ROOT
+from toric.kit import ROOT, Corner
+from toric.net.stagefile import read_stage
+from toric.stage.models import models_at
 from toric.verify.films import BenchError
-from toric.verify.stage import held_out_stages
+from toric.verify.stage import computed, held_out_stages
 
 BENCH = [sys.executable, "-m", "toric.verify.stage"]
 FIGURES = ("stage_delay_error_pct", "stage_slew_error_pct")
@@ -61,3 +64,62 @@ def test_held_out_folder_reads():
     stages = held_out_stages()
     print(f"\n{len(stages)} held-out stages")
     assert len(stages) >= 24
+
+
+# A ladder corner left out for one cell (V5)
+
+LADDER = ("tt_n40C_1v80", "tt_000C_1v80", "tt_025C_1v80", "tt_050C_1v80", "tt_075C_1v80", "tt_100C_1v80",
+          "tt_125C_1v80")
+PAIR = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2")
+LEFT_OUT = "toric:liberty:sky130_fd_sc_hdll__inv_2/tt_075C_1v80/present"
+
+
+@pytest.fixture
+def ladder_copy(tmp_path):
+    """The inv_2 pair's tt_025C_1v80 files at every ladder corner, with hdll inv_2 left out at tt_075C_1v80."""
+    libs = tmp_path / "libs"
+    for name in LADDER:
+        (libs / name).mkdir(parents=True)
+        for cell in PAIR:
+            for suffix in (".lib", ".drive.csv"):
+                shutil.copy(ROOT / "libs" / "tt_025C_1v80" / f"{cell}{suffix}", libs / name)
+    (libs / "tt_075C_1v80" / "sky130_fd_sc_hdll__inv_2.lib").unlink()
+    return libs
+
+
+def pending_file(folder, rows):
+    path = folder / "pending"
+    path.write_text("# Open items\n" + "".join(f"{key}   {reason}\n" for key, reason in rows))
+    return path
+
+
+@pytest.mark.parametrize("temperature, computed_count", [(50.0, 1), (62.5, 0), (75.0, 0)])
+@pytest.mark.parametrize("key", [LEFT_OUT, "toric:liberty:*/tt_075C_1v80/present"])
+def test_stage_past_a_left_out_corner_is_a_listed_miss(tmp_path, ladder_copy, temperature, computed_count, key):
+    # The hdll inv_2 sink has no file at 75 C, so 62.5 and 75 C would span 50 to 100 C, while 50 C stands alone
+    stage = read_stage(ROOT / "tests" / "fixtures" / "stages" / "branches.toml")
+    corner = Corner("tt_025C_1v80", "tt", 1.8, temperature)
+    pending = pending_file(tmp_path, [(key, "hdll inv_2 misses at tt_075C_1v80")])
+    results, misses = computed([stage], corner, models_at(corner, ladder_copy), tmp_path / "build", pending)
+    print(f"\n{temperature:g} C: {len(results)} computed, misses {[str(error) for _, error in misses]}")
+    assert len(results) == computed_count and len(misses) == 1 - computed_count
+    if misses:
+        assert misses[0][1].keys == (LEFT_OUT,)
+        assert "more than 40 C" in str(misses[0][1])
+    else:
+        assert results[0].models_label == "tt_050C_1v80 at 50 C"
+
+
+@pytest.mark.parametrize("rows, words", [
+    ([("toric:liberty:sky130_fd_sc_hd__inv_2/tt_075C_1v80/present", "the other cell")], f"{LEFT_OUT} is not in"),
+    ([], f"{LEFT_OUT} is not in"),
+    (None, "does not exist"),
+], ids=["other cell listed", "nothing listed", "no pending file"])
+def test_unlisted_left_out_corner_fails(tmp_path, ladder_copy, rows, words):
+    stage = read_stage(ROOT / "tests" / "fixtures" / "stages" / "branches.toml")
+    corner = Corner("tt_025C_1v80", "tt", 1.8, 62.5)
+    pending = tmp_path / "pending" if rows is None else pending_file(tmp_path, rows)
+    with pytest.raises(BenchError) as caught:
+        computed([stage], corner, models_at(corner, ladder_copy), tmp_path / "build", pending)
+    print(f"\n{caught.value}")
+    assert words in str(caught.value) and "branches" in str(caught.value)

@@ -9,7 +9,7 @@ from toric.films import catalog
 from toric.films.table import DATA, TableError, film_strip, load_tables, mim_plate
 from toric.net.netfile import FILMS_BY_DEVICE, WIDTH_TOLERANCE
 from toric.net.network import GROUND, NetError, Network
-from toric.stage.models import one_corner
+from toric.stage.models import WideBracket, one_corner
 
 RESISTORS = ("film", "wire")
 EDGES = ("rise", "fall")
@@ -185,6 +185,8 @@ def sink_capacitances(stage, models, edge, libs):
     for sink in stage.sinks:
         try:
             farads = models.pin_capacitance(sink.cell, sink.pin, edge)
+        except WideBracket:
+            raise
         except NetError as error:
             raise NetError(f"{stage.path}: sink {sink.node} ({sink.cell}/{sink.pin}): {error}") from error
         if not math.isfinite(farads) or farads <= 0:

@@ -62,6 +62,7 @@ class StageResult:
     stop_time: float = 0.0  # s, the reference's transient, from the Liberty delay and the Elmore delays alone
     models: object = None   # models.Models that gave the driver and sink tables
     models_label: str = ""
+    models_weights: str = ""
     extrapolated: bool = False
 
 
@@ -154,5 +155,6 @@ def compute(stage, corner, libs=LIBS, tables=DATA, models=None, build_folder=Non
                        ceff=effective.ceff, ceff_steps=effective.steps, source=effective.source,
                        driver=Figure(driver_delay, driver_slew, "liberty at ceff"), rows=rows,
                        total_capacitance=total, flags=flags, seconds=time.monotonic() - started,
-                       stop_time=stop_time, models=models, models_label=models.label,
+                       stop_time=stop_time, models=models, models_label=models.label_of(stage.driver),
+                       models_weights=models.weights_of(stage.driver),
                        extrapolated=models.extrapolated)

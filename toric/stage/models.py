@@ -19,6 +19,31 @@ LIBS = kit.ROOT / "libs"
 VDD_TOLERANCE = 1e-9
 # Only this process has corners at more than one temperature, so only its tables are interpolated
 LADDER_PROCESS = "tt"
+# Widest interval in C that a cell's tables are interpolated over
+MAX_BRACKET = 40.0
+# Name of the sign-off configuration, the first field of its pending keys
+CONFIGURATION = "toric"
+
+
+class WideBracket(NetError):
+    """A cell whose tables at a temperature would span more than MAX_BRACKET, because corners were left out.
+
+    keys are the pending rows under which those corners stand for the cell."""
+
+    def __init__(self, cell, temperature, corners, text):
+        self.cell = cell
+        self.temperature = temperature
+        self.corners = tuple(each.name for each in corners)
+        self.keys = tuple(f"{CONFIGURATION}:liberty:{cell}/{name}/present" for name in self.corners)
+        super().__init__(f"{cell} at {temperature:g} C: {text}; the stage is a miss under {', '.join(self.keys)}")
+
+
+def weights_text(parts):
+    return ", ".join(f"{name} {weight:.6g}" for name, weight in parts)
+
+
+def past_names(corners):
+    return " and ".join(each.name for each in corners)
 
 
 @dataclass(frozen=True)
@@ -27,12 +52,15 @@ class Models:
 
     parts holds (corner name, weight) pairs whose weights sum to one: one pair at a corner's own
     temperature, two tt corners otherwise. Outside the tt corners' temperatures the nearest pair is
-    extended linearly and extrapolated is set.
+    extended linearly and extrapolated is set. ladder holds the corners of the process and supply that
+    parts were chosen from, coolest first, and is empty where no other temperature is allowed; a cell
+    whose file is missing at one of them takes its own pair among the corners that it has (parts_of).
     """
     corner: kit.Corner
     libs: Path
     parts: tuple
     extrapolated: bool = False
+    ladder: tuple = ()
 
     @property
     def names(self):
@@ -52,18 +80,70 @@ class Models:
 
     @property
     def weights_text(self):
-        return ", ".join(f"{name} {weight:.6g}" for name, weight in self.parts)
+        return weights_text(self.parts)
+
+    def label_of(self, cell):
+        """The label of the corners that one cell's tables come from."""
+        parts = self.parts_of(cell)
+        if parts == self.parts:
+            return self.label
+        return replace(self, parts=parts).label
+
+    def weights_of(self, cell):
+        return weights_text(self.parts_of(cell))
+
+    def parts_of(self, cell):
+        """(corner name, weight) pairs of one cell, chosen among the ladder corners whose file it has.
+
+        Raises WideBracket where a corner left out for the cell would make the pair span more than
+        MAX_BRACKET, since tables are never interpolated over a wider interval."""
+        if not self.ladder:
+            return self.parts
+        present = [each for each in self.ladder if (self.libs / each.name / f"{cell}.lib").is_file()]
+        missing = [each for each in self.ladder if each not in present]
+        # Leave a cell with no file at any corner to the reader, which names the file it lacks
+        if not missing or not present:
+            return self.parts
+        temperature = self.corner.temp
+        on = [each for each in present if each.temp == temperature]
+        if on:
+            return ((on[0].name, 1.0),)
+        below = [each for each in present if each.temp < temperature]
+        above = [each for each in present if each.temp > temperature]
+
+        # Take the bracketing pair, or the end pair where the temperature lies past the cell's corners
+        if below and above:
+            low, high = below[-1], above[0]
+        else:
+            end = above[0] if above else below[-1]
+            past = [each for each in missing if (each.temp < end.temp if above else each.temp > end.temp)]
+            if past:
+                raise WideBracket(cell, temperature, past, f"{cell} has no file at {past_names(past)}, "
+                                                            f"so nothing brackets {temperature:g} C")
+            if len(present) < 2:
+                raise NetError(f"{cell} at {temperature:g} C: only {len(present)} {LADDER_PROCESS} corner has its "
+                               f"file, and interpolation in temperature needs two")
+            low, high = (present[0], present[1]) if above else (present[-2], present[-1])
+        span = high.temp - low.temp
+        if span > MAX_BRACKET:
+            gap = [each for each in missing if low.temp < each.temp < high.temp]
+            raise WideBracket(cell, temperature, gap,
+                              f"{cell} has no file at {past_names(gap)}, so its tables at {temperature:g} C would be "
+                              f"interpolated between {low.name} and {high.name}, {span:g} C apart, more than "
+                              f"{MAX_BRACKET:g} C")
+        return ((low.name, (high.temp - temperature) / span), (high.name, (temperature - low.temp) / span))
 
     def paths(self, cell):
-        """The Liberty file of a cell at every corner used, in the order of parts."""
+        """The Liberty file of a cell at every corner used, in the order of its parts."""
+        parts = self.parts_of(cell)
         found = []
-        for name, _ in self.parts:
+        for name, _ in parts:
             try:
                 found.append(driver.liberty_path(name, cell, self.libs))
             except NetError as error:
-                if len(self.parts) == 1:
+                if len(parts) == 1:
                     raise
-                raise NetError(f"{self.label}: {error}") from None
+                raise NetError(f"{self.label_of(cell)}: {error}") from None
         return found
 
     def driver_arc(self, cell, pin, input_edge, when=None):
@@ -93,18 +173,17 @@ class Models:
                 same_grid(getattr(first, kind), getattr(arc, kind), f"{pair}: {cell} {pin} {input_edge} {kind}")
 
         # Weight the tables and the drive surface
-        weights = [weight for _, weight in self.parts]
+        weights = tuple(weight for _, weight in self.parts_of(cell))
         return replace(first, delay_table=weighted_table([arc.delay_table for arc in arcs], weights),
                        slew_table=weighted_table([arc.slew_table for arc in arcs], weights),
-                       drive=self.drive(paths, cell, pin, when, input_edge, first.output_edge))
+                       drive=self.drive(paths, weights, cell, pin, when, input_edge, first.output_edge))
 
-    def drive(self, paths, cell, pin, when, input_edge, output_edge):
+    def drive(self, paths, weights, cell, pin, when, input_edge, output_edge):
         from toric.stage import inner
 
         if inner.node_of(cell) is not None:
             models = [inner.model_of(path, cell, pin, when, input_edge, output_edge) for path in paths]
-            weights = tuple(weight for _, weight in self.parts)
-            return blended_inner(tuple(models), weights, f"{cell} {pin} {input_edge} at {self.label}")
+            return blended_inner(tuple(models), weights, f"{cell} {pin} {input_edge} at {self.label_of(cell)}")
         stamps = []
         for path in paths:
             surface_path = driver.drive_path(path)
@@ -113,7 +192,6 @@ class Models:
             except OSError as error:
                 raise NetError(f"{surface_path}: no drive surface of {pin}: {error}") from error
             stamps.append((str(surface_path.resolve()), info.st_mtime_ns, info.st_size))
-        weights = tuple(weight for _, weight in self.parts)
         return blended_drive(tuple(stamps), weights, cell, pin, when, input_edge, output_edge)
 
     def pin_capacitance(self, cell, pin, edge):
@@ -122,7 +200,7 @@ class Models:
         values = [driver.pin_capacitance(path, cell, pin, edge) for path in paths]
         if len(values) == 1:
             return values[0]
-        return math.fsum(weight * value for (_, weight), value in zip(self.parts, values))
+        return math.fsum(weight * value for (_, weight), value in zip(self.parts_of(cell), values))
 
     def max_transition(self, cell, pin):
         """A pin's max_transition in ns, which every corner used must agree on."""
@@ -209,7 +287,7 @@ def ladder(corner, corners):
                     if each.process == LADDER_PROCESS and abs(each.vdd - corner.vdd) <= VDD_TOLERANCE),
                    key=lambda each: each.temp)
     if len(found) < 2:
-        raise NetError(f"{corner.name} at {corner.temp:g} C: the limits file has {len(found)} {LADDER_PROCESS} "
+        raise NetError(f"{corner.name} at {corner.temp:g} C: the configuration has {len(found)} {LADDER_PROCESS} "
                        f"corners at {corner.vdd:g} V, and interpolation in temperature needs two")
     for low, high in zip(found, found[1:]):
         if low.temp == high.temp:
@@ -227,13 +305,13 @@ def parts_at(corner, corners):
     listed = corners.get(corner.name)
     if listed is not None:
         if listed.process != corner.process or abs(listed.vdd - corner.vdd) > VDD_TOLERANCE:
-            raise NetError(f"{where}: the limits file has {listed.name} at {listed.process} and {listed.vdd:g} V, "
+            raise NetError(f"{where}: the configuration has {listed.name} at {listed.process} and {listed.vdd:g} V, "
                            f"not {corner.process} and {corner.vdd:g} V")
         if corner.temp == listed.temp:
             return ((listed.name, 1.0),), False
     if corner.process != LADDER_PROCESS:
         if listed is None:
-            raise NetError(f"{where}: the limits file has no such corner, and only {LADDER_PROCESS} tables are "
+            raise NetError(f"{where}: the configuration has no such corner, and only {LADDER_PROCESS} tables are "
                            f"interpolated in temperature")
         raise NetError(f"{where}: at {corner.process} a stage runs only at its corner's own {listed.temp:g} C, "
                        f"because only {LADDER_PROCESS} corners exist at more than one temperature")
@@ -246,6 +324,9 @@ def parts_at(corner, corners):
     index = min(max(bisect.bisect_right(temperatures, corner.temp) - 1, 0), len(found) - 2)
     low, high = found[index], found[index + 1]
     span = high.temp - low.temp
+    if span > MAX_BRACKET:
+        raise NetError(f"{where}: the configuration's {LADDER_PROCESS} corners {low.name} and {high.name} are "
+                       f"{span:g} C apart, and tables are never interpolated over more than {MAX_BRACKET:g} C")
     extrapolated = not temperatures[0] <= corner.temp <= temperatures[-1]
     return ((low.name, (high.temp - corner.temp) / span), (high.name, (corner.temp - low.temp) / span)), extrapolated
 
@@ -254,7 +335,16 @@ def models_at(corner, libs=LIBS, corners=None):
     """The models of a stage at a corner, whose temp may differ from the listed corner's own."""
     corners = kit.load_corners() if corners is None else corners
     parts, extrapolated = parts_at(corner, corners)
-    return Models(corner=corner, libs=Path(libs), parts=parts, extrapolated=extrapolated)
+    found = ()
+    if corner.process == LADDER_PROCESS and len(parts) == 2:
+        found = tuple(ladder(corner, corners))
+    elif corner.process == LADDER_PROCESS:
+        # A corner's own temperature needs no second corner, but a cell without its file may take a pair
+        try:
+            found = tuple(ladder(corner, corners))
+        except NetError:
+            found = ()
+    return Models(corner=corner, libs=Path(libs), parts=parts, extrapolated=extrapolated, ladder=found)
 
 
 def one_corner(name, libs=LIBS):

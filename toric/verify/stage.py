@@ -1,5 +1,6 @@
 # Held-out stage bench
 
+import fnmatch
 import os
 import sys
 import time
@@ -13,10 +14,12 @@ from toric.spice.pool import Pool
 from toric.stage import check
 from toric.stage.compare import floor_seconds
 from toric.stage.delay import compute
-from toric.stage.models import models_at
+from toric.stage.models import WideBracket, models_at
 from toric.verify.films import BenchError, check_package, environment
+from toric.verify.pending import PendingError, read_rows
 
 HELDOUT = ROOT / "tests" / "cases" / "heldout"
+PENDING = ROOT / "signoff" / "pending"
 
 
 def corner_from_environment():
@@ -39,6 +42,34 @@ def held_out_stages(folder=HELDOUT):
     return [read_stage(path) for path in paths]
 
 
+def listed(key, rows):
+    """Whether a pending row's key, * allowed in its fields, covers key."""
+    return any(fnmatch.fnmatchcase(key, pattern) for _, pattern, _ in rows)
+
+
+def computed(stages, corner, models, folder, pending):
+    """Results of the stages that can be computed, and (stage, WideBracket) of those that stand as listed misses.
+
+    A stage whose tables would span more than the ladder allows is a miss only where every corner that its
+    cell lacks stands in the pending list; otherwise the bench fails."""
+    rows = None
+    results, misses = [], []
+    for stage in stages:
+        try:
+            results.append(compute(stage, corner, models.libs, models=models, build_folder=folder))
+        except WideBracket as error:
+            if rows is None:
+                try:
+                    rows = read_rows(pending)
+                except PendingError as problem:
+                    raise BenchError(f"{stage.name}: {error}, and {problem}") from None
+            unlisted = [key for key in error.keys if not listed(key, rows)]
+            if unlisted:
+                raise BenchError(f"{stage.name}: {error}; {', '.join(unlisted)} is not in {pending}") from None
+            misses.append((stage, error))
+    return results, misses
+
+
 def main():
     started = time.monotonic()
     check_package()
@@ -53,11 +84,16 @@ def main():
     print(f"stage bench at {corner.name}, {corner.temp:g} C: driver and sink tables from {models.label} "
           f"(weights {models.weights_text}), film tables at {corner.temp:g} C", file=sys.stderr)
 
-    # Compute every held-out stage at this corner
+    # Compute every held-out stage at this corner, leaving out those whose cells miss a ladder corner
     stages = held_out_stages()
-    results = [compute(stage, corner, ROOT / "libs", models=models, build_folder=folder) for stage in stages]
+    results, misses = computed(stages, corner, models, folder, PENDING)
+    for stage, error in misses:
+        print(f"stage bench: {stage.name} is a listed miss under {', '.join(error.keys)}: {error}", file=sys.stderr)
+    if not results:
+        raise BenchError(f"every stage at {corner.name}, {corner.temp:g} C is a listed miss, so nothing was judged")
     toric_seconds = time.monotonic() - started
-    print(f"stage bench at {corner.name}: {len(results)} stages computed in {toric_seconds:.2f} s", file=sys.stderr)
+    print(f"stage bench at {corner.name}: {len(results)} stages computed in {toric_seconds:.2f} s, {len(misses)} "
+          f"listed misses", file=sys.stderr)
 
     # Run the gate's reference with signoff's header
     pool = Pool(build=folder, quiet=False)
