@@ -5,13 +5,17 @@ VENV = .venv
 CORNER = tt_025C_1v80
 PAIR = sky130_fd_sc_hd__inv_2 sky130_fd_sc_hdll__inv_2
 
-.PHONY: venv run test libs pairs films cases stage-report stage-speed playback sample clean
+.PHONY: venv run test libs pairs films cases stage-report stage-speed playback temperature-check sample clean
 
-$(VENV)/ready: pyproject.toml
+# Install the pinned versions alone; PIP_CONSTRAINT reaches the isolated build of Toric itself as well
+$(VENV)/ready: pyproject.toml constraints.txt
 	rm -rf $(VENV)
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --upgrade pip
-	$(VENV)/bin/python -m pip install --quiet -e .
+	PIP_CONSTRAINT=$(CURDIR)/constraints.txt $(VENV)/bin/python -m pip install --quiet --upgrade pip
+	PIP_CONSTRAINT=$(CURDIR)/constraints.txt $(VENV)/bin/python -m pip install --quiet -e .
+	$(VENV)/bin/python -m pip freeze --exclude-editable | sort -f > $(VENV)/installed.txt
+	grep -v -E '^(#|pip==|setuptools==)' constraints.txt | sort -f | diff - $(VENV)/installed.txt \
+		|| { echo "make venv: the installed packages differ from constraints.txt"; exit 1; }
 	touch $@
 
 venv: $(VENV)/ready
@@ -39,6 +43,10 @@ stage-report: venv
 # Every driver's model data played back in ngspice against its transistor netlist
 playback: venv
 	$(VENV)/bin/python -m toric.verify.playback --corner $(CORNER)
+
+# Driver tables interpolated in temperature against direct ngspice runs at every grid point
+temperature-check: venv
+	$(VENV)/bin/python -m toric.verify.temperature --report reports/temperature.md
 
 # Largest hd/hdll differences of each pair at every corner
 pairs: venv

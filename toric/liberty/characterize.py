@@ -455,6 +455,17 @@ class Characterizer:
                           seconds=time.monotonic() - started, area=cell_area(cell),
                           failing=splits)
 
+    def grid_tables(self, cell, axes):
+        """The tables of one cell on the fixed axes (slews, loads) from the grid transients alone, as
+        characterize() groups them: per (pin, state index), and the slowest state per pin."""
+        _, _, cell_arcs, jobs = self._jobs(cell)
+        slews, loads = check_axes(cell, *axes)
+        estimates = {}
+        self._probe(jobs, estimates)
+        self.simulate(self._grid_requests(jobs, estimates, slews, loads),
+                      f"{cell} {self.corner.name} grid {len(slews)}x{len(loads)}")
+        return self._group_tables(cell_arcs, jobs, slews, loads)
+
 
 def characterize_cell(cell, characterizers, axes=None, log=None):
     """One cell at every corner of characterizers (name -> Characterizer), all on one grid.
