@@ -28,7 +28,7 @@ CASES = ROOT / "tests" / "cases"
 GENERATOR = CASES / "generate.py"
 LIBS = ROOT / "libs"
 CORNER = "tt_025C_1v80"
-SETS = {"tune": 220, "heldout": 112}
+SETS = {"tune": 220, "heldout": 140}
 INV_DRIVERS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2")
 CELL_DRIVERS = tuple(f"sky130_fd_sc_{library}__{base}"
                      for base in ("buf_8", "clkbuf_4", "nand3_1", "mux2_1", "a21oi_1") for library in ("hd", "hdll"))
@@ -64,6 +64,10 @@ LIGHT_SLEWS_NS = (0.01, 0.1)
 LIGHT_FARADS = 15e-15
 LIGHT_OHMS = (1000.0, 6000.0)
 LIGHT_KINDS = {"res_high_po", "res_generic_po", "li", "capacitor"}
+# The held-out set of slow inputs
+SLOW_PREFIX = "y"
+SLOW_STAGES = 28
+SLOW_SLEWS_NS = (0.8, 1.5)
 
 
 def stage_paths(set_name):
@@ -88,7 +92,10 @@ def cases_of(group):
     """The stages of a folder, or of the set whose names begin with a prefix."""
     if group in SETS:
         return built(group)
-    folder = CELL_SETS[group][0] if group in CELL_SETS else LIGHT_SETS[group][0]
+    if group == SLOW_PREFIX:
+        folder = "heldout"
+    else:
+        folder = CELL_SETS[group][0] if group in CELL_SETS else LIGHT_SETS[group][0]
     return tuple(entry for entry in built(folder) if entry[0].name.startswith(group))
 
 
@@ -464,6 +471,28 @@ def test_final_set_has_its_stages():
               f"{load * 1e15:.2f} fF")
         assert devices == sorted(held_films), stage.name
         assert total == pytest.approx(load, rel=0.02), stage.name
+
+
+def test_slow_set_has_its_stages():
+    cases = cases_of(SLOW_PREFIX)
+    edges = {}
+    for stage, _, _ in cases:
+        print(f"\n{stage.name}: {stage.driver} {stage.input_pin} {stage.input_edge} at {stage.slew_ns} ns", end="")
+        edges.setdefault(stage.driver, []).append(stage.input_edge)
+        assert SLOW_SLEWS_NS[0] <= stage.slew_ns <= SLOW_SLEWS_NS[1], stage.name
+    assert len(cases) == SLOW_STAGES
+    assert {driver: sorted(found) for driver, found in edges.items()} == {driver: sorted(EDGES) for driver in DRIVERS}
+
+    # Check that the set holds every element kind, and far sinks in at least a quarter of its stages
+    kinds = {element_kind(element) for stage, _, _ in cases for element in stage.net.elements}
+    assert kinds >= set(KINDS), sorted(set(KINDS) - kinds)
+    far = [stage.name for stage, _, network in cases if max(sink_resistances(network)) >= FAR_OHMS]
+    assert len(far) * 4 >= len(cases), far
+
+    # Check that the lone sinks sit behind the held-out film
+    held_films = {devices[0] for prefix in ("g", "k") for _, _, _, devices in lone_cases(prefix)}
+    lone = lone_cases(SLOW_PREFIX)
+    assert lone and all(devices == sorted(held_films) for _, _, _, devices in lone)
 
 
 def test_effective_resistance_on_known_nets():

@@ -14,7 +14,8 @@ totals under 15 fF with the sink pins, and every sink 1 to 6 kOhm of poly and li
 rising and falling outputs for every driver. The held-out folder holds a fourth set (x), drawn after the
 method for drivers with an inner stage was final: four stages of each two-stage driver, two of them of the
 light class of w and two by the held-out plans of g and k, and two stages by those plans of each other
-driver, one with each input edge.
+driver, one with each input edge. Its fifth set (y), drawn once the ladder of tt corners was built, gives
+every driver two stages by those plans, one with each input edge, at input slews of 0.8 to 1.5 ns.
 """
 
 import random
@@ -153,6 +154,15 @@ FINAL_SETS = {
 FINAL_DRIVERS = LIGHT_DRIVERS + tuple(f"sky130_fd_sc_{library}__{base}"
                                       for base in ("inv_2", "nand2_1", "nand3_1", "a21oi_1")
                                       for library in ("hd", "hdll"))
+
+# Held-out set of slow inputs, drawn once the ladder of tt corners was built, so that the gate between ladder
+# corners reaches the input slews at which a straight line between 25 and 125 C missed. It draws against the
+# Liberty values of the nand2_1 sets, which the characterisation at tt_025C_1v80 still gave when it was written.
+SLOW_SETS = {
+    # name: (folder, seed, file prefix, film of the lone sink behind 30 kOhm, plans of each driver)
+    "heldout_slow": ("heldout", 47711, "y", "rnwell", ("lone", "straight", "mesh", "far")),
+}
+SLOW_SLEWS_NS = (0.8, 1.5)
 
 TABLES = load_tables("tt")
 ROWS = {key: table.at(25.0) for key, table in TABLES.items()}
@@ -296,14 +306,14 @@ def log_uniform(rng, low, high):
     return low * (high / low) ** rng.random()
 
 
-def draw_case(rng, name, slot, lone_film="rnwell"):
+def draw_case(rng, name, slot, lone_film="rnwell", slews=SLEWS_NS):
     """One stage: slew and a net drawn by the slot's plan ("lone", "straight", "mesh", "far" or "tree").
 
     A tune set and its held-out set give their lone sink different films, so that no held-out net is
     also a tune net.
     """
     plan = slot.plan
-    slew = round(log_uniform(rng, *SLEWS_NS), 4)
+    slew = round(log_uniform(rng, *slews), 4)
     budget = slot.drawn[slot.driver]["max_capacitance"] * PF
 
     if plan == "lone":
@@ -763,6 +773,33 @@ def draw_final_set(set_name, folder, seed, prefix, lone_film, plans_of_driver, l
     return folder, seed, cases
 
 
+def slow_slots(plans_of_driver, drivers=FINAL_DRIVERS):
+    """Slots of the slow set: two stages of each driver, one with each input edge, the arc choices and plans
+    turning by one place from driver to driver."""
+    slots = []
+    for position, driver in enumerate(drivers):
+        choices = arc_choices(driver)
+        budget = NAND2_DRAWN_AGAINST[driver]["max_capacitance"] * PF
+        for index in range(2):
+            state = choices[(index + position) % len(choices)]
+            sides = {pin: int(level) for pin, level in state.values.items()}
+            slots.append(Slot(plans_of_driver[(index + position) % len(plans_of_driver)], driver, state.pin, sides,
+                              state.when or None, EDGES[(index + position) % 2], NAND2_DRAWN_AGAINST,
+                              NAND2_SINK_PINS, max(LONE_LOAD, LONE_SHARE * budget),
+                              max(FIRST_CAPACITANCE, LEAST_SHARE * budget), FILM_SHARE))
+    return slots
+
+
+def draw_slow_set(set_name, folder, seed, prefix, lone_film, plans_of_driver):
+    rng = random.Random(seed)
+    cases = [draw_case(rng, f"{prefix}{index + 1:02d}", slot, lone_film, SLOW_SLEWS_NS)
+             for index, slot in enumerate(slow_slots(plans_of_driver))]
+    far = check_set(set_name, cases, FINAL_DRIVERS)
+    print(f"{set_name}: {len(cases)} cases for {folder}, input slews {min(case.slew for case in cases):g} to "
+          f"{max(case.slew for case in cases):g} ns, {far} with a sink behind 10 kOhm or more", file=sys.stderr)
+    return folder, seed, cases
+
+
 def check_nets_apart(drawn):
     """No two cases of any set, in either folder, with the same element lines, so that no held-out net is also
     a tune net and no net stands in a folder twice."""
@@ -808,6 +845,9 @@ def main():
 
     for set_name, (folder, seed, prefix, lone_film, plans_of_driver, light_plans) in FINAL_SETS.items():
         drawn[set_name] = draw_final_set(set_name, folder, seed, prefix, lone_film, plans_of_driver, light_plans)
+
+    for set_name, (folder, seed, prefix, lone_film, plans_of_driver) in SLOW_SETS.items():
+        drawn[set_name] = draw_slow_set(set_name, folder, seed, prefix, lone_film, plans_of_driver)
 
     # Check that the u and g sets between them load every input pin of the twelve cells, and that the
     # nand2_1 sets load both of its pins
