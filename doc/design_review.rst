@@ -205,7 +205,7 @@ Found while building the other drivers and corners
 Review of the third revision and nets written outside the project
 ------------------------------------------------------------------
 
-A set of 36 nets written outside the project was run through ``toric stage`` at all five corners. Toric missed on two of them, which now stand in ``tests/fixtures/review/``. One reviewer then read the whole plan again. V3 and V5 belong to the ladder of tt corners, which is not built in this release.
+A set of 36 nets written outside the project was run through ``toric stage`` at all five corners. Toric missed on two of them, which now stand in ``tests/fixtures/review/``. One reviewer then read the whole plan again. V3 and V5 belong to the ladder of tt corners (tt_000C_1v80, tt_050C_1v80, tt_075C_1v80 and tt_100C_1v80).
 
 .. list-table::
    :header-rows: 1
@@ -229,8 +229,8 @@ A set of 36 nets written outside the project was run through ``toric stage`` at 
    * - V3
      - A stage at -20 °C at tt_025C_1v80 would use the 25 °C tables, and one at ss at another temperature a tt table.
      - medium
-     - Tables chosen by process and supply and interpolated in temperature only among them.
-     - Not built yet (the ladder of tt corners). ss and ff already refuse any temperature but their own (``tests/test_temperature.py``).
+     - Tables chosen by process and supply and interpolated in temperature only among them, between the two nearest corners of the tt ladder (``toric/stage/models.py``). The stage figures between ladder corners are separate rows at tt_025C_1v80, ``stage_delay_error_between_pct`` and ``stage_slew_error_between_pct`` at -20 and 62.5 °C.
+     - ``tests/test_temperature.py``: interpolation between ladder corners on synthetic tables off the grid in both axes, in the last interval and just inside each end of an interval; a temperature on a ladder corner takes that corner alone; ss at 25 °C and at -39.999 °C and ff at 100.001 °C refused, by ``toric stage`` and by the bench. Sign-off runs the two rows with the held-out stages, the slow-input set y01 to y28 among them.
    * - V4
      - hd inv_2 into 30 kΩ and 0.5 pF is above ``max_capacitance``, and a bracket that starts at the whole capacitance would fit the source outside the table, although Ceff is under 1 fF.
      - medium
@@ -239,8 +239,8 @@ A set of 36 nets written outside the project was run through ``toric stage`` at 
    * - V5
      - A ladder corner left out for one cell would widen its interpolation in temperature without a word.
      - medium
-     - The bracketing pair among the corners present, and a bracket wider than 40 °C as a listed miss.
-     - Not built yet (the ladder of tt corners).
+     - The bracketing pair among the corners whose file the cell has, a ladder temperature alone at weight 1, and a bracket wider than 40 °C raised as a listed miss under the key ``toric:liberty:CELL/CORNER/present`` of each corner left out (``Models.parts_of``). The stage bench leaves such a stage out of its figures only while that key stands in ``signoff/pending``, and fails otherwise.
+     - ``tests/test_verify_stage.py``: in a copy with hdll inv_2 left out at tt_075C_1v80, the stage computes at 50 °C from tt_050C_1v80 alone and is a listed miss at 62.5 and 75 °C; an unlisted key and a missing pending file fail. ``tests/test_temperature.py``: brackets past a missing corner at both ends of the ladder and past 125 °C, and a configuration whose corners lie 41 °C apart refused.
    * - W1
      - hdll clkbuf_4, A rising at 0.077 ns, into about 3.4 kΩ of poly and li and 8.7 fF: the sink slew is 7.7 % low at tt_025C_1v80.
      - high
