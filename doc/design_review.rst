@@ -34,7 +34,7 @@ First review
      - The stage bench computed tt temperatures while sign-off ran it at ss and ff, an error of about 70 % and 20 %.
      - high
      - Every bench computes at the corner that it is given, with that corner's Liberty and film tables. A row lists only corners whose Liberty is built.
-     - Built for the stage bench. ``toric/verify/stage.py`` takes the corner from SIGNOFF_CORNER, _PROCESS, _VDD and _TEMP and computes with that corner's Liberty and film tables, or between tt corners with tables interpolated in temperature (``toric/stage/models.py``). Both stage rows hold at all five corners, and ``stage_delay_error_75c_pct`` and ``stage_slew_error_75c_pct`` hold the same figures at 75 °C at the three tt corners. ``tests/test_verify_stage.py`` fails the bench on each missing or garbled variable, and ``tests/test_temperature.py`` refuses ss or ff away from their own temperature.
+     - Built for the stage bench. ``toric/verify/stage.py`` takes the corner from SIGNOFF_CORNER, _PROCESS, _VDD and _TEMP and computes with that corner's Liberty and film tables, or between two corners of the tt ladder with tables interpolated in temperature (``toric/stage/models.py``). Both stage rows hold at all nine corners, ``stage_delay_error_75c_pct`` and ``stage_slew_error_75c_pct`` hold the same figures at 75 °C at three tt corners, and the rows between ladder corners hold at -20 and 62.5 °C. ``tests/test_verify_stage.py`` fails the bench on each missing or garbled variable, and ``tests/test_temperature.py`` refuses ss or ff away from their own temperature.
    * - R5
      - One session for all held-out cases makes every case pay for the slowest one, up to an hour on 2 cores.
      - high
@@ -44,7 +44,7 @@ First review
      - ``[[rebuilt]]`` compares a library's list of groups first, so a CI rebuild of inv_2 alone could never equal a committed library of six cells.
      - high
      - One whole one-cell library per cell and corner. ``[[rebuilt]]`` names the inv_2 files.
-     - Built. ``[[rebuilt]]`` in every CI run, after ``make sample``, which rebuilds the inv_2 pair at all five corners because a cell's grid is grown over all of them (U4).
+     - Built. ``[[rebuilt]]`` in every CI run, after ``make sample``, which rebuilds the inv_2 pair at all nine corners because a cell's grid is grown over all of them (U4).
    * - R7
      - Films whose model lacks end resistance or stray capacitance give 0/0 in a relative error.
      - medium
@@ -134,7 +134,7 @@ The stage sections were reviewed once more after they changed. T1 was run in ngs
      - A held-out case written against the tt load axis leaves the ss table, whose axis ends at a third of the load.
      - high
      - One load axis per cell for all corners, fixed at tt_025C_1v80, and cases bounded by the resulting ``max_capacitance``.
-     - Built. Every cell has one grid at all five corners (U4), so its ``max_capacitance`` is the same everywhere, and every case is bounded by it (``tests/test_stage_cases.py``). The stage rows pass at ss_n40C_1v44 on the held-out stages.
+     - Built. Every cell has one grid at all nine corners (U4), so its ``max_capacitance`` is the same everywhere, and every case is bounded by it (``tests/test_stage_cases.py``). The stage rows pass at ss_n40C_1v44 on the held-out stages.
    * - T5
      - The driver's resistance moves the poles, so a net diagonalised once without it is wrong.
      - medium
@@ -197,7 +197,7 @@ Found while building the other drivers and corners
      - Not changed in this release. The design interpolates linearly between the two nearest tt corners, and the stage figures at 75 °C hold 5 % on the held-out stages, whose input slews run from 0.02 to 0.8 ns. More tt temperatures in Toric's own tables would narrow each interval. Both misses stand in ``signoff/pending`` (``misses:temperature:inv_2-75C`` and ``misses:temperature:slow-input``).
      - ``tests/test_temperature.py::test_interpolated_entry_against_ngspice``: the middle grid point passes 1 % (+0.39 % delay, -0.46 % slew) and the point above is a listed miss.
    * - U6
-     - The budget of a full rebuild (about 22,000 transients, 5 to 14 minutes on 8 cores) assumed grids of 8 by 8. Grids that hold 1.5 % between points at all five corners took 98,602 transients and 60 DC sessions in 939 s on 8 cores with an empty cache.
+     - The budget of a full rebuild (about 22,000 transients, 5 to 14 minutes on 8 cores) assumed grids of 8 by 8. Grids that hold 1.5 % between points at all five corners took 98,602 transients and 60 DC sessions in 939 s on 8 cores with an empty cache, and all 126 files at the nine corners of the ladder took 200,725 transients and 180 DC sessions in 3402 s on 8 workers.
      - medium
      - Each point's largest time step stays a fiftieth of the shorter of the input ramp and the output window, but never below a fiftieth of a 25th of the longer one, which cut the steps of the grid's far corners two to four times and moved no value by more than 0.03 % or 0.001 ps at the 32 points tried. Sessions hold 40 points, and cells run side by side on one pool. The rebuild still misses 10 minutes and stands in ``signoff/pending`` as ``misses:libs:rebuild-time``.
      - ``tests/test_characterize.py::test_max_step_follows_the_shorter_time_with_a_floor_from_the_longer``; the summary of ``make libs``.
@@ -245,7 +245,7 @@ A set of 36 nets written outside the project was run through ``toric stage`` at 
      - hdll clkbuf_4, A rising at 0.077 ns, into about 3.4 kΩ of poly and li and 8.7 fF: the sink slew is 7.7 % low at tt_025C_1v80.
      - high
      - Drivers with an inner stage get a model of their own output stage (U10).
-     - ``tests/test_review_cases.py`` runs the case at every corner, and it now holds at all five: at tt_025C_1v80 the sink slew is 58.74 ps against 60.34 ps (-2.64 %, 1.59 ps). The tune stages w01 to w24 (seed 60417) hold that class, and the held-out stages x01 to x40 were drawn for it once the model was final.
+     - ``tests/test_review_cases.py`` runs the case at every corner, and it now holds at all nine: at tt_025C_1v80 the sink slew is 58.74 ps against 60.34 ps (-2.64 %, 1.59 ps). The tune stages w01 to w24 (seed 60417) hold that class, and the held-out stages x01 to x40 were drawn for it once the model was final.
    * - W2
      - hd buf_8, A rising at 0.229 ns, through 10 kΩ of n-well into 32 fF and an li route: plain substitution of Ceff cycles and stops after 50 steps at tt_025C_1v80.
      - high

@@ -19,6 +19,7 @@ from toric.liberty.reader import read_library
 from toric.liberty.writer import write_liberty
 from toric.net.network import NetError
 from toric.net.stagefile import read_stage
+from toric.spice import runner
 from toric.spice.pool import Pool
 from toric.stage import driver
 from toric.stage.delay import compute
@@ -558,14 +559,25 @@ def test_bench_refuses_ss_off_its_temperature(tmp_path):
     assert "stages computed" not in done.stderr and "stage_delay_error_pct" not in done.stdout
 
 
-def test_bench_names_its_tables(tmp_path):
-    # Past 125 C the bench names its extrapolated tables; the made-up header then stops the reference
-    done = run_bench(tmp_path, "tt_025C_1v80", "tt", "1.8", "130")
-    assert done.returncode != 0
+def test_bench_names_its_tables(tmp_path, monkeypatch, capsys):
+    # Past 125 C the bench names its extrapolated tables; the made-up header then stops the reference. One
+    # stage stands in for the held-out set, since the line is printed before any stage is computed
+    from toric.verify import stage as bench
+
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 130\n")
+    for name, value in (("SIGNOFF_CORNER", "tt_025C_1v80"), ("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_VDD", "1.8"),
+                        ("SIGNOFF_TEMP", "130"), ("SIGNOFF_HEADER", str(header)), ("SIGNOFF_DIR", str(tmp_path / "run"))):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(bench, "held_out_stages", lambda: [read_stage(FIXTURES / "branches.toml")])
+    with pytest.raises(runner.SpiceError) as caught:
+        bench.main()
+    captured = capsys.readouterr()
+    print(f"\n{captured.err}\n{caught.value}")
     assert ("stage bench at tt_025C_1v80, 130 C: driver and sink tables from tt_100C_1v80 and tt_125C_1v80 "
             "extrapolated to 130 C, an EXTRAPOLATION of the models (weights tt_100C_1v80 -0.2, tt_125C_1v80 1.2), "
-            "film tables at 130 C") in done.stderr
-    assert "stage_delay_error_pct" not in done.stdout
+            "film tables at 130 C") in captured.err
+    assert "1 stages computed" in captured.err and "stage_delay_error_pct" not in captured.out
 
 
 @pytest.mark.ngspice

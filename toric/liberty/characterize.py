@@ -36,7 +36,7 @@ PROBE_LOADS = (0.02, 0.2)
 RETRIES = 3
 POINTS_PER_SESSION = 40
 # The corner whose grid every other corner takes, so that a cell's load axis and its max_capacitance
-# are the same at all five corners (review finding T4) and tables interpolate in temperature point by point
+# are the same at every corner (review finding T4) and tables interpolate in temperature point by point
 AXIS_CORNER = "tt_025C_1v80"
 SIMULATOR_OPTIONS = "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17"
 

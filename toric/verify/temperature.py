@@ -202,7 +202,7 @@ def liberty_tables(path, cell, corner):
 
 
 def interpolated_tables(cell, temperature, libs, corners=None):
-    """The tables of a cell weighted in temperature between the tt corners, as a stage at temperature takes them."""
+    """The tables of a cell weighted in temperature between ladder corners, as a stage at that temperature takes them."""
     corners = kit.load_corners() if corners is None else corners
     if AXIS_CORNER not in corners:
         raise CheckError(f"the configuration has no corner {AXIS_CORNER}")
