@@ -108,22 +108,20 @@ class Models:
         on = [each for each in present if each.temp == temperature]
         if on:
             return ((on[0].name, 1.0),)
-        below = [each for each in present if each.temp < temperature]
-        above = [each for each in present if each.temp > temperature]
 
-        # Take the bracketing pair, or the end pair where the temperature lies past the cell's corners
-        if below and above:
-            low, high = below[-1], above[0]
-        else:
-            end = above[0] if above else below[-1]
-            past = [each for each in missing if (each.temp < end.temp if above else each.temp > end.temp)]
-            if past:
-                raise WideBracket(cell, temperature, past, f"{cell} has no file at {past_names(past)}, "
-                                                            f"so nothing brackets {temperature:g} C")
-            if len(present) < 2:
-                raise NetError(f"{cell} at {temperature:g} C: only {len(present)} {LADDER_PROCESS} corner has its "
-                               f"file, and interpolation in temperature needs two")
-            low, high = (present[0], present[1]) if above else (present[-2], present[-1])
+        # Past the cell's own corners, a corner left out beyond them leaves nothing to bracket the temperature
+        past = []
+        if temperature < present[0].temp:
+            past = [each for each in missing if each.temp < present[0].temp]
+        elif temperature > present[-1].temp:
+            past = [each for each in missing if each.temp > present[-1].temp]
+        if past:
+            raise WideBracket(cell, temperature, past, f"{cell} has no file at {past_names(past)}, "
+                                                        f"so nothing brackets {temperature:g} C")
+        if len(present) < 2:
+            raise NetError(f"{cell} at {temperature:g} C: only {len(present)} {LADDER_PROCESS} corner has its "
+                           f"file, and interpolation in temperature needs two")
+        low, high = nearest_pair(temperature, present)
         span = high.temp - low.temp
         if span > MAX_BRACKET:
             gap = [each for each in missing if low.temp < each.temp < high.temp]
@@ -131,7 +129,7 @@ class Models:
                               f"{cell} has no file at {past_names(gap)}, so its tables at {temperature:g} C would be "
                               f"interpolated between {low.name} and {high.name}, {span:g} C apart, more than "
                               f"{MAX_BRACKET:g} C")
-        return ((low.name, (high.temp - temperature) / span), (high.name, (temperature - low.temp) / span))
+        return pair_weights(low, high, temperature)
 
     def paths(self, cell):
         """The Liberty file of a cell at every corner used, in the order of its parts."""
@@ -321,25 +319,35 @@ def parts_at(corner, corners):
     temperatures = [each.temp for each in found]
     if corner.temp in temperatures:
         return ((found[temperatures.index(corner.temp)].name, 1.0),), False
-    index = min(max(bisect.bisect_right(temperatures, corner.temp) - 1, 0), len(found) - 2)
-    low, high = found[index], found[index + 1]
+    low, high = nearest_pair(corner.temp, found)
     span = high.temp - low.temp
     if span > MAX_BRACKET:
         raise NetError(f"{where}: the configuration's {LADDER_PROCESS} corners {low.name} and {high.name} are "
                        f"{span:g} C apart, and tables are never interpolated over more than {MAX_BRACKET:g} C")
     extrapolated = not temperatures[0] <= corner.temp <= temperatures[-1]
-    return ((low.name, (high.temp - corner.temp) / span), (high.name, (corner.temp - low.temp) / span)), extrapolated
+    return pair_weights(low, high, corner.temp), extrapolated
+
+
+def nearest_pair(temperature, found):
+    """The two neighbouring corners of found (two or more, coolest first) whose interval holds the temperature,
+    or the end interval nearest to it."""
+    index = bisect.bisect_right([each.temp for each in found], temperature) - 1
+    index = min(max(index, 0), len(found) - 2)
+    return found[index], found[index + 1]
+
+
+def pair_weights(low, high, temperature):
+    span = high.temp - low.temp
+    return (low.name, (high.temp - temperature) / span), (high.name, (temperature - low.temp) / span)
 
 
 def models_at(corner, libs=LIBS, corners=None):
     """The models of a stage at a corner, whose temp may differ from the listed corner's own."""
     corners = kit.load_corners() if corners is None else corners
     parts, extrapolated = parts_at(corner, corners)
+    # A corner's own temperature needs no ladder, and any other temperature has already found one
     found = ()
-    if corner.process == LADDER_PROCESS and len(parts) == 2:
-        found = tuple(ladder(corner, corners))
-    elif corner.process == LADDER_PROCESS:
-        # A corner's own temperature needs no second corner, but a cell without its file may take a pair
+    if corner.process == LADDER_PROCESS:
         try:
             found = tuple(ladder(corner, corners))
         except NetError:

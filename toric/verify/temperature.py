@@ -173,11 +173,6 @@ class Interpolated:
     tables: dict    # (pin, when, kind) -> Table
 
 
-def corner_parts(models, cell):
-    """The corners and weights of a cell's tables at the models' temperature."""
-    return models.parts_of(cell)
-
-
 def liberty_tables(path, cell, corner):
     """Every delay and slew table of a cell's Liberty file, by (related pin, when, kind)."""
     library = read_library(path)
@@ -208,7 +203,7 @@ def interpolated_tables(cell, temperature, libs, corners=None):
         raise CheckError(f"the configuration has no corner {AXIS_CORNER}")
     base = corners[AXIS_CORNER]
     models = models_at(kit.Corner(base.name, base.process, base.vdd, temperature), libs, corners)
-    parts = tuple(corner_parts(models, cell))
+    parts = tuple(models.parts_of(cell))
     if not parts or abs(math.fsum(weight for _, weight in parts) - 1) > WEIGHT_TOLERANCE:
         raise CheckError(f"{cell} at {temperature:g} C: weights {parts} do not sum to one")
 
