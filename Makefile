@@ -5,7 +5,7 @@ VENV = .venv
 CORNER = tt_025C_1v80
 PAIR = sky130_fd_sc_hd__inv_2 sky130_fd_sc_hdll__inv_2
 
-.PHONY: venv run test libs pairs films cases stage-report stage-speed playback temperature-check sample clean
+.PHONY: venv run test libs fits pairs films cases stage-report stage-speed playback temperature-check sample clean
 
 # Install the pinned versions alone; PIP_CONSTRAINT reaches the isolated build of Toric itself as well
 $(VENV)/ready: pyproject.toml constraints.txt
@@ -33,6 +33,10 @@ libs: venv
 	$(VENV)/bin/toric characterize --corner all --cells all --out libs
 	$(VENV)/bin/python -m toric.liberty.merge --libs libs --out build/merged
 
+# The source of every driver model fitted to its Liberty again, from the committed files and without ngspice
+fits: venv
+	$(VENV)/bin/toric fit --corner all --cells all --libs libs
+
 # Stage cases, and the stage report with every held-out and tune sink against ngspice
 cases: venv
 	$(VENV)/bin/python tests/cases/generate.py
@@ -52,9 +56,9 @@ temperature-check: venv
 pairs: venv
 	$(VENV)/bin/python -m toric.report.pairs --libs libs --out reports/pairs.md
 
-# Time per stage of Toric and of the reference
+# Time per stage of Toric and of the reference on one core; make stage-speed SPEED=--toric-only times Toric alone
 stage-speed: venv
-	$(VENV)/bin/python -m toric.verify.stage_speed --corner $(CORNER)
+	OMP_NUM_THREADS=1 $(VENV)/bin/python -m toric.verify.stage_speed --corner $(CORNER) $(SPEED)
 
 # Film, wire and MIM tables of every process into data/films/, and their report
 films: venv

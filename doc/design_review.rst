@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of Toric was reviewed twice before its parts were built. The first review gave findings R1 to R11, the second gave the cases S1 to S3, and a review of the stage design gave T1 to T6. Building the stage method found U1 to U3, and building the other drivers and corners found U4 to U6. A review of the third revision gave V1 to V5, and a set of nets written outside the project gave W1 to W3. Building the stage solver of that review found U7 to U9, and building the model of drivers with an inner stage found U10 and U11. This table keeps each finding with the fix that the design now carries and the test or run that covers it. A finding whose part is not built yet says so, and its rule stands in the reason of that part's row in ``signoff/pending`` until the part lands.
+The plan of Toric was reviewed twice before its parts were built. The first review gave findings R1 to R11, the second gave the cases S1 to S3, and a review of the stage design gave T1 to T6. Building the stage method found U1 to U3, and building the other drivers and corners found U4 to U6. A review of the third revision gave V1 to V5, and a set of nets written outside the project gave W1 to W3. Building the stage solver of that review found U7 to U9, and building the model of drivers with an inner stage found U10 and U11. A review of the fourth revision, which fits each driver's source once at characterisation, gave X1 to X5, and building that fit found U12 to U14. This table keeps each finding with the fix that the design now carries and the test or run that covers it. A finding whose part is not built yet says so, and its rule stands in the reason of that part's row in ``signoff/pending`` until the part lands.
 
 First review
 ------------
@@ -219,8 +219,8 @@ A set of 36 nets written outside the project was run through ``toric stage`` at 
    * - V1
      - No driver model was checked against its own Liberty before use. Where even a step behind the surface is slower than the table, the fit keeps a ramp of zero and matches the delay alone, and nothing said so.
      - high
-     - Before a stage uses its driver, the model must reproduce its own Liberty delay and slew within 1 % into a lumped load at zero load and at the table's last load, at the stage's input slew, or the stage is an error that names the cell and the point (``toric/stage/drivercheck.py``). At zero load the node follows the surface's rest voltage, and the fit and the check read the same transfer curve, so there the check finds only a model that cannot be fitted.
-     - ``tests/test_drivercheck.py``. On a copy of hd inv_2 at tt_025C_1v80 with the drive surface's currents divided by 1.1 the check fails at 9.68 % (input fall) and 9.71 % (input rise) at the last load, and with ``rise_transition`` or ``fall_transition`` divided by 1.1 at 9.68 % and 9.71 %. Scalings that make the table slower than the model (a delay table scaled either way, a transition table or the surface scaled up by 1.1) are absorbed by the fit, at 0.21 % or less, and so is the surface divided by 1.1 at a 1.5 ns input, where the slow input sets the table's own slew. A one-off sweep of every timing group of the 70 committed files at every input slew of its table, and at 75 °C between tt corners (10,032 checks), found no model that misses 1 %, worst 0.17 % (hd a21oi_1 B1 at tt_n40C_1v80, 1.5 ns, last load). The unconditional groups of mux2_1 S were left out, because no stage can use a non-unate group without a side state.
+     - The model is checked once, at characterisation, before its fit is written: it must reproduce its own Liberty within 0.5 % in delay and slew into a lumped load at every point of the fit's grid and at the centre of every cell of it (X1, ``toric/stage/fitting.py``). A stage no longer checks its driver. The check of 1 % at the first and last load, at a stage's input slew, that this row first built is gone with the fits made per stage.
+     - ``tests/test_fitting.py``: the limit just past and just inside on delay and slew, the worst of unequal misses in both orders, a model that gives no figure. ``make fits`` prints the worst miss of every cell and corner. The unconditional groups of mux2_1 S have no fit, because no stage can use a non-unate group without a side state.
    * - V2
      - hd buf_8 with a sink at 50 Ω and 5 fF and one behind 30 kΩ and 0.9 pF: uniform steps from 2,000, doubled four times, never settle, and the stage stops with an error.
      - high
@@ -278,7 +278,7 @@ Found while building the stage solver
      - The fit's lumped response ran 1000 uniform steps over the ramp and the output window. On hd buf_8 at a light load the output switches within about 0.3 % of the fitted ramp, so a few steps fell on the edge, and the fitted source into 0.5 fF gave a slew of 10.83 ps where the table holds 12.10 ps.
      - high
      - The fit's grid is refined across the edge until the 20 % to 80 % edge holds at least 64 samples, with BDF2 weights for the uneven steps and a backward Euler step where a step grows more than twofold. A fit whose edge already holds them gives exactly the values it gave before.
-     - ``tests/test_integrator.py::test_lumped_two_stage_cell_against_a_fine_uniform_march`` holds the fitted source at 0.5 fF to the table within 0.2 % (it fails without the refinement); ``tests/test_drivercheck.py`` holds the zero-load fit to a fit at 0.1 aF within 0.1 % on hd and hdll inv_2 and hd buf_8.
+     - ``tests/test_integrator.py::test_lumped_two_stage_cell_against_a_fine_uniform_march`` holds the fitted source at 0.5 fF to the table within 0.2 % (it fails without the refinement); ``tests/test_source_fit.py`` holds the zero-load direct fit to a direct fit at 0.1 aF within 0.1 % on hd and hdll inv_2 and hd buf_8.
    * - U9
      - The nand2_1 pair joined the drivers, because ABC maps no design onto a library without a two-input NAND or AND gate.
      - medium
@@ -344,3 +344,71 @@ buf_8, clkbuf_4 and mux2_1 drive their output from an inner node. Such a cell is
      - high
      - The balance integrates the net behind the same source without that charge, which arrives in a lumped load and in the net alike, while the fit and the waveforms keep it.
      - The three stages compute, and the tune stages of two-stage drivers hold at tt_025C_1v80 (above), ss_n40C_1v44 (worst -3.08 % slew, w01) and ff_100C_1v95 (worst -0.81 % slew, u05).
+
+Review of the fourth revision
+-----------------------------
+
+The fourth revision fits each driver's source once, at characterisation, rather than at every stage, and runs many stages in one process. One reviewer read the whole plan again. X1 and X2 shaped the fit, and building it found U12 to U14 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - X1
+     - A fit grid equal to the Liberty's, checked at the centres of its cells within 0.5 %, fails where the table itself errs between its points, and fitting one point at a time would take hours.
+     - high
+     - The model is checked at every point of its fit grid and at the centre of every cell of it, within 0.5 %, before its fit is written; all points are fitted together as numpy arrays marched in lockstep. How the grid is made is in U12 and U14.
+     - ``tests/test_fitting.py``; ``make fits`` prints the worst miss of every cell and corner. The benchmark of the whole fit is in the closing note of the issue that built it.
+   * - X2
+     - A fit file that carries the digests of the Liberty and drive files alone passes a changed ``CELL.stage.csv``.
+     - high
+     - The fit file carries the SHA-256 of every model file beside the Liberty and the version of the fit code, and a stage refuses a fit file that is missing, garbled, of another version or whose digests differ, naming it (``toric/stage/fitfile.py``).
+     - ``tests/test_fitting.py``: a changed drive file, a changed ``CELL.stage.csv``, another version, a missing fit file, four garbled ones and one without the arc, each refused with the file named; three committed points against direct scalar fits within 0.05 %; one stage with the committed fit against direct fits at its own slew and every trial load within 0.5 %.
+   * - X3
+     - A JIT compiler would bring in a package outside the stack that the specification names.
+     - medium
+     - No JIT compiler. The speed comes from fitting once, vectorising and integrating less.
+     - ``constraints.txt``, which ``make venv`` checks against what gets installed.
+   * - X4
+     - A wildcard ``toric:liberty`` row in the project's pending list would make a left-out corner a miss with neither cell nor error named.
+     - high
+     - The pending check refuses a ``toric:liberty`` row with a wildcard in its key, a key that is not ``CELL/CORNER/present`` or ``CORNER/present``, or a reason without a measured error in % or ps (``toric/verify/pending.py``).
+     - ``tests/test_pending.py``: each wildcard character, a bare number, a unit without a number, rows in both orders, garbled rows.
+   * - X5
+     - A 10 µm by 10 µm MOS capacitor lies above the ``max_capacitance`` of every driver but buf_8.
+     - high
+     - The C-V tables run from 1 by 1 to 10 by 10 µm, and a net draws its device within its driver's ``max_capacitance``.
+     - Not built yet (MOS capacitor).
+
+Found while building the fit at characterisation
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - U12
+     - The ramp's start and length interpolated bilinearly on the Liberty grid of a cell's own surface, split into k equal parts, missed the table by 34.4, 21.3 and 9.6 % at k = 1, 2 and 4 (hd inv_2 input rise at tt_025C_1v80, at the first load interval). A surface without charge of its own follows its transfer curve into no load, so the fitted ramp falls from 76.7 ps at zero load to 23.5 ps at 0.5 fF at a 10 ps input, on a scale of about 0.05 fF.
+     - high
+     - A surface without charge of its own responds to a ramp of r into C as r / C alone sets, so the fit file holds each arc's family of half time and slew over r / C, from one lockstep march of 30 points a decade, and a stage solves it for the ramp at its own input slew and trial load. Nothing is interpolated between grid points.
+     - The check of every family's model, marched afresh at every Liberty point and cell centre: worst 0.02 % over the eight cells at nine corners. ``tests/test_fitting.py``: a family against direct scalar marches within 0.03 %; committed fits against direct fits.
+   * - U13
+     - Where the table's slew is no slower than the model's step, the fit kept a ramp of zero, while at the point beside it the ramp jumps to where the step's slew stops holding, about 280 ps on hd buf_8 at 0.12 ns and 0.16 pF. Bilinear interpolation across that jump put the delay 0.6 % off.
+     - high
+     - The fit aims 0.01 % past the step's slew there, so that the ramp ends where the step's slew stops holding and moves on smoothly into the points beside. The direct scalar fit does the same.
+     - ``tests/test_net_method.py::test_fit_aims_just_past_a_step_slower_than_the_table``; ``tests/test_fitting.py::test_family_aims_just_past_a_step_as_slow_as_the_table``.
+   * - U14
+     - For a driver with an inner stage, the shift and stretch of its waveform interpolated on the Liberty grid split into k equal parts missed by 2.41, 1.41 and 0.60 % at k = 1, 2 and 4 (hdll buf_8 at tt_100C_1v80, slews of 15 to 84 ps at light loads): the error halves with each halving rather than falling four times, because the model's bilinear surfaces and piecewise-linear waveform put kinks into the fitted alignment. At k = 4 the model of hd or hdll buf_8 or mux2_1 missed 0.5 % at several corners.
+     - high
+     - The fit grid starts as the Liberty grid, and wherever a fit cell's centre misses 0.5 %, its intervals are halved, along the axis whose own edge misses by more than half as much (both where neither does), as the characteriser grows its grid, up to four halvings. Every one of the 54 inner-stage cells and corners then holds.
+     - The summary of ``make fits``, with each cell's largest split and worst error; ``tests/test_fitting.py``: the halving rule on a grid.

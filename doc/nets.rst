@@ -158,7 +158,7 @@ Running a stage
    $ .venv/bin/toric stage tests/cases/tune/t*.toml --corner tt_025C_1v80 --check --jobs 4
    $ .venv/bin/toric stage examples/poly_fanout.toml --corner tt_025C_1v80 --temp 62.5 --check
 
-``toric stage`` computes each stage at the corner's temperature with the corner's Liberty (``libs/CORNER/CELL.lib``), the driver's model data beside it (``CELL.drive.csv``, and for a driver with an inner stage ``CELL.inner.csv`` and ``CELL.stage.csv``) and the film tables of the corner's process. With ``--temp`` it runs at another temperature. Driver tables are chosen by process and supply, and at tt and 1.80 V the ladder of corners at -40, 0, 25, 50, 75, 100 and 125 °C holds them in temperature. A temperature on a ladder corner takes that corner alone. Between two ladder corners the driver's tables, its model data and the sinks' pin capacitances are interpolated linearly between the two that bracket it, among the corners whose files the cell has, and outside -40 to 125 °C the nearest two are extended. The line "driver tables" names the corners and weights used. At ss_n40C_1v44 and ff_100C_1v95 a stage runs at the corner's own temperature only. For each stage it prints the pi model of the net, the effective capacitance and the source, then one row per sink.
+``toric stage`` computes each stage at the corner's temperature with the corner's Liberty (``libs/CORNER/CELL.lib``), the driver's model data and source fit beside it (``CELL.drive.csv`` or, for a driver with an inner stage, ``CELL.inner.csv`` and ``CELL.stage.csv``, and ``CELL.fit.csv``) and the film tables of the corner's process. With ``--temp`` it runs at another temperature. Driver tables are chosen by process and supply, and at tt and 1.80 V the ladder of corners at -40, 0, 25, 50, 75, 100 and 125 °C holds them in temperature. A temperature on a ladder corner takes that corner alone. Between two ladder corners the driver's tables, its model data, its source fits and the sinks' pin capacitances are interpolated linearly between the two that bracket it, among the corners whose files the cell has, and outside -40 to 125 °C the nearest two are extended. The line "driver tables" names the corners and weights used. At ss_n40C_1v44 and ff_100C_1v95 a stage runs at the corner's own temperature only. For each stage it prints the pi model of the net, the effective capacitance and the source, then one row per sink. Many stage files given at once are computed in one process, which reads each model file once.
 
 .. list-table::
    :header-rows: 1
@@ -183,11 +183,33 @@ Toric's own figure comes from these steps:
 
 #. The moments y1 to y3 of the driving point and m1 to m3 of every node, from one sparse factorisation of the network's conductance matrix, with each sink at its Liberty pin capacitance for its edge.
 #. The pi model of O'Brien and Savarino from y1 to y3, its capacitors named near and far, which the stage line prints.
-#. The driver as a ramp on its input side that drives the cell's own output current surface I(Vin, Vout), measured by ``toric characterize`` in DC. The ramp's start and length are fitted so that it reproduces the Liberty delay and slew of the arc at a lumped load. The fit integrates the lumped load on a uniform grid and refines the grid across the output's edge until the edge holds at least 64 samples.
-#. A driver whose output transistors are driven by an inner node (buf_8, clkbuf_4 and mux2_1) is modelled as its output stage instead. Its surface I(Vinner, Vout) is measured in the kit's cell netlist with the inner node forced, and the output's own capacitance and its capacitance to the inner node come from a small-signal run. The inner node's waveform is the one that the characterisation's transient of that arc measures at the grid's input slews and loads, interpolated at the stage's input slew and the trial load, and its start and length are fitted to the Liberty delay and slew as the ramp's are. The output's own capacitance sits at the driver node, and the inner node's swing pushes its charge through the gate-drain capacitance into the output.
-#. Before the driver is used, its model must reproduce its own Liberty delay and slew within 1 % into a lumped load at the table's first load (zero) and at its last load, at the stage's input slew. At the last load the fitted source is integrated by the same integrator as the stage. At zero load the node follows the surface's rest voltage, so the fit and the check read the same transfer curve there and the check finds only a model that cannot be fitted at all. A delay is judged against the larger of itself and the table's slew, because a slow input can bring a delay near zero. A model that misses is an error that names the cell, pin, edge, state, input slew and load. Each arc and input slew is checked once per run.
+#. The driver as a ramp on its input side that drives the cell's own output current surface I(Vin, Vout), measured by ``toric characterize`` in DC. The ramp's start and length reproduce the Liberty delay and slew of the arc at the stage's input slew and at a lumped load.
+#. A driver whose output transistors are driven by an inner node (buf_8, clkbuf_4 and mux2_1) is modelled as its output stage instead. Its surface I(Vinner, Vout) is measured in the kit's cell netlist with the inner node forced, and the output's own capacitance and its capacitance to the inner node come from a small-signal run. The inner node's waveform is the one that the characterisation's transient of that arc measures at the grid's input slews and loads, interpolated at the stage's input slew and the trial load, and it is shifted and stretched so that the model reproduces the Liberty delay and slew. The output's own capacitance sits at the driver node, and the inner node's swing pushes its charge through the gate-drain capacitance into the output.
+#. The source is fitted once per cell and corner, at characterisation, and kept beside the Liberty in ``CELL.fit.csv`` (see Source fits below). A stage reads it, and never fits or checks its driver itself.
 #. Ceff by charge matching (Dartu, Menezes and Pileggi) into the whole net: the source is fitted at a trial Ceff, the net is integrated to the driver node's 50 %, and the charge delivered by then over half the swing is compared with the trial. The driver's own capacitance is left out of that charge, and so is the gate-drain charge of an inner node's swing, which arrives in a lumped load and in the net alike and behind a large resistor can hold the net's charge below zero at the driver node's 50 %. Ceff is the root of that balance on a bracket from zero to the smaller of the net's whole capacitance and the table's last load. The search takes the substitution point, a secant or an Illinois step when it lies strictly inside the bracket, and bisects otherwise or when three steps have not halved the bracket, so it cannot cycle. It stops when the balance is met to 0.1 % or the bracket has closed to 0.1 %, and fails after 50 evaluations. A balance still unmet at the table's last load is an error that names the stage, ``max_capacitance`` and the net's whole capacitance. A net above ``max_capacitance`` whose Ceff lies inside the table is computed and flagged. A net with no resistance is a lumped capacitor, and Ceff is its whole capacitance.
 #. Every node's waveform from that source driving the whole net, integrated in time by TR-BDF2 with local error control. The steps are powers of two of a least step, land on both corners of the input ramp, and grow while the waveforms are slow. A step is taken again shorter when its local error is above the tolerance or when any node moves by more than the cube root of the tolerance (in shares of the swing), because a driver node without capacitance follows the surface's transfer curve, which the error estimate cannot see. Crossings are read on a quadratic through the nearest three samples. The tolerance starts at 1e-3 of the swing and is tightened by four until every sink's delay and slew move by less than 0.05 % of their value or 0.01 ps, whichever is larger, and a stage that has not settled after four tightenings is an error that names the sink and the figure.
+
+Source fits
+-----------
+
+``toric characterize`` ends by fitting every arc's source to the tables it has just written, and ``toric fit`` (``make fits``) does the same from the committed files without ngspice. Both write ``CELL.fit.csv`` beside each Liberty file. The header names the command, the version of the fit code, the split of the grid and the SHA-256 of every model file beside the Liberty (``CELL.lib``, ``CELL.drive.csv``, and ``CELL.stage.csv`` and ``CELL.inner.csv`` where the cell has them). A stage refuses a fit file that is missing or garbled, or whose version or any digest differs, and names the file. A fit file whose cell has a changed model file is stale, so rerun ``toric fit``.
+
+Every fit marches many lumped loads at once as numpy arrays, all in one lockstep of 4000 uniform steps (backward Euler on the first, BDF2 after) with the input ramp's end on each load's grid, and marches again with four times the steps any load whose 20 % to 80 % edge holds fewer than 64 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Driver
+     - What the fit file holds, and how a stage takes it
+   * - The cell's own surface
+     - A family per arc: the half time and the 20 % to 80 % time of the model's response into a lumped load, per farad of load, over the ramp's length per farad, 30 points a decade from a step up past the table's slowest edge. A surface without charge of its own responds to a ramp of r into C as r / C alone sets, so one march serves every point. A stage solves the family's monotone cubic for the ramp that gives the table's slew at its own input slew and trial load, and starts the ramp so that the table's delay follows. At zero load the node follows the surface's transfer curve, and the ramp is scaled through it.
+   * - An inner stage
+     - The inner waveform's shift (of its start) and stretch (of its length) on a fit grid, fitted at every point by a secant kept inside a bracket, first on coarse marches of 1000 steps and then on full marches. The fit grid starts as the Liberty grid. Wherever a fit cell's centre misses, its intervals are halved, along the axis whose own edge misses by more than half as much (both where neither does), and the new points are fitted, up to four halvings of a Liberty interval. A stage interpolates shift and stretch bilinearly at its input slew and trial load.
+
+The response's slew stays at a step's while the ramp ends before the output reaches 20 %, so where the table's slew is no slower than that, the fit aims 0.1 % past the step's slew. The ramp then ends where the step's slew stops holding, and moves on smoothly into the points beside.
+
+Before a fit is written, the model must reproduce the Liberty, interpolated bilinearly as OpenSTA reads it, within 0.5 % in delay and slew into a lumped load at every point of its grid and at the centre of every cell of it. The model is marched afresh there, not read from the family or the fit. A delay is judged against the larger of itself and the table's slew, because a slow input can bring a delay near zero. A cell whose model still misses after four halvings at a corner is left out there: ``toric fit`` writes no fit file and ``toric characterize`` removes that corner's files of the cell, and both name the point and its error. The summary gives each cell's largest split of a Liberty interval, its worst error and its fit time. Between ladder corners a stage weights the two corners' fits as it weights their tables: the family's starts and ramps, or the shift and stretch.
 
 An input slew outside the driver's table is an error that names the stage, never an extrapolation. A total capacitance above the driver's ``max_capacitance`` and a sink slew above the sink library's ``default_max_transition`` are computed and flagged in the row, as OpenSTA flags them.
 

@@ -285,6 +285,7 @@ def test_a_miss_at_one_corner_grows_the_grid_of_every_corner(monkeypatch, tmp_pa
         result.corner.name, (tuple(result.loads), command)) and tmp_path / result.corner.name)
     monkeypatch.setattr(drive, "write_drive", lambda result, out, command: None)
     monkeypatch.setattr(cli, "Pool", lambda *args, **kwargs: type("P", (), {"jobs": 1, "close": lambda self: None})())
+    monkeypatch.setattr(cli, "fit_cells", lambda *args, **kwargs: [])
     FakeCharacterizer.calls = []
     assert cli.main(["characterize", "--corner", "ss_n40C_1v44", CORNER, "--cells", HD_INV,
                      "--out", str(tmp_path), "--quiet"]) == 0
@@ -294,6 +295,41 @@ def test_a_miss_at_one_corner_grows_the_grid_of_every_corner(monkeypatch, tmp_pa
                        "ss_n40C_1v44": (grown, f"toric characterize --corner {CORNER} ss_n40C_1v44 --cells {HD_INV}")}
     # the axis corner ran first, then both corners on the first grid, then both on the grown one
     assert [name for name, _ in FakeCharacterizer.calls] == [CORNER, CORNER, "ss_n40C_1v44", CORNER, "ss_n40C_1v44"]
+
+
+def test_a_cell_whose_model_misses_its_fit_is_left_out(monkeypatch, tmp_path, capsys):
+    from toric.liberty import drive, writer
+    from toric.stage.fitting import Error
+
+    def write(suffix):
+        def written(result, out, command):
+            path = tmp_path / result.corner.name / f"{result.cell}{suffix}"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("written\n")
+            return path
+        return written
+
+    monkeypatch.setattr(characterize, "Characterizer", FakeCharacterizer)
+    monkeypatch.setattr(writer, "write_liberty", write(".lib"))
+    monkeypatch.setattr(drive, "write_drive", write(".drive.csv"))
+    monkeypatch.setattr(cli, "Pool", lambda *args, **kwargs: type("P", (), {"jobs": 1, "close": lambda self: None})())
+    calls = []
+
+    def missing_fit(cells, corners, libs, jobs, command, quiet=False):
+        calls.append((tuple(cells), tuple(corners), command))
+        return [(HD_INV, "ss_n40C_1v44", Error(0.0062, "the model misses"))]
+
+    monkeypatch.setattr(cli, "fit_cells", missing_fit)
+    monkeypatch.setattr(FakeCharacterizer, "calls", [])
+    monkeypatch.setattr(FakeCharacterizer, "needs", {})
+    assert cli.main(["characterize", "--corner", CORNER, "ss_n40C_1v44", "--cells", HD_INV,
+                     "--out", str(tmp_path), "--quiet"]) == 1
+    err = capsys.readouterr().err
+    print(err)
+    assert calls == [((HD_INV,), (CORNER, "ss_n40C_1v44"), f"toric fit --corner {CORNER} ss_n40C_1v44 --cells CELL")]
+    assert f"{HD_INV} at ss_n40C_1v44 is left out" in err
+    assert sorted(path.name for path in (tmp_path / "ss_n40C_1v44").iterdir()) == []
+    assert sorted(path.name for path in (tmp_path / CORNER).iterdir()) == [f"{HD_INV}.drive.csv", f"{HD_INV}.lib"]
 
 
 def test_max_step_follows_the_shorter_time_with_a_floor_from_the_longer():

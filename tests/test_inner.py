@@ -272,17 +272,33 @@ def inner_figures(times):
     return times[levels.index(0.5)], times[levels.index(0.9)] - times[levels.index(0.1)]
 
 
+def lumped(arc, slew, load, fit):
+    """The model's delay and slew (s) into a lumped load, with its source from fit, and the table's there."""
+    from toric.net.network import Network
+    from toric.stage import integrate
+    from toric.stage.source import lumped_crossings
+
+    source = fit(arc, slew, load, HD_BUF)
+    if load == 0:
+        half, figure = lumped_crossings(source, 0.0)
+        model_figures = (source.t0 + half, figure)
+    else:
+        network = Network(f"{HD_BUF} into {load}", ["driver"], [], [(0, None, load)], {"driver": 0})
+        model_figures = integrate.sink_waveforms(network, source, [0]).sinks[0]
+    return model_figures, (arc.delay(slew, load), arc.slew(slew, load))
+
+
 def model_errors(simulated):
     """The worst error of the model's delay and slew into the lumped load against ngspice, and of the
     Liberty there, as shares."""
-    from toric.stage import drivercheck
+    from toric.stage.source import fit
 
     assert len(simulated) == 6
     worst_model = worst_table = 0.0
     for (edge, slew, load), (arc, figures, _) in simulated.items():
-        point = drivercheck.measure(arc, slew, load, HD_BUF)
-        for name, mine, table, theirs in (("delay", point.delay, point.table_delay, figures[0]),
-                                          ("slew", point.slew, point.table_slew, figures[1])):
+        (delay, slew_out), (table_delay, table_slew) = lumped(arc, slew, load, fit)
+        for name, mine, table, theirs in (("delay", delay, table_delay, figures[0]),
+                                          ("slew", slew_out, table_slew, figures[1])):
             worst_model = max(worst_model, abs(mine / theirs - 1))
             worst_table = max(worst_table, abs(table / theirs - 1))
             print(f"{HD_BUF} input {edge} at {slew / model.NS:.5g} ns, {load / model.PF:.5g} pF: {name} "
@@ -318,7 +334,8 @@ def test_inner_waveform_against_ngspice_off_grid(simulated):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("which", ["inner", "whole cell"])
 def test_hd_buf_8_reproduces_its_liberty_at_both_load_ends(edge, which):
-    from toric.stage import drivercheck
+    from toric.stage.fitting import LIMIT
+    from toric.stage.source import fit_direct
 
     arc = committed_arc(edge)
     assert isinstance(arc.drive, model.InnerModel)
@@ -329,11 +346,12 @@ def test_hd_buf_8_reproduces_its_liberty_at_both_load_ends(edge, which):
     assert first == 0.0
     for slew in arc.slew_range:
         for load in (first, last):
-            point = drivercheck.measure(arc, slew, load, f"{HD_BUF} {which}")
+            (delay, slew_out), (table_delay, table_slew) = lumped(arc, slew, load, fit_direct)
             print(f"{HD_BUF} {which} input {edge} at {slew / model.NS:g} ns, {load / model.PF:g} pF: delay "
-                  f"{point.delay / 1e-12:.3f} ps against {point.table_delay / 1e-12:.3f} ps, slew "
-                  f"{point.slew / 1e-12:.3f} ps against {point.table_slew / 1e-12:.3f} ps")
-            assert point.error <= drivercheck.LIMIT
+                  f"{delay / 1e-12:.3f} ps against {table_delay / 1e-12:.3f} ps, slew "
+                  f"{slew_out / 1e-12:.3f} ps against {table_slew / 1e-12:.3f} ps")
+            assert abs(delay - table_delay) <= LIMIT * max(abs(table_delay), table_slew)
+            assert abs(slew_out - table_slew) <= LIMIT * table_slew
 
 
 # The output stage's measurement

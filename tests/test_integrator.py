@@ -11,15 +11,20 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
+from scipy.sparse.linalg import splu
 
-from test_net_method import FEMTOFARAD, GOOD, KILOHM, PICOSECOND, VDD, approx, arc, first_time, ladder, section
+from test_net_method import (FEMTOFARAD, GOOD, KILOHM, PICOSECOND, VDD, approx, arc, first_time, heavy_network, ladder,
+                             section)
 from toric import kit
+from toric.net.mna import matrices
 from toric.net.network import NetError, Network
 from toric.net.stagefile import read_stage
 from toric.stage import integrate as integrate_module
+from toric.stage.ceff import TOLERANCE as CEFF_TOLERANCE
 from toric.stage.delay import compute
-from toric.stage.integrate import (SETTLE_FLOOR, SETTLE_SHARE, START_TOLERANCE, crossing_time, level_time,
-                                   reduce, sink_waveforms, unsettled, with_own)
+from toric.stage.integrate import (SETTLE_FLOOR, SETTLE_SHARE, START_TOLERANCE, Charge, LinearStepper, Stepper,
+                                   charge_at_half, crossing_time, elmore_with_source, level_time, march, reduce,
+                                   sink_waveforms, unsettled, with_own)
 from toric.stage.source import Drive, Source, ramp_response
 from toric.verify import stage_speed
 
@@ -397,7 +402,8 @@ def test_stage_speed_takes_a_set_or_stage_files_not_both(capsys):
     ("ss_n40C_1v44", "sky130_fd_sc_hdll__buf_8", "rise", None),
 ], ids=["hd buf_8 at 0.5 fF", "hdll buf_8 at ss at its last load"])
 def test_lumped_two_stage_cell_against_a_fine_uniform_march(corner, cell, edge, load):
-    from toric.stage.driver import driver_arc, liberty_path
+    from toric.corners import liberty_path
+    from toric.stage.driver import driver_arc
     from toric.stage.source import fit, lumped_crossings
 
     found = driver_arc(liberty_path(corner, cell, kit.ROOT / "libs"), cell, "A", edge)
@@ -419,3 +425,149 @@ def test_lumped_two_stage_cell_against_a_fine_uniform_march(corner, cell, edge, 
     print(f"table: delay {found.delay(slew, load) / PICOSECOND:.3f} ps, slew {found.slew(slew, load) / PICOSECOND:.3f} ps")
     assert source.t0 + half == approx(found.delay(slew, load), rel=2e-3)
     assert fine_slew == approx(found.slew(slew, load), rel=2e-3)
+
+
+# The charge at the driver's 50 %, for Ceff
+
+def linear_curve(farads):
+    return Charge(charge=lambda v: farads * v, capacitance=lambda v: farads)
+
+
+@pytest.mark.parametrize("charges", [{}, {2: [linear_curve(2 * FEMTOFARAD)]}], ids=["linear", "charge curve"])
+def test_march_ends_on_the_first_sample_past_the_level(charges):
+    network, source = ladder(), ladder_source()
+    system = with_own(reduce(network, charges), source)
+    whole = march(network, system, source, 200 * PICOSECOND, 400)
+    cut = march(network, system, source, 200 * PICOSECOND, 400, until=0.5)
+    count = len(cut[0])
+    print(f"\n{count} of {len(whole[0])} samples, driver node {whole[2][count - 2, 0]:.4f} then "
+          f"{whole[2][count - 1, 0]:.4f}")
+    assert whole[2][count - 2, 0] < 0.5 <= whole[2][count - 1, 0]
+    for part, full in zip(cut, whole):
+        assert part == approx(full[:count], rel=1e-12)
+
+
+@pytest.mark.parametrize("steps, counts", [(1, [1, 1]), (249, [249, 249]), (250, [250, 250]), (1003, [250, 1003]),
+                                           (1004, [251, 1004]), (2000, [500, 2000])])
+def test_coarse_pass_takes_a_quarter_of_the_steps_but_no_fewer_than_its_least(monkeypatch, steps, counts):
+    taken = []
+    original = integrate_module.march
+
+    def recorded(network, system, source, window, count, until=None):
+        taken.append(count)
+        return original(network, system, source, window, count, until)
+    monkeypatch.setattr(integrate_module, "march", recorded)
+    charge_at_half(ladder(), ladder_source(), steps)
+    print(f"\n{steps} steps: passes of {taken}")
+    assert taken == counts
+
+
+@pytest.mark.parametrize("case", ["ladder", "heavy", "v2"])
+def test_coarse_pass_moves_the_charge_far_less_than_the_tolerance(monkeypatch, case):
+    # A short ramp snaps both windows' steps onto one grid; V2's stage source does not
+    if case == "v2":
+        network, source = v2_result()[0].network, v2_result()[0].source
+    else:
+        network, source = (ladder() if case == "ladder" else heavy_network()), ladder_source()
+    quick = charge_at_half(network, source, 1000)
+    monkeypatch.setattr(integrate_module, "COARSE_SHARE", 1)
+    monkeypatch.setattr(integrate_module, "COARSE_LEAST", 1000)
+    full = charge_at_half(network, source, 1000)
+    print(f"\n{case}: {quick / FEMTOFARAD:.6f} fF after a coarse pass, {full / FEMTOFARAD:.6f} fF after a "
+          f"full one ({quick / full - 1:+.2e} of it)")
+    assert quick == approx(full, rel=CEFF_TOLERANCE / 10)
+
+
+@dataclasses.dataclass(frozen=True)
+class HeldDrive:
+    """A stand-in drive with its own capacitance at the driver node, for the window's Elmore delays."""
+    resistance: float
+    own_capacitance: float
+
+    def effective_resistance(self, vdd):
+        return self.resistance
+
+
+@pytest.mark.parametrize("charges", [{}, {2: [linear_curve(2 * FEMTOFARAD)]}], ids=["linear", "charge curve"])
+def test_window_elmore_delays_equal_the_solve_with_the_source(charges):
+    network = ladder()
+    source = Source(0.0, 20 * PICOSECOND, HeldDrive(1.5 * KILOHM, 0.7 * FEMTOFARAD), VDD)
+    conductance, capacitance = matrices(network)
+    conductance = conductance.tolil()
+    conductance[0, 0] += 1 / (1.5 * KILOHM)
+    load = np.asarray(capacitance.sum(axis=0)).ravel()
+    load[0] += 0.7 * FEMTOFARAD
+    for node, items in charges.items():
+        load[node] += sum(item.capacitance(0.5) for item in items)
+    expected = splu(conductance.tocsc()).solve(load)
+    found = elmore_with_source(network, source, reduce(network, charges), range(4))
+    print(f"\nElmore delays {[f'{delay / PICOSECOND:.4f}' for delay in found]} ps")
+    assert found == approx(list(expected), rel=1e-12)
+
+
+# One step of the linear stepper against the general one
+
+@pytest.mark.parametrize("drive", ["surface", Drive(2 * KILOHM, math.inf)], ids=["surface", "linear"])
+@pytest.mark.parametrize("step", [0.25 * PICOSECOND, 4 * PICOSECOND, 64 * PICOSECOND])
+def test_linear_step_equals_the_general_step(drive, step):
+    network = ladder()
+    source = Source(0.0, 20 * PICOSECOND, arc().drive if drive == "surface" else drive, VDD)
+    system = with_own(reduce(network, {}), source)
+    state = np.array([0.6, 0.4, 0.25, 0.1])
+    flow = -(system.conductance @ state)
+    flow[0] += source.current(0.5, state[0])
+    general = Stepper(network, system, source).take(step, state, flow, 0.5, 0.55, 0.0)
+    linear = LinearStepper(network, system, source).take(step, state, flow, 0.5, 0.55, 0.0)
+    print(f"\nstep {step / PICOSECOND:g} ps: error {general[2]:.6g} general, {linear[2]:.6g} linear")
+    assert linear[0] == approx(general[0], rel=1e-9)
+    assert linear[1] == pytest.approx(general[1], rel=1e-9, abs=1e-9 * np.abs(general[1]).max())
+    assert linear[2] == approx(general[2], rel=1e-6)
+
+
+# Reduced nets kept by content
+
+def test_net_is_reduced_once_per_content(monkeypatch):
+    monkeypatch.setattr(integrate_module, "REDUCED", {})
+    first = reduce(ladder(), {})
+    assert reduce(ladder(), {}) is first
+
+    # Take a net whose content differs, and one with a charge curve, which is never kept
+    changed = ladder()
+    changed.capacitors[3] = (3, None, 4 * FEMTOFARAD)
+    other = reduce(changed, {})
+    print(f"\nkept {len(integrate_module.REDUCED)} reduced nets")
+    assert other is not first
+    assert other.capacitance[3, 3] == 4 * FEMTOFARAD
+    curve = {1: [linear_curve(1 * FEMTOFARAD)]}
+    assert reduce(ladder(), curve) is not reduce(ladder(), curve)
+    assert len(integrate_module.REDUCED) == 2
+
+
+def test_reduced_table_empties_past_its_limit(monkeypatch):
+    monkeypatch.setattr(integrate_module, "REDUCED", {})
+    monkeypatch.setattr(integrate_module, "REDUCED_MEMORY", 3)
+    nets = [section(count * KILOHM, 10 * FEMTOFARAD) for count in range(1, 5)]
+    for net in nets[:3]:
+        reduce(net, {})
+    assert len(integrate_module.REDUCED) == 3
+    reduce(nets[3], {})
+    print(f"\nafter a fourth net the table holds {len(integrate_module.REDUCED)}")
+    assert len(integrate_module.REDUCED) == 1
+
+
+def test_garbled_or_missing_input_to_reduce_fails_and_is_not_kept(monkeypatch):
+    monkeypatch.setattr(integrate_module, "REDUCED", {})
+    garbled = Network("garbled", ["a", "b"], [(0, 1, 1 * KILOHM)], [(1, None, math.nan)])
+    for _ in range(2):
+        with pytest.raises(NetError, match="not a positive finite value"):
+            reduce(garbled, {})
+    with pytest.raises(NetError, match="nonlinear charges must map node indices to lists"):
+        reduce(ladder(), None)
+
+    # Reduce a net given in lists, which cannot be a key, anew each time
+    listed = Network("listed", ["a", "b"], [[0, 1, 1 * KILOHM]], [[1, None, 10 * FEMTOFARAD]])
+    found = reduce(listed, {})
+    print(f"\ngarbled and missing inputs fail; a listed net reduces to {found.capacitance.tolist()}")
+    assert found.capacitance.tolist() == reduce(section(1 * KILOHM, 10 * FEMTOFARAD), {}).capacitance.tolist()
+    assert reduce(listed, {}) is not found
+    assert len(integrate_module.REDUCED) == 1

@@ -459,3 +459,14 @@ def test_sink_edge_fault():
     stage = read_stage(FIXTURES / "mixed.toml")
     expect_failure(lambda stage: sink_capacitances(stage, CORNER, "up", LIBS), stage, stage.path, None,
                    "'up' is neither rise nor fall")
+
+
+def test_net_package_stands_below_the_stage():
+    # Import the net package in a fresh interpreter, so that no other test's imports count
+    import subprocess
+    import sys
+
+    code = ("import sys, toric.net.build, toric.net.stagefile, toric.corners; "
+            "print(sorted(name for name in sys.modules if name.startswith('toric.stage')))")
+    printed = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True).stdout
+    assert printed.strip() == "[]"

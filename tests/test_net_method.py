@@ -20,7 +20,7 @@ from toric.stage.driver import OutOfTable, driver_arc
 from toric.stage.integrate import Charge, charge_at_half, elmore_with_source, reduce, sink_waveforms
 from toric.stage.moments import d2m, elmore, moments
 from toric.stage.pimodel import Pi, pi_model
-from toric.stage.source import (Drive, SurfaceDrive, Source, fit, lumped_crossings, ramp_response, response,
+from toric.stage.source import (PLATEAU, Drive, SurfaceDrive, Source, fit, fit_direct, lumped_crossings, ramp_response, response,
                                 solve_node)
 from toric.stage.twopole import d2m_step_slew, elmore_step_slew, peri_slew, two_pole
 
@@ -526,7 +526,7 @@ def test_fitted_source_into_load_matches_liberty(cell, edge, load):
 
 
 @pytest.mark.parametrize("edge", EDGES)
-def test_fit_keeps_a_step_just_past_the_slowest_ramp(edge):
+def test_fit_aims_just_past_a_step_slower_than_the_table(edge):
     # The cell's own surface is faster than its table everywhere inside it, so a slow linear drive stands in
     driver = arc(edge=edge)
     slow = Drive(SLOW.resistance, SLOW.current)
@@ -543,19 +543,20 @@ def test_fit_keeps_a_step_just_past_the_slowest_ramp(edge):
                                      source.t0, stop, level) for level in LEVELS)
         return mid, high - low
 
-    # Keep the delay at the last index, where the step's slew is plainly longer than the table's
-    top = fit(driver, OFF_GRID_SLEW, driver.load_range[1], drive=slow)
+    # At the last index the step's slew is plainly longer than the table's, so the fit aims just past it
+    top = fit_direct(driver, OFF_GRID_SLEW, driver.load_range[1], drive=slow)
     delay, slew = closed_form(top)
     print(f"\noutput {driver.output_edge}: at the last index, delay {(delay / top.delay - 1) * 100:+.4f} %, "
           f"slew {(slew / top.slew - 1) * 100:+.4f} %")
-    assert top.ramp == 0.0
+    step_slew = lumped_crossings(step, driver.load_range[1])[1]
+    assert slew == approx(step_slew * (1 + PLATEAU), rel=5e-4)
     assert delay == approx(top.delay, rel=5e-3)
     assert slew > top.slew
 
-    # Take a ramp just inside the boundary and a step just past it, starting from the step just kept, with
-    # the delay matched either way
-    inside = fit(driver, OFF_GRID_SLEW, boundary * (1 - 1e-3), drive=slow)
-    past = fit(driver, OFF_GRID_SLEW, boundary * (1 + 1e-3), drive=slow)
+    # Just inside the boundary the ramp meets the table's slew, and just past it the fit aims just past the
+    # step's slew; the delay is matched either way
+    inside = fit_direct(driver, OFF_GRID_SLEW, boundary * (1 - 1e-3), drive=slow)
+    past = fit_direct(driver, OFF_GRID_SLEW, boundary * (1 + 1e-3), drive=slow)
     delay, slew = closed_form(past)
     inside_delay, inside_slew = closed_form(inside)
     print(f"a step is slower than the table above {boundary / FEMTOFARAD:.3f} fF; just inside, ramp "
@@ -565,7 +566,7 @@ def test_fit_keeps_a_step_just_past_the_slowest_ramp(edge):
     assert 0 < inside.ramp
     assert inside_delay == approx(inside.delay, rel=5e-3)
     assert inside_slew == approx(inside.slew, rel=5e-3)
-    assert past.ramp == 0.0
+    assert slew == approx(lumped_crossings(step, boundary * (1 + 1e-3))[1] * (1 + PLATEAU), rel=5e-4)
     assert delay == approx(past.delay, rel=5e-3)
     assert slew == approx(past.slew, rel=5e-3)
 

@@ -13,7 +13,7 @@ from toric.net.network import NetError, NetFile, Sink, Stage
 from toric.spice import header, runner
 from toric.spice.pool import Pool
 from toric.stage import reference
-from toric.stage.driver import pin_capacitance
+from toric.corners import pin_capacitance
 
 NETS = Path(__file__).resolve().parent / "fixtures" / "nets"
 CORNER = kit.corner("tt_025C_1v80")

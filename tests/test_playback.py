@@ -10,6 +10,7 @@ from toric.kit import ROOT, load_cells
 from toric.liberty import drive
 from toric.net.network import NetError
 from toric.spice import runner
+from toric.stage import fitfile, fitting
 from toric.stage.compare import floor_seconds
 from toric.stage.reference import SinkProbe
 from toric.verify import playback
@@ -64,7 +65,10 @@ def doubled_libs(folder, cell):
         for key, surface in drive.read_drive(path).items():
             assert np.allclose(drive.read_drive(target / path.name)[key].currents, 2 * surface.currents,
                                rtol=1e-6, atol=0)
-    print(f"\n{cell}: {', '.join(copied)} copied, currents doubled")
+    # Fit the doubled model to its tables, as toric fit would, so that the copy is a whole model
+    result = fitting.fit_cell(target / f"{cell}.lib", cell, CORNER)
+    fitfile.write_fit(result, target / f"{cell}.lib", "toric fit (deliberate fault: currents doubled)")
+    print(f"\n{cell}: {', '.join(copied)} copied, currents doubled, fitted again (worst {result.worst.value:.3%})")
     return folder / "libs"
 
 

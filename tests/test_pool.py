@@ -1,10 +1,14 @@
 # Worker pool tests
 
+import os
 import subprocess
 import sys
 import threading
+import time
 
-from toric.spice.pool import Pool
+import pytest
+
+from toric.spice.pool import THREAD_VARIABLES, Pool, WorkerError
 
 
 def folders(pool, count):
@@ -63,3 +67,91 @@ def test_a_folder_held_by_another_process_is_passed_over(tmp_path):
         assert [path.name for path in folders(pool, 1)] == ["w00"]
     finally:
         pool.close()
+
+
+# Worker processes
+
+class Picky(Exception):
+    """An error that pickles but cannot be rebuilt from its message."""
+
+    def __init__(self, cell, temperature):
+        super().__init__(f"{cell} at {temperature:g} C")
+
+
+def raise_picky():
+    raise Picky("inv_2", 62.5)
+
+
+def threads_after_numpy():
+    """The variables and the threads of a worker once numpy has loaded and multiplied."""
+    import numpy
+
+    numpy.ones((300, 300)) @ numpy.ones((300, 300))
+    return [os.environ.get(name) for name in THREAD_VARIABLES], len(os.listdir("/proc/self/task"))
+
+
+def lock():
+    return threading.Lock()
+
+
+def held(seconds):
+    started = time.monotonic()
+    time.sleep(seconds)
+    return started, time.monotonic()
+
+
+@pytest.fixture
+def workers(tmp_path):
+    pool = Pool(2, build=tmp_path, quiet=True, processes=True)
+    yield pool
+    pool.close()
+
+
+def test_workers_run_one_thread_each(tmp_path, monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "4")
+    monkeypatch.delenv("OPENBLAS_NUM_THREADS", raising=False)
+    pool = Pool(2, build=tmp_path, quiet=True, processes=True)
+    try:
+        found = pool.map(lambda _, run_dir: pool.in_process(threads_after_numpy), range(2))
+    finally:
+        pool.close()
+    print(f"\nworkers: {found}")
+    assert found == [(["1", "1"], 1)] * 2
+
+    # Closing the pool gives this process its own settings back
+    assert os.environ["OMP_NUM_THREADS"] == "4" and "OPENBLAS_NUM_THREADS" not in os.environ
+
+
+def test_workers_and_runs_share_the_jobs(workers):
+    # Half the items hold a worker process and half a thread, as a stage and an ngspice run would
+    def take(item, run_dir):
+        return workers.in_process(held, 0.2) if item % 2 else held(0.2)
+
+    spans = workers.map(take, range(8))
+    busiest = max(sum(start <= moment < end for start, end in spans) for moment, _ in spans)
+    print(f"\n{len(spans)} items, at most {busiest} at once on {workers.jobs} jobs")
+    assert busiest <= workers.jobs
+
+
+@pytest.mark.parametrize("function, arguments, words", [
+    (int, ("seven",), "ValueError: invalid literal for int() with base 10: 'seven'"),
+    (raise_picky, (), "Picky: inv_2 at 62.5 C"),
+    (os._exit, (3,), "a worker process died"),
+    (lock, (), "could not pass to or from the worker: TypeError: cannot pickle '_thread.lock' object"),
+], ids=["error", "error that cannot be rebuilt", "worker dies", "result that cannot be pickled"])
+def test_worker_failure_raises_worker_error(workers, function, arguments, words):
+    with pytest.raises(WorkerError) as caught:
+        workers.map(lambda _, run_dir: workers.in_process(function, *arguments), [0])
+    print(f"\n{caught.value}")
+    assert words in str(caught.value)
+
+
+def test_worker_call_outside_the_pool_is_refused(workers):
+    with pytest.raises(RuntimeError, match="from a function that Pool.map runs"):
+        workers.in_process(held, 0)
+    plain = Pool(1, quiet=True)
+    try:
+        with pytest.raises(RuntimeError, match="without worker processes"):
+            plain.map(lambda _, run_dir: plain.in_process(held, 0), [0])
+    finally:
+        plain.close()

@@ -9,7 +9,7 @@ import pytest
 from toric.kit import ROOT
 from toric.liberty.reader import LibertyError, Table, read_library
 from toric.net.network import NetError
-from toric.stage import driver
+from toric import corners
 
 FIXTURE = Path(__file__).parent / "fixtures" / "liberty" / "toy_inv.lib"
 INDEX_1 = [0.02, 0.15, 0.6]
@@ -282,11 +282,11 @@ def test_pin_limit_falls_back_to_the_library_default_and_fails_without_both(tmp_
     text = INV_2.read_text()
     path = tmp_path / "sky130_fd_sc_hd__inv_2.lib"
     path.write_text(text.replace("max_transition : 1.5;", "max_transition : 1.25;", 1))
-    assert driver.max_transition(path, "sky130_fd_sc_hd__inv_2", "A") == 1.25
-    assert driver.max_transition(path, "sky130_fd_sc_hd__inv_2", "Y") == 1.5
+    assert corners.max_transition(path, "sky130_fd_sc_hd__inv_2", "A") == 1.25
+    assert corners.max_transition(path, "sky130_fd_sc_hd__inv_2", "Y") == 1.5
     path.write_text(re.sub(r"\s*(default_)?max_transition : [0-9.]+;", "", text))
     with pytest.raises(NetError, match="no max_transition"):
-        driver.max_transition(path, "sky130_fd_sc_hd__inv_2", "A")
+        corners.max_transition(path, "sky130_fd_sc_hd__inv_2", "A")
 
 
 def test_garbled_max_capacitance_fails(tmp_path):

@@ -74,6 +74,7 @@ def copy_libs(folder, cells=(DRIVER, SINK), drives=True):
         shutil.copy(LIBS / CORNER / f"{cell}.lib", libs / CORNER)
         if drives:
             shutil.copy(LIBS / CORNER / f"{cell}.drive.csv", libs / CORNER)
+            shutil.copy(LIBS / CORNER / f"{cell}.fit.csv", libs / CORNER)
     return libs
 
 

@@ -22,7 +22,8 @@ from toric.net.netfile import read_net
 from toric.net.network import GROUND, Network
 from toric.net.stagefile import read_stage
 from toric.stage.delay import side_when
-from toric.stage.driver import driver_arc, liberty_path, pin_capacitance
+from toric.corners import liberty_path, pin_capacitance
+from toric.stage.driver import driver_arc
 
 CASES = ROOT / "tests" / "cases"
 GENERATOR = CASES / "generate.py"

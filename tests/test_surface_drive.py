@@ -6,7 +6,8 @@ import pytest
 
 from toric.kit import ROOT
 from toric.net.network import NetError
-from toric.stage.driver import driver_arc, liberty_path
+from toric.corners import liberty_path
+from toric.stage.driver import driver_arc
 from toric.stage.source import Source, solve_node
 
 LIBS = ROOT / "libs"

@@ -23,7 +23,8 @@ from toric.spice import runner
 from toric.spice.pool import Pool
 from toric.stage import driver
 from toric.stage.delay import compute
-from toric.stage.models import MAX_BRACKET, Models, WideBracket, blended_drive, models_at, parts_at
+from toric.corners import MAX_BRACKET, WideBracket, parts_at, pin_capacitance
+from toric.stage.models import Models, blended_drive, models_at
 
 CELL = "sky130_fd_sc_hd__inv_2"
 COMMAND = "pytest tests/test_temperature.py"
@@ -76,7 +77,22 @@ def write_cell(libs, name, loads=LOADS, vdd=None):
                         drive={("A", ""): surface_at(temperature, corner.vdd)})
     write_liberty(result, libs, COMMAND)
     drive.write_drive(result, libs, COMMAND)
+    write_stand_in_fit(libs / name / f"{CELL}.lib", name)
     return libs / name / f"{CELL}.lib"
+
+
+def write_stand_in_fit(path, name):
+    """A fit file of a made-up family beside a synthetic cell, so that its arcs load; a stage computed from it
+    has no meaning, and these tests judge tables, drives and weights alone."""
+    from toric.stage import fitfile, fitting
+
+    arcs = {}
+    for arc in fitting.cell_arcs(path, CELL):
+        ratios = np.concatenate(([0.0], np.geomspace(10.0, 1e7, 40)))
+        family = fitting.Family(arc.drive, "stand-in", ratios, 1e3 + 0.5 * ratios, 2e3 + 0.6 * ratios)
+        arcs[fitting.arc_key(arc)] = fitting.FamilyFit(family, arc.delay_table, arc.slew_table)
+    cell_fit = fitting.CellFit(CELL, name, arcs, fitting.Error(0.0, "stand-in"))
+    fitfile.write_fit(cell_fit, path, "stand-in fit of a synthetic cell")
 
 
 @pytest.fixture
@@ -203,7 +219,7 @@ def test_corner_temperature_takes_that_corner_alone(libs, name, temperature, own
         alone = driver.driver_arc(path, CELL, "A", edge, vdd=1.8)
         assert arc == alone and arc.drive is alone.drive
         assert np.array_equal(arc.delay_table.values, values(libs, own, f"cell_{arc.output_edge}"))
-        assert models.pin_capacitance(CELL, "A", edge) == driver.pin_capacitance(path, CELL, "A", edge)
+        assert models.pin_capacitance(CELL, "A", edge) == pin_capacitance(path, CELL, "A", edge)
 
 
 def test_committed_corner_unchanged():
@@ -318,6 +334,7 @@ def test_mismatched_grid_fails(libs):
 
 def test_mismatched_max_capacitance_fails(libs):
     text_change(libs / "tt_075C_1v80" / f"{CELL}.lib", "max_capacitance : 0.05;", "max_capacitance : 0.04;")
+    write_stand_in_fit(libs / "tt_075C_1v80" / f"{CELL}.lib", "tt_075C_1v80")
     with pytest.raises(NetError) as caught:
         at(62.5, folder=libs).driver_arc(CELL, "A", "rise")
     print(f"\n{caught.value}")
@@ -475,7 +492,7 @@ def real_pair(folder, names=("tt_050C_1v80", "tt_075C_1v80")):
     libs = folder / "libs"
     for name in names:
         (libs / name).mkdir(parents=True)
-        for suffix in (".lib", ".drive.csv"):
+        for suffix in (".lib", ".drive.csv", ".fit.csv"):
             for cell in (CELL, "sky130_fd_sc_hdll__inv_2"):
                 shutil.copy(LIBS / "tt_025C_1v80" / f"{cell}{suffix}", libs / name)
     return libs

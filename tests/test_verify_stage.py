@@ -9,9 +9,11 @@ import pytest
 
 from toric.kit import ROOT, Corner
 from toric.net.stagefile import read_stage
+from toric.spice.pool import Pool
+from toric.stage.check import METHODS
 from toric.stage.models import models_at
 from toric.verify.films import BenchError
-from toric.verify.stage import computed, held_out_stages
+from toric.verify.stage import PENDING, computed, held_out_stages
 
 BENCH = [sys.executable, "-m", "toric.verify.stage"]
 FIGURES = ("stage_delay_error_pct", "stage_slew_error_pct")
@@ -81,7 +83,7 @@ def ladder_copy(tmp_path):
     for name in LADDER:
         (libs / name).mkdir(parents=True)
         for cell in PAIR:
-            for suffix in (".lib", ".drive.csv"):
+            for suffix in (".lib", ".drive.csv", ".fit.csv"):
                 shutil.copy(ROOT / "libs" / "tt_025C_1v80" / f"{cell}{suffix}", libs / name)
     (libs / "tt_075C_1v80" / "sky130_fd_sc_hdll__inv_2.lib").unlink()
     return libs
@@ -123,3 +125,58 @@ def test_unlisted_left_out_corner_fails(tmp_path, ladder_copy, rows, words):
         computed([stage], corner, models_at(corner, ladder_copy), tmp_path / "build", pending)
     print(f"\n{caught.value}")
     assert words in str(caught.value) and "branches" in str(caught.value)
+
+
+# Stages computed on the pool's worker processes
+
+TT = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+
+
+@pytest.fixture(scope="module")
+def workers(tmp_path_factory):
+    pool = Pool(2, build=tmp_path_factory.mktemp("workers"), quiet=False, processes=True)
+    yield pool
+    pool.close()
+
+
+def test_stages_from_workers_equal_stages_computed_here(tmp_path, workers):
+    stages = held_out_stages()[::35]
+    models = models_at(TT, ROOT / "libs")
+    here, _ = computed(stages, TT, models, tmp_path, PENDING)
+    there, misses = computed(stages, TT, models, tmp_path, PENDING, workers)
+    assert not misses and len(here) == len(there) == len(stages)
+
+    # Compare every figure of every sink, and what the reference takes from each stage
+    for mine, theirs in zip(here, there):
+        print(f"{mine.stage.name} ({mine.stage.driver}): {len(mine.rows)} sinks, "
+              f"{mine.seconds * 1e3:.0f} ms here, {theirs.seconds * 1e3:.0f} ms in a worker")
+        assert theirs.stage.name == mine.stage.name
+        assert (theirs.stop_time, theirs.network.sink_loads) == (mine.stop_time, mine.network.sink_loads)
+        assert [row.node for row in theirs.rows] == [row.node for row in mine.rows]
+        for row, other in zip(mine.rows, theirs.rows):
+            for method in METHODS:
+                figure, copy = getattr(row, method), getattr(other, method)
+                assert (copy.delay, copy.slew) == (figure.delay, figure.slew), f"{mine.stage.name} {row.node} {method}"
+
+
+def test_stage_that_fails_in_a_worker_is_named(tmp_path, workers):
+    fixture = ROOT / "tests" / "fixtures" / "stages"
+    shutil.copy(fixture / "branches.sp", tmp_path)
+    path = tmp_path / "steep.toml"
+    path.write_text((fixture / "branches.toml").read_text().replace("slew_ns = 0.1", "slew_ns = 90"))
+    stages = [read_stage(fixture / "branches.toml"), read_stage(path)]
+    with pytest.raises(BenchError) as caught:
+        computed(stages, TT, models_at(TT, ROOT / "libs"), tmp_path, PENDING, workers)
+    print(f"\n{caught.value}")
+    assert f"stage steep ({path}) failed in its worker: OutOfTable:" in str(caught.value)
+    assert "input slew 90 ns is outside the table" in str(caught.value)
+
+
+def test_listed_miss_comes_back_from_a_worker(tmp_path, ladder_copy, workers):
+    stage = read_stage(ROOT / "tests" / "fixtures" / "stages" / "branches.toml")
+    corner = Corner("tt_025C_1v80", "tt", 1.8, 62.5)
+    pending = pending_file(tmp_path, [(LEFT_OUT, "hdll inv_2 misses at tt_075C_1v80")])
+    results, misses = computed([stage], corner, models_at(corner, ladder_copy), tmp_path / "build", pending, workers)
+    print(f"\nmisses {[str(error) for _, error in misses]}")
+    assert not results and len(misses) == 1
+    assert misses[0][1].keys == (LEFT_OUT,) and "more than 40 C" in str(misses[0][1])

@@ -1,6 +1,7 @@
 # Toric command line
 
 import argparse
+import os
 import sys
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
@@ -17,6 +18,7 @@ FIRST_PAIR = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2"]
 
 def characterize(arguments):
     from toric.liberty.characterize import AXIS_CORNER, Characterizer, axes_of, characterize_cell
+    from toric.stage.fitfile import model_files
     from toric.liberty.drive import describe, write_drive
     from toric.liberty.inner import write_inner
     from toric.liberty.functions import function_of
@@ -126,7 +128,108 @@ def characterize(arguments):
         print(f"toric: error: {len(missed)} cells miss the check between points and were not written: "
               f"{', '.join(missed)}", file=sys.stderr)
         return 1
-    return 0
+
+    # Fit each written cell's source to its tables; a cell whose model misses them at a corner is left out there
+    out = Path(arguments.out)
+    command = f"toric fit --corner {corners_text} --cells CELL"
+    left_out = fit_cells(arguments.cells, order, out, pool.jobs, command, arguments.quiet)
+    for cell, corner, _ in left_out:
+        for path in model_files(out / corner / f"{cell}.lib"):
+            path.unlink()
+        print(f"toric: {cell} at {corner} is left out: its files there are removed", file=sys.stderr)
+    return 1 if left_out else 0
+
+
+def fit(arguments):
+    known = kit.load_corners()
+    corners = list(known) if arguments.corner == ["all"] else arguments.corner
+    cells = kit.load_cells() if arguments.cells == ["all"] else arguments.cells
+    for name in corners:
+        if name not in known:
+            raise kit.KitError(f"unknown corner {name!r}; the configuration has {', '.join(known)}")
+    command = f"toric fit --corner {'all' if corners == list(known) else ' '.join(corners)} --cells CELL"
+    return 1 if fit_cells(cells, corners, Path(arguments.libs), arguments.jobs, command, arguments.quiet) else 0
+
+
+def fit_cells(cells, corners, libs, jobs, command, quiet=False):
+    """Fit every cell at every corner beside its Liberty in libs.
+
+    Prints a row per cell and corner, and returns (cell, corner, Error) of each whose model misses its
+    tables, whose fit file is not written and any older one removed."""
+    from toric.stage.fitfile import fit_path, write_fit
+    from toric.stage.fitting import LIMIT
+
+    started = time.monotonic()
+    tasks = [(cell, corner) for cell in cells for corner in corners]
+    for cell, corner in tasks:
+        path = libs / corner / f"{cell}.lib"
+        if not path.is_file():
+            raise kit.KitError(f"{cell} has no Liberty at {corner} ({path} is missing)")
+    results = run_fits(tasks, libs, jobs, quiet)
+
+    print(f"{'cell':28} {'corner':14} {'split':>5} {'worst %':>8} {'seconds':>8}  file")
+    missed = []
+    for cell, corner in tasks:
+        result = results[(cell, corner)]
+        library_path = libs / corner / f"{cell}.lib"
+        if result.holds:
+            path = write_fit(result, library_path, command.replace("CELL", cell))
+        else:
+            fit_path(library_path).unlink(missing_ok=True)
+            missed.append((cell, corner, result.worst))
+            path = "not written: the model misses its table"
+        print(f"{cell:28} {corner:14} {result.split:>5} {100 * result.worst.value:>8.3f} {result.seconds:>8.1f}  "
+              f"{path}")
+    for cell, corner, error in missed:
+        print(f"toric: {cell} at {corner} misses {LIMIT:.1%}, worst {error.value:.3%}: {error.text}", file=sys.stderr)
+    print(f"total: {len(tasks)} fits in {time.monotonic() - started:.1f} s on {min(jobs, len(tasks))} workers")
+    return missed
+
+
+def run_fits(tasks, libs, jobs, quiet):
+    """CellFit of each (cell, corner), on worker processes of one thread each."""
+    import multiprocessing
+    from concurrent.futures import ProcessPoolExecutor, as_completed
+
+    from toric.net.network import NetError
+    from toric.stage.fitfile import model_files
+    from toric.stage.fitting import fit_cell
+
+    results = {}
+    started = time.monotonic()
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks))), mp_context=context,
+                             initializer=single_thread) as workers:
+        # Start the cells with an inner stage first, the largest first, since their fits take longest, so that
+        # no long fit is left to run alone at the end
+        def cost(task):
+            files = model_files(libs / task[1] / f"{task[0]}.lib")
+            return (not any(path.name.endswith(".inner.csv") for path in files),
+                    -sum(path.stat().st_size for path in files))
+
+        order = sorted(tasks, key=cost)
+        futures = {workers.submit(fit_cell, libs / corner / f"{cell}.lib", cell, corner): (cell, corner)
+                   for cell, corner in order}
+        try:
+            for done, future in enumerate(as_completed(futures), 1):
+                try:
+                    results[futures[future]] = future.result()
+                except NetError as error:
+                    cell, corner = futures[future]
+                    raise NetError(f"fit of {cell} at {corner}: {error}") from None
+                if not quiet:
+                    cell, corner = futures[future]
+                    print(f"  fits: {done}/{len(tasks)} done ({cell} at {corner}), {time.monotonic() - started:.1f} s",
+                          file=sys.stderr, flush=True)
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return results
+
+
+def single_thread():
+    os.environ["OMP_NUM_THREADS"] = "1"
 
 
 def films(arguments):
@@ -192,6 +295,7 @@ def stage(arguments):
     from toric.stage import check
     from toric.stage.compare import floor_seconds
     from toric.stage.delay import compute
+    from toric.stage.models import models_at
 
     known = kit.load_corners()
     if arguments.corner not in known:
@@ -200,9 +304,11 @@ def stage(arguments):
     if arguments.temp is not None:
         corner = kit.Corner(corner.name, corner.process, corner.vdd, arguments.temp)
 
-    # Read and compute every stage before any simulation
+    # Read and compute every stage before any simulation, all on one choice of models
     stages = [read_stage(path) for path in arguments.stages]
-    results = [compute(each, corner, arguments.libs, arguments.tables, build_folder=arguments.build) for each in stages]
+    models = models_at(corner, Path(arguments.libs))
+    results = [compute(each, corner, arguments.libs, arguments.tables, models=models, build_folder=arguments.build)
+               for each in stages]
 
     values = None
     if arguments.check:
@@ -290,6 +396,15 @@ def build_parser():
     command.add_argument("--jobs", type=int, default=default_jobs(), help="ngspice runs at once")
     command.add_argument("--quiet", action="store_true", help="no progress lines")
     command.set_defaults(handler=characterize)
+
+    command = commands.add_parser("fit", help="fit every driver model's source to its Liberty, beside the Liberty")
+    command.add_argument("--cells", nargs="+", default=FIRST_PAIR,
+                         help="full kit cell names, or all for the limits file's fourteen")
+    command.add_argument("--corner", nargs="+", default=["all"], help="corner names of the configuration, or all")
+    command.add_argument("--libs", default=str(kit.ROOT / "libs"), help="folder of CORNER/CELL.lib")
+    command.add_argument("--jobs", type=int, default=default_jobs(), help="fits at once, one process each")
+    command.add_argument("--quiet", action="store_true", help="no progress lines")
+    command.set_defaults(handler=fit)
 
     command = commands.add_parser("films", help="film, wire and MIM tables over temperature (use case 2)")
     command.add_argument("--process", nargs="+", default=["tt", "ss", "ff"], help="processes to tabulate")

@@ -31,7 +31,8 @@ from toric.kit import ROOT
 from toric.liberty.arcs import enumerate_arcs
 from toric.liberty.functions import function_of, parse
 from toric.net.network import NetError
-from toric.stage.driver import NS, driver_arc, liberty_path, pin_capacitance
+from toric.corners import liberty_path, pin_capacitance
+from toric.stage.driver import NS, driver_arc
 
 HERE = Path(__file__).resolve().parent
 CORNER = "tt_025C_1v80"

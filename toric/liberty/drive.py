@@ -403,8 +403,12 @@ def drive_surface(path, pin, when=None):
     that goes with it. The output's mid-swing is where the delay is measured, and the weaker of the
     two directions is taken because the caller names no edge.
     """
-    surfaces = read_drive(path)
-    candidates = [surfaces[key] for key in state_keys(surfaces, pin, when, path)]
+    return pick(read_drive(path), pin, when, path)
+
+
+def pick(surfaces, pin, when, where):
+    """The surface of a timing group from a drive file's surfaces, as drive_surface takes it."""
+    candidates = [surfaces[key] for key in state_keys(surfaces, pin, when, where)]
     return candidates[weakest(candidates)]
 
 

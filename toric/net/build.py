@@ -5,11 +5,11 @@ import math
 import numbers
 from pathlib import Path
 
+from toric.corners import WideBracket, one_corner
 from toric.films import catalog
 from toric.films.table import DATA, TableError, film_strip, load_tables, mim_plate
 from toric.net.netfile import FILMS_BY_DEVICE, WIDTH_TOLERANCE
 from toric.net.network import GROUND, NetError, Network
-from toric.stage.models import WideBracket, one_corner
 
 RESISTORS = ("film", "wire")
 EDGES = ("rise", "fall")
@@ -175,7 +175,7 @@ def build_network(net, process, temperature, tables=DATA, direct=None):
 def sink_capacitances(stage, models, edge, libs):
     """Each sink node's pin capacitance in F for the edge on the net (the driver's output edge).
 
-    models is a models.Models, or the name of a corner whose own files are read from libs.
+    models is a corners.Choice, or the name of a corner whose own files are read from libs.
     """
     if edge not in EDGES:
         raise NetError(f"{stage.path}: edge {edge!r} is neither rise nor fall")
@@ -199,7 +199,7 @@ def sink_capacitances(stage, models, edge, libs):
 def stage_network(stage, process, models, temperature, edge, libs, tables=DATA, direct=None):
     """The stage's net at a temperature with each sink pin's capacitance for the edge on the net.
 
-    models is a models.Models, or the name of a corner whose own files are read from libs.
+    models is a corners.Choice, or the name of a corner whose own files are read from libs.
     """
     network = build_network(stage.net, process, temperature, tables, direct)
     return network.with_sink_loads(sink_capacitances(stage, models, edge, libs))

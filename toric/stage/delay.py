@@ -13,7 +13,7 @@ from toric.liberty.arcs import SideState
 from toric.net import build
 from toric.net.network import NetError
 from toric.spice import runner
-from toric.stage import ceff, drivercheck, integrate, moments, pimodel, twopole
+from toric.stage import ceff, integrate, moments, pimodel, twopole
 from toric.stage.driver import NS, PF
 from toric.stage.models import models_at
 
@@ -101,7 +101,6 @@ def compute(stage, corner, libs=LIBS, tables=DATA, models=None, build_folder=Non
     arc = models.driver_arc(stage.driver, stage.input_pin, stage.input_edge, when=side_when(stage))
     slew = stage.slew_ns * NS
     arc.check(slew, arc.load_range[0], str(stage.path))
-    drivercheck.check_driver(arc, slew, str(stage.path))
 
     # Linear network with the sinks at their Liberty capacitance of the edge
     direct = None

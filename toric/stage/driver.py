@@ -1,10 +1,11 @@
 # The driver's arc as its Liberty gives it, in seconds and farads
 
 import functools
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from toric.liberty.reader import LibertyError, read_library
+from toric.corners import library, max_transition
+from toric.liberty.reader import LibertyError
 from toric.net.network import NetError
 
 NS = 1e-9
@@ -30,6 +31,7 @@ class DriverArc:
     max_transition: float    # s
     when: str = None
     drive: object = None     # the driver model: source.SurfaceDrive, or inner.InnerModel for a cell with an inner stage
+    fit: object = None       # the source's fit: fitting.FamilyFit, GridFit or WeightedFit
 
     @property
     def slew_range(self):
@@ -61,21 +63,6 @@ class DriverArc:
         return self.slew_table.lookup(slew / NS, load / PF) * NS
 
 
-@functools.lru_cache(maxsize=64)
-def _read(path, stamp):
-    return read_library(Path(path))
-
-
-def library(path):
-    """A parsed Liberty file, read once for as long as the file is unchanged."""
-    path = Path(path)
-    try:
-        info = path.stat()
-    except OSError as error:
-        raise LibertyError(f"{path}: cannot read: {error}") from error
-    return _read(str(path.resolve()), (info.st_mtime_ns, info.st_size))
-
-
 def output_edge(timing_sense, input_edge):
     if timing_sense == "positive_unate":
         return input_edge
@@ -84,9 +71,9 @@ def output_edge(timing_sense, input_edge):
     raise NetError(f"timing sense {timing_sense!r} needs a side state to fix the output edge")
 
 
-def driver_arc(library_path, cell, pin, input_edge, when=None, vdd=None, with_drive=True):
-    """The arc of cell from pin for one input edge, from one Liberty file, with the drive surface
-    beside it unless with_drive is False."""
+def driver_arc(library_path, cell, pin, input_edge, when=None, vdd=None, with_drive=True, with_fit=True):
+    """The arc of cell from pin for one input edge, from one Liberty file, with the driver model and the
+    source's fit beside it unless with_drive or with_fit is False."""
     if input_edge not in ("rise", "fall"):
         raise NetError(f"input edge {input_edge!r} is neither rise nor fall")
     try:
@@ -103,22 +90,19 @@ def driver_arc(library_path, cell, pin, input_edge, when=None, vdd=None, with_dr
         drive = None
         if with_drive:
             drive = model_of(library_path, cell, pin, when, input_edge, edge)
-        return DriverArc(
+        arc = DriverArc(
             cell=cell, pin=pin, output=output.name, input_edge=input_edge, output_edge=edge,
             delay_table=timing.table(f"cell_{edge}"), slew_table=timing.table(f"{edge}_transition"),
             vdd=vdd if vdd is not None else parsed.nom_voltage,
             max_capacitance=output.max_capacitance * PF,
             max_transition=max_transition(library_path, cell, output.name) * NS, when=when, drive=drive)
+        if with_drive and with_fit:
+            from toric.stage.fitfile import fit_of
+
+            arc = replace(arc, fit=fit_of(library_path, arc))
+        return arc
     except LibertyError as error:
         raise NetError(str(error)) from error
-
-
-def liberty_path(corner_name, cell, folder):
-    """The one-cell Liberty file of a cell at a corner."""
-    path = Path(folder) / corner_name / f"{cell}.lib"
-    if not path.is_file():
-        raise NetError(f"{cell} has no Liberty at {corner_name} ({path} is missing)")
-    return path
 
 
 def drive_path(library_path):
@@ -150,37 +134,19 @@ def drive_of(library_path, pin, when, input_edge, output_edge):
 
 @functools.lru_cache(maxsize=64)
 def _drive(path, stamp, pin, when, input_edge, output_edge):
-    # one object per file, state and edge, so that fits made for it are found again in later stages
+    # Keep one object per file, state and edge, so that every arc of it shares one model
     from toric.liberty import drive as drive_module
     from toric.stage.source import SurfaceDrive
 
     try:
-        surface = drive_module.drive_surface(Path(path), pin, when)
+        surface = drive_module.pick(_surfaces(path, stamp), pin, when, path)
     except (OSError, ValueError) as error:
         raise NetError(f"{path}: no drive surface of {pin}: {error}") from error
     return SurfaceDrive(surface, input_edge, output_edge)
 
 
-def pin_capacitance(library_path, cell, pin, edge):
-    """A sink pin's rise_capacitance or fall_capacitance in F, for the edge that the pin sees."""
-    try:
-        liberty_pin = library(library_path).cell(cell).pin(pin)
-    except LibertyError as error:
-        raise NetError(str(error)) from error
-    value = liberty_pin.rise_capacitance if edge == "rise" else liberty_pin.fall_capacitance
-    if value is None:
-        raise NetError(f"{library_path}: {cell} pin {pin} has no {edge}_capacitance")
-    return value * PF
+@functools.lru_cache(maxsize=64)
+def _surfaces(path, stamp):
+    from toric.liberty import drive as drive_module
 
-
-def max_transition(library_path, cell, pin):
-    """A pin's max_transition in ns, or its library's default_max_transition, as OpenSTA takes it."""
-    try:
-        parsed = library(library_path)
-        value = parsed.cell(cell).pin(pin).max_transition
-    except LibertyError as error:
-        raise NetError(str(error)) from error
-    value = parsed.default_max_transition if value is None else value
-    if value is None:
-        raise NetError(f"{library_path}: {cell} pin {pin} has no max_transition and the library no default")
-    return value
+    return drive_module.read_drive(Path(path))

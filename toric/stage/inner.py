@@ -28,18 +28,24 @@ def node_of(cell):
         raise NetError(f"{cell}: {error}") from None
 
 
+def extent(times):
+    """Start and length (s) of a waveform given by its crossing times of INNER_LEVELS, its first and last
+    segments carried on to the rails."""
+    levels = inner_data.INNER_LEVELS
+    start = times[0] - (times[1] - times[0]) * levels[0] / (levels[1] - levels[0])
+    end = times[-1] + (times[-1] - times[-2]) * (1.0 - levels[-1]) / (levels[-1] - levels[-2])
+    return start, end - start
+
+
 def shape_of(times):
     """Time levels (0 to 1) and inner shares of a waveform given by its crossing times of INNER_LEVELS.
 
     The first and last segments are carried on to the rails, so that the shape starts at 0 and ends at 1.
     """
-    levels = inner_data.INNER_LEVELS
     times = [float(value) for value in times]
-    start = times[0] - (times[1] - times[0]) * levels[0] / (levels[1] - levels[0])
-    end = times[-1] + (times[-1] - times[-2]) * (1.0 - levels[-1]) / (levels[-1] - levels[-2])
-    span = end - start
+    start, span = extent(times)
     points = [0.0] + [(value - start) / span for value in times] + [1.0]
-    return tuple(points), (0.0, *levels, 1.0)
+    return tuple(points), (0.0, *inner_data.INNER_LEVELS, 1.0)
 
 
 @dataclass(frozen=True)

@@ -13,8 +13,10 @@ from toric.net.mna import check_connected, matrices
 from toric.net.network import NetError
 from toric.stage.source import SurfaceDrive, Source, aligned_step, ramp_level, solve_node
 
-# Uniform steps of the charge at the driver's 50 %, for Ceff
+# Uniform steps of the charge at the driver's 50 %, for Ceff, and of the coarse pass that finds its window
 START_STEPS = 2000
+COARSE_SHARE = 4
+COARSE_LEAST = 250
 
 # Local error per step in shares of the swing, tightened by a factor until every figure settles
 START_TOLERANCE = 1e-3
@@ -50,6 +52,11 @@ MAX_EXTENSIONS = 4
 NEWTON_LIMIT = 60
 NEWTON_TOLERANCE = 1e-13
 
+# Reduced nets already taken in this process, keyed by their nodes, resistors and capacitors; the table
+# is emptied once it holds REDUCED_MEMORY of them
+REDUCED = {}
+REDUCED_MEMORY = 64
+
 
 @dataclass(frozen=True)
 class Charge:
@@ -78,7 +85,8 @@ class System:
     kept: np.ndarray         # network indices of the kept nodes, the driver node first
     recover: dict            # eliminated node -> row of -inv(Gaa) Gak
     charges: dict            # position among the kept nodes -> list of Charge
-    matrices: tuple          # the whole net's sparse G and C, for the Elmore estimate of a window
+    load: float              # F to ground over the whole net, a nonlinear charge at its mid-swing capacitance
+    held: np.ndarray         # s, Elmore delay of every network node with the driver node held, for windows
 
 
 def sink_waveforms(network, source, nodes, charges=None, system=None, tolerance=START_TOLERANCE,
@@ -105,11 +113,13 @@ def sink_waveforms(network, source, nodes, charges=None, system=None, tolerance=
     window = source.ramp + STOP_ELMORE * max(elmore[1:])
     scale = source.ramp if source.ramp > 0 else elmore[0]
 
-    # Tighten the tolerance until no sink's delay or slew moves
-    previous = run(network, system, source, keys, indices, window, tolerance, scale)
+    # Tighten the tolerance until no sink's delay or slew moves; the runs share their step sizes and so
+    # one stepper
+    stepper = (Stepper if system.charges else LinearStepper)(network, system, source)
+    previous = run(network, system, source, keys, indices, window, tolerance, scale, stepper)
     for tightening in range(1, max_tightenings + 1):
         tolerance = tolerance / TIGHTENING
-        current = run(network, system, source, keys, indices, previous.window, tolerance, scale)
+        current = run(network, system, source, keys, indices, previous.window, tolerance, scale, stepper)
         moved = unsettled(previous.sinks, current.sinks)
         if not moved:
             return SinkWaveforms(current.sinks, current.time, current.voltages, current.steps, tightening,
@@ -145,8 +155,12 @@ def charge_at_half(network, source, steps=START_STEPS, charges=None, system=None
         raise NetError(f"{network.name}: step count {steps!r} is not a positive count")
     system = with_own(system or reduce(network, charges or {}), source)
     window = source.ramp + STOP_ELMORE * max(elmore_with_source(network, source, system, [0]))
+
+    # Find the crossing on a quarter of the steps first, since it only places the second window: over the
+    # held-out and tune stages that moves the charge by less than a tenth of Ceff's tolerance
+    coarse = max(steps // COARSE_SHARE, min(steps, COARSE_LEAST))
     for _ in range(MAX_EXTENSIONS + 1):
-        time, drive, states = march(network, system, source, window, steps)
+        time, drive, states = march(network, system, source, window, coarse, until=0.5)
         if states[-1, 0] >= 0.5:
             break
         window *= 2
@@ -156,16 +170,17 @@ def charge_at_half(network, source, steps=START_STEPS, charges=None, system=None
     # Integrate again over a window that ends just past the crossing, so that the step resolves the
     # driver node's own edge rather than the far end of the net
     window = 1.25 * (level_time(time, states[:, 0], 0.5) - time[0])
-    time, drive, states = march(network, system, source, window, steps)
+    time, drive, states = march(network, system, source, window, steps, until=0.5)
     driver = states[:, 0]
     if driver[-1] < 0.5:
         raise NetError(f"{network.name}: the driver node falls short of 50 % in the second window")
 
     # Interpolate the charge stored in the net at the crossing, the driver's own left out
-    stored = states @ system.capacitance.sum(axis=0) - source.own_capacitance * driver
+    crossing = level_time(time, driver, 0.5)
+    stored = states[-2:] @ system.capacitance.sum(axis=0) - source.own_capacitance * driver[-2:]
     for place, items in system.charges.items():
-        stored = stored + sum(np.vectorize(item.charge)(states[:, place]) for item in items)
-    return float(np.interp(level_time(time, driver, 0.5), time, stored))
+        stored = stored + sum(np.vectorize(item.charge)(states[-2:, place]) for item in items)
+    return float(np.interp(crossing, time[-2:], stored))
 
 
 def with_own(system, source):
@@ -179,7 +194,29 @@ def with_own(system, source):
 
 
 def reduce(network, charges):
-    """Eliminate the nodes that hold no charge, keeping the driver node, where the source's element sits."""
+    """Eliminate the nodes that hold no charge, keeping the driver node, where the source's element sits.
+
+    A net without nonlinear charges is reduced once per content, since Ceff and the sink integration of a
+    stage each ask for it.
+    """
+    key = None
+    if isinstance(charges, dict) and not charges:
+        key = (tuple(network.nodes), tuple(network.resistors), tuple(network.capacitors))
+        try:
+            system = REDUCED.get(key)
+        except TypeError:
+            key = system = None
+        if system is not None:
+            return system
+    system = reduce_anew(network, charges)
+    if key is not None:
+        if len(REDUCED) >= REDUCED_MEMORY:
+            REDUCED.clear()
+        REDUCED[key] = system
+    return system
+
+
+def reduce_anew(network, charges):
     conductance, capacitance = matrices(network)
     check_connected(network, conductance)
     check_charges(network, charges)
@@ -204,21 +241,24 @@ def reduce(network, charges):
         reduced -= across @ solved
         recover = {int(node): -solved[row] for row, node in enumerate(eliminated)}
     position = {int(node): place for place, node in enumerate(kept)}
+
+    # Take the Elmore delays behind a held driver node once; a source's resistance only adds its own
+    # delay into the whole load at every node
+    load = np.asarray(capacitance.sum(axis=0)).ravel()
+    for node, items in charges.items():
+        load[node] += sum(item.capacitance(0.5) for item in items)
+    held = np.zeros(len(load))
+    if len(load) > 1:
+        held[1:] = splu(conductance[1:, 1:].tocsc()).solve(load[1:])
     return System(dense_capacitance, reduced, kept, recover,
-                  {position[node]: list(items) for node, items in charges.items()}, (conductance, capacitance))
+                  {position[node]: list(items) for node, items in charges.items()}, float(load.sum()), held)
 
 
 def elmore_with_source(network, source, system, indices):
     """Elmore delay from the source to each node, through the drive's effective resistance."""
-    conductance, capacitance = system.matrices
-    conductance = conductance.tolil()
-    conductance[0, 0] += 1.0 / source.drive.effective_resistance(source.vdd)
-    load = np.asarray(capacitance.sum(axis=0)).ravel()
-    load[0] += source.own_capacitance
-    for place, items in system.charges.items():
-        load[system.kept[place]] += sum(item.capacitance(0.5) for item in items)
-    delays = splu(conductance.tocsc()).solve(load)
-    return [float(delays[index]) for index in indices]
+    resistance = source.drive.effective_resistance(source.vdd)
+    delay = resistance * (system.load + source.own_capacitance)
+    return [delay + float(system.held[index]) for index in indices]
 
 
 @dataclass(frozen=True)
@@ -231,13 +271,13 @@ class Run:
     window: float
 
 
-def run(network, system, source, keys, indices, window, tolerance, scale):
+def run(network, system, source, keys, indices, window, tolerance, scale, stepper=None):
     """One integration at a tolerance from rest, past the window's end once every node has passed REACHED.
 
     Steps are powers of two of the least step (scale over 2 ** LEAST_EXPONENT) and start on multiples of
     themselves, so a step never crosses the ramp's end and each step size has one factorisation.
     """
-    stepper = Stepper(network, system, source)
+    stepper = stepper or (Stepper if system.charges else LinearStepper)(network, system, source)
     least = scale * 2.0 ** -LEAST_EXPONENT
     ramp_units = 2 ** LEAST_EXPONENT if source.ramp > 0 else 0
 
@@ -249,7 +289,6 @@ def run(network, system, source, keys, indices, window, tolerance, scale):
     # Start from rest; a step input takes one backward Euler step of the least step, which puts a node
     # without charge where the step leaves it
     state = np.zeros(len(system.kept))
-    charge = stepper.charge(state)
     units, corners = 0, [0]
     times, states = [0], [state]
     if ramp_units:
@@ -257,10 +296,9 @@ def run(network, system, source, keys, indices, window, tolerance, scale):
         flow[0] = source.current(level(0), 0.0)
         exponent = FIRST_EXPONENT
     else:
-        past = charge / least
+        past = stepper.charge(state) / least
         state = stepper.solve(1.0 / least, past, level(1), state, "the first step")
-        charge = stepper.charge(state)
-        flow = charge / least - past
+        flow = stepper.charge(state) / least - past
         units, exponent = 1, 0
         times.append(units)
         states.append(state)
@@ -287,36 +325,20 @@ def run(network, system, source, keys, indices, window, tolerance, scale):
         if units < ramp_units:
             exponent = min(exponent, LEAST_EXPONENT)
         size = 2 ** exponent
-        step = size * least
-        weight = 2.0 / (GAMMA * step)
-
-        # Take the trapezoidal stage to the inner point, then BDF2 over the whole step
-        past = weight * charge + flow
-        where = f"{units * least:.6g} s after the input's start"
-        inner = stepper.solve(weight, past, level(units + GAMMA * size), state, where)
-        inner_charge = stepper.charge(inner)
-        inner_flow = weight * inner_charge - past
-        past = weight * (STAGE_NEW * inner_charge - STAGE_OLD * charge)
-        new = stepper.solve(weight, past, level(units + size), inner, where)
-        new_charge = stepper.charge(new)
-        new_flow = weight * new_charge - past
-
-        # Estimate the local error from the three flows, filtered through the step's own matrix so that
-        # stiff modes are not overestimated
-        estimate = ERROR_CONSTANT * step * (flow / GAMMA - inner_flow / (GAMMA * (1.0 - GAMMA))
-                                            + new_flow / (1.0 - GAMMA))
-        error = float(np.max(np.abs(stepper.filtered(weight, weight * estimate, level(units + size), new))))
+        new, new_flow, error = stepper.take(size * least, state, flow, level(units + GAMMA * size),
+                                            level(units + size), units * least)
         if not math.isfinite(error):
-            raise NetError(f"{network.name}: the local error is not finite at {where}")
+            raise NetError(f"{network.name}: the local error is not finite at {units * least:.6g} s after the "
+                           "input's start")
         ratio = error / tolerance
         factor = SAFETY * ratio ** (-1.0 / 3.0) if ratio > 0 else math.inf
-        move = float(np.max(np.abs(new - state))) / largest_move
+        move = float(np.abs(new - state).max()) / largest_move
         if move > 1.0:
             factor = min(factor, 1.0 / move)
 
         if ratio <= 1.0 and move <= 1.0:
             units += size
-            state, charge, flow = new, new_charge, new_flow
+            state, flow = new, new_flow
             times.append(units)
             states.append(state)
             if units == ramp_units:
@@ -327,7 +349,8 @@ def run(network, system, source, keys, indices, window, tolerance, scale):
             rejected += 1
             exponent -= max(1, math.ceil(-math.log2(factor)))
             if exponent < 0:
-                raise NetError(f"{network.name}: the step fell below the least step of {least:.3g} s at {where}")
+                raise NetError(f"{network.name}: the step fell below the least step of {least:.3g} s at "
+                               f"{units * least:.6g} s after the input's start")
         if len(times) + rejected > MAX_STEPS:
             raise NetError(f"{network.name}: more than {MAX_STEPS} steps at a tolerance of {tolerance:.3g}")
 
@@ -359,6 +382,28 @@ class Stepper:
         self.inverses = {}
         self.factors = None
 
+    def take(self, step, state, flow, inner_level, level, start):
+        """One TR-BDF2 step from state with its flow q' = current - G x: the new state, its flow, and the
+        local error in shares of the swing."""
+        # Take the trapezoidal stage to the inner point, then BDF2 over the whole step
+        weight = 2.0 / (GAMMA * step)
+        where = f"{start:.6g} s after the input's start"
+        charge = self.charge(state)
+        past = weight * charge + flow
+        inner = self.solve(weight, past, inner_level, state, where)
+        inner_charge = self.charge(inner)
+        inner_flow = weight * inner_charge - past
+        past = weight * (STAGE_NEW * inner_charge - STAGE_OLD * charge)
+        new = self.solve(weight, past, level, inner, where)
+        new_flow = weight * self.charge(new) - past
+
+        # Estimate the local error from the three flows, filtered through the step's own matrix so that
+        # stiff modes are not overestimated
+        estimate = ERROR_CONSTANT * step * (flow / GAMMA - inner_flow / (GAMMA * (1.0 - GAMMA))
+                                            + new_flow / (1.0 - GAMMA))
+        error = float(np.max(np.abs(self.filtered(weight, weight * estimate, level, new))))
+        return new, new_flow, error
+
     def charge(self, state):
         total = self.system.capacitance @ state
         for place, items in self.system.charges.items():
@@ -368,12 +413,7 @@ class Stepper:
     def solve(self, weight, past, level, previous, where):
         if self.system.charges:
             return self.newton(weight, past, level, previous, where)
-        if weight not in self.inverses:
-            # Invert once per step size: the matrices are small and dense, and a product is far cheaper
-            # than a solve call at every step
-            inverse = np.linalg.inv(weight * self.system.capacitance + self.system.conductance)
-            self.inverses[weight] = (inverse, inverse[:, 0].copy())
-        inverse, response = self.inverses[weight]
+        inverse, response = self.inverse(weight)
 
         # Split the state into the part from the past and the part from the source's current
         free = inverse @ past
@@ -383,6 +423,14 @@ class Stepper:
         else:
             current = solve_node(self.source, level, free[0], response[0], previous[0])[0]
         return free + response * current
+
+    def inverse(self, weight):
+        # Invert once per step size: the matrices are small and dense, and a product is far cheaper than a
+        # solve call at every step
+        if weight not in self.inverses:
+            inverse = np.linalg.inv(weight * self.system.capacitance + self.system.conductance)
+            self.inverses[weight] = (inverse, inverse[:, 0].copy())
+        return self.inverses[weight]
 
     def newton(self, weight, past, level, previous, where):
         system, source = self.system, self.source
@@ -405,14 +453,74 @@ class Stepper:
         """vector through the inverse of the step's Jacobian at state, the source's conductance included."""
         if self.system.charges:
             return lu_solve(self.factors, vector, check_finite=False)
-        inverse, response = self.inverses[weight]
+        inverse, response = self.inverse(weight)
         product = inverse @ vector
         conductance = self.source.conductance(level, state[0])
         return product - response * (conductance * product[0] / (1.0 + conductance * response[0]))
 
 
-def march(network, system, source, window, steps):
-    """Times, source voltages and kept-node states over a window at a fixed step count."""
+class LinearStepper(Stepper):
+    """Stepper.take for a net without nonlinear charges, where every vector of a step is a linear map of
+    the state, the flow and the two solved stages. The maps are taken once per step size, so that a step
+    is three products and two scalar solves."""
+
+    def __init__(self, network, system, source):
+        super().__init__(network, system, source)
+        self.current_at = current_solver(source)
+        self.maps = {}
+
+    def take(self, step, state, flow, inner_level, level, start):
+        if step not in self.maps:
+            self.maps[step] = self.step_maps(step)
+        size = len(state)
+        before, across, after, response, gain = self.maps[step]
+
+        # Take the trapezoidal stage to the inner point, then BDF2 over the whole step
+        parts = before.dot(np.concatenate((state, flow)))
+        head = parts.item(0)
+        inner = parts[:size] + response * self.current_at(inner_level, head, gain, state.item(0))
+        parts = across.dot(inner) + parts[size:]
+        head = parts.item(0)
+        new = parts[:size] + response * self.current_at(level, head, gain, inner.item(0))
+        parts = after.dot(new) + parts[size:]
+
+        # Filter the error estimate through the step's matrix with the source's conductance at the new state
+        product = parts[:size]
+        conductance = self.source.conductance(level, new.item(0))
+        error = product - response * (conductance * product.item(0) / (1.0 + conductance * gain))
+        return new, parts[size:], float(np.abs(error).max())
+
+    def step_maps(self, step):
+        """The maps of one step size: from the state and flow, from the inner stage and from the new state,
+        each to its share of the next stage's free state, of the filtered error estimate and of the new flow."""
+        weight = 2.0 / (GAMMA * step)
+        capacitance = self.system.capacitance
+        inverse, response = self.inverse(weight)
+        solved = weight * inverse @ capacitance
+        charged = weight * capacitance
+
+        # Weigh the three flows of the error estimate, each written in the state, the flow and the stages
+        both = GAMMA * (1.0 - GAMMA)
+        scale = ERROR_CONSTANT * step * weight
+        on_flow = scale * (1.0 / GAMMA + 1.0 / both) * inverse
+        on_state = scale * (1.0 / both + STAGE_OLD / (1.0 - GAMMA)) * solved
+        on_inner = scale * -(1.0 / both + STAGE_NEW / (1.0 - GAMMA)) * solved
+        on_new = scale / (1.0 - GAMMA) * solved
+
+        size = len(capacitance)
+        before = np.zeros((4 * size, 2 * size))
+        before[:size, :size], before[:size, size:] = solved, inverse
+        before[size:2 * size, :size] = -STAGE_OLD * solved
+        before[2 * size:3 * size, :size], before[2 * size:3 * size, size:] = on_state, on_flow
+        before[3 * size:, :size] = STAGE_OLD * charged
+        across = np.concatenate((STAGE_NEW * solved, on_inner, -STAGE_NEW * charged))
+        after = np.concatenate((on_new, charged))
+        return before, across, after, response, float(response[0])
+
+
+def march(network, system, source, window, steps, until=None):
+    """Times, source voltages and kept-node states over a window at a fixed step count, cut after the first
+    sample at which the driver node reaches until where that is given."""
     step = window / steps
 
     # Take a ramp shorter than two steps as a step at its midpoint, which delivers the same charge, and
@@ -422,16 +530,79 @@ def march(network, system, source, window, steps):
     step = aligned_step(step, source.ramp)
     time = source.t0 + step * np.arange(int(math.ceil(window / step)) + 1)
     drive = ramp_level(source, time)
-    states = integrate(network, system, source, drive, step)
-    return time, drive, states
+    states = integrate(network, system, source, drive, step, until)
+    return time[:len(states)], drive[:len(states)], states
 
 
-def integrate(network, system, source, drive, step):
+def integrate(network, system, source, drive, step, until=None):
     """States of the kept nodes at each time on a uniform step: one backward Euler step from rest, then BDF2.
 
     BDF2 is used instead of the trapezoidal rule so that stiff modes of small capacitors are damped and
-    cannot ring.
+    cannot ring. The states end after the first sample at which the driver node reaches until, if given.
     """
+    if system.charges:
+        return integrate_charges(network, system, source, drive, step, until)
+    until = math.inf if until is None else until
+    size = len(system.kept)
+    capacitance, conductance = system.capacitance, system.conductance
+    levels = drive.tolist()
+    current_at = current_solver(source)
+
+    # Take backward Euler on the first step, because the solution has a kink where the source starts; from
+    # rest the past charge is zero
+    inverse = np.linalg.inv(1.0 / step * capacitance + conductance)
+    gain = float(inverse[0, 0])
+    current = current_at(levels[1], 0.0, gain, 0.0)
+    state = inverse[:, 0] * current
+    rows = [np.zeros(size), state]
+    if len(levels) < 3 or gain * current >= until:
+        return np.array(rows[:len(levels)])
+
+    # Carry the free part of the last two states and the current that completes them, so that a BDF2 step
+    # is one product and one scalar solve; the states are formed once at the end
+    inverse = np.linalg.inv(1.5 / step * capacitance + conductance)
+    propagator = inverse @ capacitance / step
+    response = inverse[:, 0]
+    transition = np.zeros((2 * size + 1, 2 * size + 1))
+    transition[:size, :size] = 2.0 * propagator
+    transition[:size, size:2 * size] = -0.5 * propagator
+    transition[size:2 * size, :size] = np.eye(size)
+    transition[:size, -1] = 2.0 * propagator @ response
+    transition[size:2 * size, -1] = response
+    gain = float(response[0])
+    carried = np.concatenate([state, np.zeros(size + 1)])
+    driver = float(state[0])
+    currents = []
+    advance = transition.dot
+    for level in levels[2:]:
+        carried = advance(carried)
+        head = carried.item(0)
+        current = current_at(level, head, gain, driver)
+        carried[-1] = current
+        rows.append(carried)
+        currents.append(current)
+        driver = head + gain * current
+        if driver >= until:
+            break
+    states = np.array(rows[2:])[:, :size] + np.outer(currents, response)
+    return np.concatenate([np.array(rows[:2]), states])
+
+
+def current_solver(source):
+    """The current per volt of swing that solves v = head + gain * current(level, v) at the driver node."""
+    drive = source.drive
+    if isinstance(drive, SurfaceDrive):
+        def current_at(level, head, gain, guess):
+            return (drive.solve(level, head, gain) - head) / gain
+        return current_at
+
+    def current_at(level, head, gain, guess):
+        return solve_node(source, level, head, gain, guess)[0]
+    return current_at
+
+
+def integrate_charges(network, system, source, drive, step, until=None):
+    """integrate() where nonlinear charges take Newton on the whole state at each step."""
     stepper = Stepper(network, system, source)
     states = np.zeros((len(drive), len(system.kept)))
     history = [stepper.charge(states[0]), stepper.charge(states[0])]
@@ -443,6 +614,8 @@ def integrate(network, system, source, drive, step):
             weight, past = 1.5 / step, (2.0 * history[1] - 0.5 * history[0]) / step
         states[n] = stepper.solve(weight, past, drive[n], states[n - 1], f"step {n}")
         history = [history[1], stepper.charge(states[n])]
+        if until is not None and states[n, 0] >= until:
+            return states[:n + 1]
     return states
 
 

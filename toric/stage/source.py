@@ -244,16 +244,41 @@ FIT_STEPS = 1000
 
 
 def fit(arc, slew, load, what="stage", drive=None):
-    """Fit the ramp to the arc's delay and slew at an input slew (s) and a lumped load (F), behind the drive.
+    """The source of an arc at an input slew (s) and a lumped load (F), from the fit made at characterisation.
 
-    Where even a step behind the drive is slower than the table's slew, the step is kept and the result says
-    so through a ramp of zero; the delay is still matched. A load of zero holds no charge, so the node
-    follows the drive's rest voltage at each ramp level, and the ramp is scaled through that transfer curve.
+    The fit gives the ramp's start and length there; the drive is the arc's model at that point. A load
+    outside the table is refused, never extrapolated.
     """
     drive = drive or arc.drive
     if drive is None:
         raise NetError(f"{what}: {arc.cell} has no drive surface; run toric characterize")
-    if not isinstance(load, (int, float)) or not math.isfinite(load) or load < 0:
+    if getattr(arc, "fit", None) is None:
+        raise NetError(f"{what}: {arc.cell} pin {arc.pin} has no source fit; run toric fit")
+    if isinstance(load, bool) or not isinstance(load, (int, float)) or not math.isfinite(load) or load < 0:
+        raise NetError(f"{what}: source at load {load!r} F, which is not zero or a positive capacitance")
+    delay = arc.delay(slew, load, what)
+    output_slew = arc.slew(slew, load, what)
+    if not output_slew > 0:
+        raise NetError(f"{what}: the table's output slew {output_slew!r} s at {load:.6g} F is not positive")
+    start, ramp = arc.fit.params(arc, slew, load, what)
+    if not (math.isfinite(start) and math.isfinite(ramp) and ramp >= 0):
+        raise NetError(f"{what}: the fit gives a start of {start!r} s and a ramp of {ramp!r} s at {load:.6g} F")
+    if hasattr(drive, "at"):
+        drive = drive.at(slew, load, what)
+    return Source(start, ramp, drive, arc.vdd, load, delay, output_slew)
+
+
+def fit_direct(arc, slew, load, what="stage", drive=None, steps=FIT_STEPS):
+    """Fit the ramp to the arc's delay and slew at an input slew (s) and a lumped load (F), behind the drive,
+    by scalar marches of the given step count: the second source of the fits made on a grid.
+
+    A load of zero holds no charge, so the node follows the drive's rest voltage at each ramp level, and
+    the ramp is scaled through that transfer curve.
+    """
+    drive = drive or arc.drive
+    if drive is None:
+        raise NetError(f"{what}: {arc.cell} has no drive surface; run toric characterize")
+    if isinstance(load, bool) or not isinstance(load, (int, float)) or not math.isfinite(load) or load < 0:
         raise NetError(f"{what}: source fit at load {load!r} F, which is not zero or a positive capacitance")
     if hasattr(drive, "at"):
         drive = drive.at(slew, load, what)
@@ -261,9 +286,6 @@ def fit(arc, slew, load, what="stage", drive=None):
     output_slew = arc.slew(slew, load, what)
     if not output_slew > 0:
         raise NetError(f"{what}: the table's output slew {output_slew!r} s at {load:.6g} F is not positive")
-    key = (id(drive), arc.vdd, delay, output_slew, load)
-    if key in FITS:
-        return FITS[key][0]
     probe = Source(0.0, 0.0, drive, arc.vdd, load)
 
     # Scale the ramp through the transfer curve where nothing loads the node: there both crossings are
@@ -275,25 +297,22 @@ def fit(arc, slew, load, what="stage", drive=None):
     else:
         # Find the ramp length whose response has the table's slew, then shift it to the table's delay
         def crossings(ramp):
-            return lumped_crossings(replace(probe, ramp=ramp), load)
+            return lumped_crossings(replace(probe, ramp=ramp), load, steps)
 
-        # Start from the same guess every time, so that a stage's figures do not depend on what ran before it
         ramp = ramp_for_slew(lambda value: crossings(value)[1], output_slew, output_slew / 0.6, what, load)
         half = crossings(ramp)[0]
-    result = replace(probe, t0=delay - half, ramp=ramp, delay=delay, slew=output_slew)
-    if len(FITS) >= FIT_MEMORY:
-        FITS.clear()
-    FITS[key] = (result, drive)
-    return result
+    return replace(probe, t0=delay - half, ramp=ramp, delay=delay, slew=output_slew)
 
 
 def ramp_for_slew(slew_of, target, guess, what, load):
     """The ramp length whose lumped response has the target slew.
 
     The slew grows with the ramp and is nearly straight in it, so a few secant steps from a guess settle
-    it; where they do not, the root is bracketed and found by brentq. A step whose response is already
-    slower than the target gives a ramp of zero.
+    it; where they do not, the root is bracketed and found by brentq. The slew stays at the step's while
+    the ramp ends before the node reaches 20 %, so a target no slower than that is moved just past it, and
+    the ramp ends where the step's slew stops holding.
     """
+    target = max(target, slew_of(0.0) * (1.0 + PLATEAU))
     tolerance = SLEW_TOLERANCE * target
     first = max(guess, 0.0)
     first_error = slew_of(first) - target
@@ -311,8 +330,6 @@ def ramp_for_slew(slew_of, target, guess, what, load):
         second, second_error = third, slew_of(third) - target
 
     # Bracket from zero upwards and let brentq finish
-    if slew_of(0.0) >= target:
-        return 0.0
     upper = max(target / 0.6, second, first)
     while slew_of(upper) < target:
         upper *= 2
@@ -324,11 +341,9 @@ def ramp_for_slew(slew_of, target, guess, what, load):
 # Secant steps and tolerance of the ramp fit
 SECANT_STEPS = 8
 SLEW_TOLERANCE = 1e-7
+# Share above a step's slew that a fit aims at where the table's slew is no slower than the step's
+PLATEAU = 1e-4
 
-# Fits already made in this process, keyed by the drive's identity, which the stored drive keeps alive;
-# the table is emptied once it holds FIT_MEMORY fits
-FITS = {}
-FIT_MEMORY = 4096
 
 
 def lumped_crossings(source, load, steps=FIT_STEPS):

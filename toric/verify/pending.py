@@ -12,12 +12,29 @@ ACCURACY_CHECKS = {"arcs", "reference", "spec"}
 ROW = re.compile(r"(?P<key>\S+)[ \t]+(?P<reason>\S.*)")
 KEY = re.compile(r"[A-Za-z0-9_.*/\-:]+")
 
+# Rows of cells and corners left out of the written library
+LIBERTY = "toric:liberty:"
+LIBERTY_NAMES = re.compile(r"[^/:]+(?:/[^/:]+)?/present")
+WILDCARDS = "*?["
+MEASURED_ERROR = re.compile(r"(?<![\w.])[+-]?(?:\d+\.?\d*|\.\d+)\s*(?:%|ps\b)")
+
 
 class PendingError(Exception):
     pass
 
 
+def liberty_wildcard(key):
+    """The first wildcard in the cell or corner of a toric:liberty key, or None."""
+    if not key.startswith(LIBERTY):
+        return None
+    return next((char for char in key[len(LIBERTY):] if char in WILDCARDS), None)
+
+
 def parse_key(key, where):
+    # Name the wildcard, since ? and [ would otherwise read as a stray character
+    wildcard = liberty_wildcard(key)
+    if wildcard and not KEY.fullmatch(key):
+        raise PendingError(f"{where}: key {key!r} holds the wildcard {wildcard!r} in its cell or corner")
     if not KEY.fullmatch(key):
         raise PendingError(f"{where}: key {key!r} holds a character outside [A-Za-z0-9_.*/-:]")
     fields = key.split(":")
@@ -60,6 +77,27 @@ def is_accuracy(key):
 
 def forbidden(rows):
     return [row for row in rows if is_accuracy(row[1])]
+
+
+def liberty_faults(key, reason):
+    """What keeps a toric:liberty row from naming one left-out cell or corner with its measured error."""
+    if not key.startswith(LIBERTY):
+        return []
+    faults = []
+    wildcard = liberty_wildcard(key)
+    if wildcard:
+        faults.append(f"its cell or corner holds the wildcard {wildcard!r}")
+    if not LIBERTY_NAMES.fullmatch(key[len(LIBERTY):]):
+        faults.append("its key is not CELL/CORNER/present or CORNER/present")
+    if not MEASURED_ERROR.search(reason):
+        faults.append("its reason gives no measured error (a number in % or ps)")
+    return faults
+
+
+def unsound_liberty(rows):
+    """(line, key, faults) of every toric:liberty row that is refused."""
+    found = [(number, key, liberty_faults(key, reason)) for number, key, reason in rows]
+    return [row for row in found if row[2]]
 
 
 def corner_key(key):
@@ -121,6 +159,11 @@ def main(argv=None):
     for number, key, _ in bad:
         print(f"pending: accuracy row not allowed: {key} (line {number})")
 
+    # Refuse liberty rows that name no single cell or corner or give no error
+    unsound = unsound_liberty(rows)
+    for number, key, faults in unsound:
+        print(f"pending: liberty row not allowed: {key} (line {number}), {' and '.join(faults)}")
+
     # Every corner needs Liberty or a row, since signoff stops flagging a corner once a bench runs there
     problems = []
     if config is not None:
@@ -134,9 +177,12 @@ def main(argv=None):
             print(f"pending: {problem}")
         if not problems:
             print(f"pending: each of {len(corners)} corners has Liberty or a pending row, not both")
-    if bad or problems:
+    if bad or unsound or problems:
         return 1
     print(f"pending: {len(rows)} rows, none of arcs, reference or spec")
+    liberty = sum(key.startswith(LIBERTY) for _, key, _ in rows)
+    if liberty:
+        print(f"pending: {liberty} toric:liberty rows, each naming its cell or corner and its measured error")
     return 0
 
 

@@ -4,17 +4,19 @@ import fnmatch
 import os
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from toric.kit import ROOT, Corner
 from toric.net.network import NetError
 from toric.net.stagefile import read_stage
 from toric.spice import runner
-from toric.spice.pool import Pool
+from toric.spice.pool import Pool, WorkerError
 from toric.stage import check
 from toric.stage.compare import floor_seconds
 from toric.stage.delay import compute
-from toric.stage.models import WideBracket, models_at
+from toric.corners import WideBracket
+from toric.stage.models import models_at
 from toric.verify.films import BenchError, check_package, environment
 from toric.verify.pending import PendingError, read_rows
 
@@ -47,26 +49,58 @@ def listed(key, rows):
     return any(fnmatch.fnmatchcase(key, pattern) for _, pattern, _ in rows)
 
 
-def computed(stages, corner, models, folder, pending):
-    """Results of the stages that can be computed, and (stage, WideBracket) of those that stand as listed misses.
+@dataclass(frozen=True)
+class Miss:
+    """A WideBracket as a worker hands it back: its pending keys and its message."""
+    keys: tuple
+    text: str
 
-    A stage whose tables would span more than the ladder allows is a miss only where every corner that its
-    cell lacks stands in the pending list; otherwise the bench fails."""
+    def __str__(self):
+        return self.text
+
+
+def compute_stage(stage, corner, models, folder):
+    """compute() of one stage, or the Miss of a stage whose tables would span more than the ladder allows."""
+    # Give each process its own folder, because direct film runs off the tables' temperatures share one run folder
+    try:
+        return compute(stage, corner, models.libs, models=models, build_folder=Path(folder) / f"p{os.getpid()}")
+    except WideBracket as error:
+        return Miss(error.keys, str(error))
+
+
+def computed(stages, corner, models, folder, pending, pool=None):
+    """Results of the stages that can be computed, and (stage, Miss) of those that stand as listed misses.
+
+    With a pool the stages are computed on its worker processes, else in this one. A stage whose tables
+    would span more than the ladder allows is a miss only where every corner that its cell lacks stands
+    in the pending list; otherwise the bench fails."""
+    if pool is None:
+        outcomes = [compute_stage(stage, corner, models, folder) for stage in stages]
+    else:
+        def in_worker(stage, _):
+            try:
+                return pool.in_process(compute_stage, stage, corner, models, folder)
+            except WorkerError as error:
+                raise BenchError(f"stage {stage.name} ({stage.path}) failed in its worker: {error}") from error
+
+        outcomes = pool.map(in_worker, stages, label="toric stages")
+
+    # Sort out the listed misses
     rows = None
     results, misses = [], []
-    for stage in stages:
-        try:
-            results.append(compute(stage, corner, models.libs, models=models, build_folder=folder))
-        except WideBracket as error:
-            if rows is None:
-                try:
-                    rows = read_rows(pending)
-                except PendingError as problem:
-                    raise BenchError(f"{stage.name}: {error}, and {problem}") from None
-            unlisted = [key for key in error.keys if not listed(key, rows)]
-            if unlisted:
-                raise BenchError(f"{stage.name}: {error}; {', '.join(unlisted)} is not in {pending}") from None
-            misses.append((stage, error))
+    for stage, outcome in zip(stages, outcomes):
+        if not isinstance(outcome, Miss):
+            results.append(outcome)
+            continue
+        if rows is None:
+            try:
+                rows = read_rows(pending)
+            except PendingError as problem:
+                raise BenchError(f"{stage.name}: {outcome}, and {problem}") from None
+        unlisted = [key for key in outcome.keys if not listed(key, rows)]
+        if unlisted:
+            raise BenchError(f"{stage.name}: {outcome}; {', '.join(unlisted)} is not in {pending}") from None
+        misses.append((stage, outcome))
     return results, misses
 
 
@@ -84,20 +118,23 @@ def main():
     print(f"stage bench at {corner.name}, {corner.temp:g} C: driver and sink tables from {models.label} "
           f"(weights {models.weights_text}), film tables at {corner.temp:g} C", file=sys.stderr)
 
-    # Compute every held-out stage at this corner, leaving out those whose cells miss a ladder corner
+    # Compute every held-out stage at this corner on the pool's workers, leaving out those whose cells miss a
+    # ladder corner, then run the gate's reference with signoff's header on the same workers
     stages = held_out_stages()
-    results, misses = computed(stages, corner, models, folder, PENDING)
-    for stage, error in misses:
-        print(f"stage bench: {stage.name} is a listed miss under {', '.join(error.keys)}: {error}", file=sys.stderr)
-    if not results:
-        raise BenchError(f"every stage at {corner.name}, {corner.temp:g} C is a listed miss, so nothing was judged")
-    toric_seconds = time.monotonic() - started
-    print(f"stage bench at {corner.name}: {len(results)} stages computed in {toric_seconds:.2f} s, {len(misses)} "
-          f"listed misses", file=sys.stderr)
-
-    # Run the gate's reference with signoff's header
-    pool = Pool(build=folder, quiet=False)
+    pool = Pool(build=folder, quiet=False, processes=True)
     try:
+        results, misses = computed(stages, corner, models, folder, PENDING, pool)
+        for stage, error in misses:
+            print(f"stage bench: {stage.name} is a listed miss under {', '.join(error.keys)}: {error}",
+                  file=sys.stderr)
+        if not results:
+            raise BenchError(f"every stage at {corner.name}, {corner.temp:g} C is a listed miss, so nothing was "
+                             f"judged")
+        toric_seconds = time.monotonic() - started
+        compute_seconds = sum(result.seconds for result in results)
+        print(f"stage bench at {corner.name}: {len(results)} stages computed in {toric_seconds:.2f} s, {len(misses)} "
+              f"listed misses, {compute_seconds:.1f} s of compute on {pool.jobs} workers", file=sys.stderr)
+
         values, runs = check.run(results, corner, header, pool, folder, modes=("caps",),
                                  temperature_from_header=True)
     finally:
@@ -129,5 +166,8 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, NetError, runner.SpiceError) as error:
+        # Show where a stage failed in a worker, since its traceback stayed in that process
+        if isinstance(error.__cause__, WorkerError) and error.__cause__.trace:
+            print(error.__cause__.trace, end="", file=sys.stderr)
         print(f"stage bench: error: {error}", file=sys.stderr)
         sys.exit(1)

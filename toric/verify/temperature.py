@@ -21,7 +21,7 @@ from toric.liberty.reader import TABLE_NAMES, LibertyError, Table, read_library
 from toric.net.network import NetError
 from toric.spice import deck, runner
 from toric.spice.pool import Pool
-from toric.stage import driver
+from toric.corners import liberty_path
 from toric.stage.models import models_at, same_grid, weighted_table
 
 PROGRAM = "python -m toric.verify.temperature"
@@ -210,7 +210,7 @@ def interpolated_tables(cell, temperature, libs, corners=None):
     # Read every corner's file
     read = []
     for name, _ in parts:
-        path = driver.liberty_path(name, cell, libs)
+        path = liberty_path(name, cell, libs)
         read.append((path, liberty_tables(path, cell, corners[name])))
 
     # Check that the files line up, then weight them
@@ -274,7 +274,7 @@ def measure(cells, temperatures, libs, build, jobs, bound, log):
     corners = kit.load_corners()
 
     # Read the grids and weight the tables first, so a missing or mismatched file stops the check at once
-    axes = {cell: axes_of(driver.liberty_path(AXIS_CORNER, cell, libs), cell) for cell in cells}
+    axes = {cell: axes_of(liberty_path(AXIS_CORNER, cell, libs), cell) for cell in cells}
     interpolated = {}
     for cell in cells:
         for temperature in temperatures:

@@ -13,7 +13,7 @@ You need the tools of this machine kind on `PATH` (ngspice 45, OpenSTA's `sta`, 
 | `make run` | sets up `.venv`, characterises the inv_2 pair at all nine corners into `libs/`, printing the arcs, grid, worst error between points, transient count and run time of each cell and corner, and then runs the example stage `examples/poly_fanout.toml` with `--check` |
 | `make test` | sets up `.venv` and runs the tests, ngspice tests included |
 
-`make venv` installs exactly the versions of `constraints.txt`, the packages that Toric imports and those that they pull in, and fails if anything else gets installed, so that a new release of a package cannot change a table unseen. `make libs` rebuilds all 126 Liberty files and merges the files of each kit library and corner into `build/merged/CORNER/sky130_fd_sc_hd.lib` and `sky130_fd_sc_hdll.lib` for Yosys. `make films` remeasures every film table and writes `reports/films.md`. `make sample` rebuilds the inv_2 pair at all nine corners into `build/libs/` and the n-well tables at tt into `build/films/`, which is what CI compares with the committed files. Every ngspice run reads the kit's own settings from `libs.tech/ngspice/spinit` (`set ngbehavior=hsa`, as sign-off's runs do), because without them the hdll cells' transistors differ by up to 1.5 % in delay. Simulation results are cached in `build/cache/` by the rendered deck, those settings, the SHA-256 of every file it includes and the ngspice version, so a second run of the same decks takes seconds.
+`make venv` installs exactly the versions of `constraints.txt`, the packages that Toric imports and those that they pull in, and fails if anything else gets installed, so that a new release of a package cannot change a table unseen. `make libs` rebuilds all 126 Liberty files, with the model data and source fit beside each, and merges the files of each kit library and corner into `build/merged/CORNER/sky130_fd_sc_hd.lib` and `sky130_fd_sc_hdll.lib` for Yosys. `make fits` fits every driver model's source to its committed Liberty again, without ngspice. `make films` remeasures every film table and writes `reports/films.md`. `make sample` rebuilds the inv_2 pair at all nine corners into `build/libs/` and the n-well tables at tt into `build/films/`, which is what CI compares with the committed files. Every ngspice run reads the kit's own settings from `libs.tech/ngspice/spinit` (`set ngbehavior=hsa`, as sign-off's runs do), because without them the hdll cells' transistors differ by up to 1.5 % in delay. Simulation results are cached in `build/cache/` by the rendered deck, those settings, the SHA-256 of every file it includes and the ngspice version, so a second run of the same decks takes seconds.
 
 ## Characterising drivers
 
@@ -25,6 +25,8 @@ You need the tools of this machine kind on `PATH` (ngspice 45, OpenSTA's `sta`, 
 Cell names are the kit's full names, and `all` takes the fourteen cells or the nine corners of `signoff/toric.toml`, the five of the specification's `signoff/toric.limits.toml` and the ladder. Cells run side by side on one pool of `--jobs` ngspice runs, each with one thread and its own run folder under `build/runs/`. Any ngspice error, failed measurement, non-zero exit or analysis at a temperature other than the one asked for stops the run with the deck's path.
 
 A cell has one grid at all nine corners, so that its `max_capacitance` is the same everywhere and its tables can be interpolated in temperature point by point. The grid starts at 8 by 8. Its load axis begins at zero load and ends where the output slew at tt_025C_1v80 reaches 1.5 ns, and its input slew axis runs from 0.01 to 1.5 ns. Toric checks every table between points, at the centres of the diagonal and of the last interval of both axes. Where a centre misses 1.5 % at any corner, the middle of each of the cell's two edges is simulated as well, and the axis whose own edge misses by more than half as much gets a point in that interval (both axes where neither does). The grid of every corner then grows together. A run without tt_025C_1v80 takes its grid from that corner's file in `--out`. The summary gives each cell's grid, worst error between points, transient count and time at every corner, and the totals.
+
+The run ends by fitting each driver model's source to the tables it has just written, as `toric fit` does from committed files (`toric fit --corner all --cells all --libs libs`, on `--jobs` processes of one thread each). The fit goes into `CELL.fit.csv` beside the Liberty, with the SHA-256 of every model file beside it and the version of the fit code, and before it is written the model must reproduce its Liberty within 0.5 % at every point of the fit's grid and at the centre of every cell of it. A cell that misses at a corner is left out there and named with its error. The summary gives each cell's split of the grid, worst error and fit time. `doc/nets.rst` describes the fit.
 
 ## Film tables
 
@@ -56,14 +58,14 @@ Sign-off holds the tables to `film_table_error_pct`, at most 0.5 %. Its bench, `
 .venv/bin/toric stage tests/cases/tune/t0*.toml --corner tt_025C_1v80 --check --jobs 4
 ```
 
-A stage is a driver cell, its switching input and input slew, and the RC net that it drives, written as a SPICE subcircuit of kit devices and a short TOML file. `doc/nets.rst` describes both files, the method and the output. Toric builds the net at the corner's temperature from the film tables, fits a ramp on the driver's input that drives the cell's own DC output current surface (or, for a driver with an inner stage, the inner node's waveform driving the output stage) so that it reproduces the Liberty delay and slew at Ceff, checks that this driver model reproduces its own Liberty within 1 % at zero load and at the table's last load, finds Ceff as the root of the charge balance on the whole net by a bracketing search, and integrates the whole net in time with local error control, tightening the tolerance until every sink's delay and slew settle. Each sink's row shows Toric's delay and slew beside the two-pole, D2M and Elmore figures. With `--check` it also runs two ngspice references: the driver's transistor netlist driving the net with each sink as its Liberty pin capacitance (the gate's reference), and the same with the real sink cells (reported, not gated).
+A stage is a driver cell, its switching input and input slew, and the RC net that it drives, written as a SPICE subcircuit of kit devices and a short TOML file. `doc/nets.rst` describes both files, the method and the output. Toric builds the net at the corner's temperature from the film tables, fits a ramp on the driver's input that drives the cell's own DC output current surface (or, for a driver with an inner stage, the inner node's waveform driving the output stage) so that it reproduces the Liberty delay and slew at Ceff, taking the ramp from the fit made at characterisation, finds Ceff as the root of the charge balance on the whole net by a bracketing search, and integrates the whole net in time with local error control, tightening the tolerance until every sink's delay and slew settle. Each sink's row shows Toric's delay and slew beside the two-pole, D2M and Elmore figures. With `--check` it also runs two ngspice references: the driver's transistor netlist driving the net with each sink as its Liberty pin capacitance (the gate's reference), and the same with the real sink cells (reported, not gated).
 
 | Command | What it does |
 |---|---|
 | `make cases` | rewrites `tests/cases/tune/` and `tests/cases/heldout/` from `tests/cases/generate.py`, whose seeds are fixed |
 | `make stage-report` | writes `reports/stage.md`: the worst and median error per driver, output edge and corner for each method, set and reference, with the worst sinks named; the listing of every sink goes to `build/reports/stage_sinks.md`, which is not committed |
 | `make playback` | plays every driver's model data back in ngspice against its transistor netlist, one point per cell and input edge at tt_025C_1v80 (also run by `make test`) |
-| `make stage-speed` | prints Toric's time per held-out stage, the reference's, and their ratio (`python -m toric.verify.stage_speed --stages FILE...` times given stage files) |
+| `make stage-speed` | prints Toric's mean and median time per held-out stage on one core, the reference's, and their ratio; `make stage-speed SPEED=--toric-only` times Toric alone (`python -m toric.verify.stage_speed --stages FILE...` times given stage files) |
 | `make temperature-check` | writes `reports/temperature.md`: every grid point of every table of the inv_2 and buf_8 pairs, interpolated between ladder corners at -20, 12.5, 37.5, 62.5, 87.5 and 112.5 °C, against direct ngspice runs, with the worst error per table and temperature; a point misses when it is off by more than 5 % and 2 ps (not run by CI) |
 
 A stage runs at the corner's temperature unless `--temp` gives another. Driver tables are chosen by process and supply. At tt and 1.80 V Toric keeps a ladder of corners at -40, 0, 25, 50, 75, 100 and 125 °C, so that no table is interpolated over more than 40 °C. A temperature on a ladder corner takes that corner's files alone. Between two ladder corners the driver's tables, its drive data and the sinks' pin capacitances are interpolated linearly between the two that bracket it, among the corners whose files exist for that cell, the film tables are taken at that temperature, and the stage's heading names both corners and their weights. If a corner is left out for a cell and its bracket would then span more than 40 °C, the stage stops with an error that names the pending row of that corner (`toric:liberty:CELL/CORNER/present`). The stage bench leaves such a stage out of its figures as a listed miss while that row stands in `signoff/pending`, and fails otherwise. Outside -40 to 125 °C the nearest pair is extended, the film, wire and MIM values come from direct ngspice runs at that temperature (one session per table, in `--build`), and the heading marks both as an extrapolation of the models. At ss_n40C_1v44 and ff_100C_1v95 a stage runs at the corner's own temperature only.
@@ -72,7 +74,7 @@ A stage runs at the corner's temperature unless `--temp` gives another. Driver t
 .venv/bin/toric stage examples/poly_fanout.toml --corner tt_025C_1v80 --temp 62.5 --check
 ```
 
-Sign-off holds the held-out stages to `stage_delay_error_pct` and `stage_slew_error_pct`, each at most 5 %, at all nine corners, at 75 °C at three tt corners of the specification (`stage_delay_error_75c_pct` and `stage_slew_error_75c_pct`), and at -20 and 62.5 °C at tt_025C_1v80 (`stage_delay_error_between_pct` and `stage_slew_error_between_pct`), where the driver tables are interpolated between two ladder corners. Every tt corner gives the same figures at a temperature it is given, so the rows between ladder corners run at one. The held-out set y01 to y28 gives every driver two stages at input slews of 0.8 to 1.5 ns, where a straight line between 25 and 125 °C missed. Its bench, `toric/verify/stage.py`, computes every stage of `tests/cases/heldout/` at the corner and temperature that sign-off gives it and runs the gate's reference with sign-off's own model header, grouping stages whose stop times lie within a factor of four into one ngspice session each. A figure is the worst relative error among the sinks whose error is above 2 ps. The tune stages never enter these figures. Stages written outside the project at a review stand in `tests/fixtures/review/`, and `tests/test_review_cases.py` runs each of them with `--check` at every corner. A case that misses 5 % or 2 ps stands in `signoff/pending` as `misses:stage:review-CASE` with its measured error, and its test is an expected failure.
+Sign-off holds the held-out stages to `stage_delay_error_pct` and `stage_slew_error_pct`, each at most 5 %, at all nine corners, and at -20 and 62.5 °C at tt_025C_1v80 (`stage_delay_error_between_pct` and `stage_slew_error_between_pct`), where the driver tables are interpolated between two ladder corners. Every tt corner gives the same figures at a temperature it is given, so the rows between ladder corners run at one. The held-out set y01 to y28 gives every driver two stages at input slews of 0.8 to 1.5 ns, where a straight line between 25 and 125 °C missed. Its bench, `toric/verify/stage.py`, computes every stage of `tests/cases/heldout/` at the corner and temperature that sign-off gives it, on worker processes of the same pool that runs ngspice, and runs the gate's reference with sign-off's own model header, grouping stages whose stop times lie within a factor of four into one ngspice session each. A figure is the worst relative error among the sinks whose error is above 2 ps. The tune stages never enter these figures. Stages written outside the project at a review stand in `tests/fixtures/review/`, and `tests/test_review_cases.py` runs each of them with `--check` at every corner. A case that misses 5 % or 2 ps stands in `signoff/pending` as `misses:stage:review-CASE` with its measured error, and its test is an expected failure.
 
 `reports/pairs.md` (`make pairs`) compares the hd and hdll cell of each pair at equal input slew and load and gives the largest difference in delay and in slew at every corner.
 
