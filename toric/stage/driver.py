@@ -139,14 +139,15 @@ def _drive(path, stamp, pin, when, input_edge, output_edge):
     from toric.stage.source import SurfaceDrive
 
     try:
-        surface = drive_module.pick(_surfaces(path, stamp), pin, when, path)
+        surface = drive_module.pick(drive_file(path, stamp), pin, when, path)
     except (OSError, ValueError) as error:
         raise NetError(f"{path}: no drive surface of {pin}: {error}") from error
     return SurfaceDrive(surface, input_edge, output_edge)
 
 
 @functools.lru_cache(maxsize=64)
-def _surfaces(path, stamp):
+def drive_file(path, stamp):
+    """Every surface of a drive file, read once for as long as the file is unchanged."""
     from toric.liberty import drive as drive_module
 
     return drive_module.read_drive(Path(path))

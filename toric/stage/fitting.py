@@ -9,8 +9,8 @@ from scipy.interpolate import PchipInterpolator
 
 from toric.net.network import NetError
 from toric.stage import lanes as lanes_module
-from toric.stage.inner import InnerDrive, InnerModel
 from toric.stage import source
+from toric.stage.inner import InnerDrive, InnerModel
 from toric.stage.source import SurfaceDrive
 
 NS = 1e-9
@@ -486,8 +486,9 @@ class WeightedFit:
     def params(self, arc, slew, load, what="stage"):
         kinds = {type(fit) for _, fit in self.parts}
         if kinds == {GridFit}:
-            shift = sum(weight * fit.alignment(slew, load)[0] for weight, fit in self.parts)
-            stretch = sum(weight * fit.alignment(slew, load)[1] for weight, fit in self.parts)
+            found = [(weight, fit.alignment(slew, load)) for weight, fit in self.parts]
+            shift = math.fsum(weight * shift for weight, (shift, _) in found)
+            stretch = math.fsum(weight * stretch for weight, (_, stretch) in found)
             start, span = extent_at(arc.drive, slew, load, what)
             return start + shift, stretch * span
         if kinds == {FamilyFit}:

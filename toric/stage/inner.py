@@ -186,7 +186,7 @@ class InnerModel:
         return low + (high - low) * across_load
 
     def at(self, slew, load, what="stage"):
-        """The drive at an input slew and a load, one object per point so that fits made for it are found again."""
+        """The drive at an input slew and a load, one object per point, so that a stage that asks again shares it."""
         key = (float(slew), float(load))
         if key not in self._drives:
             times = self.crossing_times(slew, load, what)

@@ -97,14 +97,15 @@ def weighted_surface(surfaces, weights, where):
 def blended_drive(stamps, weights, cell, pin, when, input_edge, output_edge):
     """The weighted drive surface of one state, or of the weakest state after weighting where when is None.
 
-    One object per files, weights, state and edge, so that fits made for it are found again in later stages.
+    One object per files, weights, state and edge, so that later stages share it. Each file is read through
+    the drive files that driver.driver_arc has already read for the same corners.
     """
     from toric.stage.source import SurfaceDrive
 
     # Read every state of the pin at every corner
     paths = [Path(path) for path, _, _ in stamps]
     try:
-        read = [drive_module.read_drive(path) for path in paths]
+        read = [driver.drive_file(path, (mtime, size)) for path, mtime, size in stamps]
     except (OSError, ValueError) as error:
         raise NetError(f"no drive surface of {cell} {pin}: {error}") from error
     try:
@@ -131,7 +132,7 @@ def blended_drive(stamps, weights, cell, pin, when, input_edge, output_edge):
 
 @functools.lru_cache(maxsize=64)
 def blended_inner(models, weights, where):
-    """The weighted inner model of one arc, one object per models and weights so that fits are found again."""
+    """The weighted inner model of one arc, one object per models and weights, so that later stages share it."""
     from toric.stage import inner
 
     return inner.weighted(list(models), list(weights), where)

@@ -345,7 +345,6 @@ SLEW_TOLERANCE = 1e-7
 PLATEAU = 1e-4
 
 
-
 def lumped_crossings(source, load, steps=FIT_STEPS):
     """50 % time (from t0) and 20 % to 80 % time of the source into a lumped load, by BDF2 on a scalar.
 
