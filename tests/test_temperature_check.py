@@ -236,6 +236,34 @@ def test_command_resolves_relative_folders(tmp_path, monkeypatch):
     assert taken == {"libs": tmp_path / "libs", "build": tmp_path / "build"}
 
 
+def test_default_cells_and_temperatures(monkeypatch):
+    # No --cells or --temps takes the limits file's fourteen cells and the middle of every ladder interval
+    taken = {}
+
+    def stop(cells, temperatures, libs, build, jobs, bound, log):
+        taken.update(cells=cells, temperatures=temperatures)
+        raise CheckError("stopped before any run")
+
+    monkeypatch.setattr(temperature, "measure", stop)
+    assert temperature.main([]) == 2
+    print(f"\n{taken}")
+    assert taken["cells"] == kit.load_cells() and len(taken["cells"]) == 14
+    assert taken["temperatures"] == [-20.0, 12.5, 37.5, 62.5, 87.5, 112.5]
+
+
+def test_midpoints_of_an_uneven_ladder():
+    # Intervals of 10, 25 and 40 C, listed out of order, with an ss corner that is no part of the ladder
+    corners = {name: Corner(name, "tt", 1.8, temp) for name, temp in
+               (("tt_065C_1v80", 65.0), ("tt_000C_1v80", 0.0), ("tt_025C_1v80", 25.0), ("tt_n10C_1v80", -10.0))}
+    corners["ss_n40C_1v44"] = Corner("ss_n40C_1v44", "ss", 1.44, -40.0)
+    assert temperature.midpoints(corners) == [-5.0, 12.5, 45.0]
+
+
+def test_midpoints_without_the_grid_corner_fail():
+    with pytest.raises(CheckError, match="tt_025C_1v80"):
+        temperature.midpoints({"tt_050C_1v80": SYNTHETIC["tt_050C_1v80"]})
+
+
 # Direct tables
 
 def test_direct_groups_match_the_written_groups():

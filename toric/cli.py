@@ -336,6 +336,7 @@ def stage(arguments):
 def print_stage(result, values=None):
     """One line for the stage, then one row per sink."""
     from toric.net import build
+    from toric.stage.compare import signed_percent
     stage, pi = result.stage, result.pi
     ps = 1e12
     print(f"stage {stage.name}: {stage.driver} {stage.input_pin} {stage.input_edge}, input slew {stage.slew_ns:g} ns, "
@@ -372,9 +373,9 @@ def print_stage(result, values=None):
         if values is not None:
             delay, slew = values["caps"][stage.name][row.node]
             real_delay, real_slew = values["cells"][stage.name][row.node]
-            line += (f" {delay * ps:>9.2f} {slew * ps:>9.2f} {100 * (row.toric.delay / delay - 1):>8.2f} "
-                     f"{100 * (row.toric.slew / slew - 1):>8.2f} {real_delay * ps:>9.2f} {real_slew * ps:>9.2f} "
-                     f"{100 * (row.toric.delay / real_delay - 1):>8.2f}")
+            line += (f" {delay * ps:>9.2f} {slew * ps:>9.2f} {signed_percent(row.toric.delay, delay):>8.2f} "
+                     f"{signed_percent(row.toric.slew, slew):>8.2f} {real_delay * ps:>9.2f} {real_slew * ps:>9.2f} "
+                     f"{signed_percent(row.toric.delay, real_delay):>8.2f}")
         if row.two_pole.method != "two-pole":
             line += f"  ({row.two_pole.method})"
         for flag in row.flags:

@@ -88,7 +88,7 @@ def groups(results, values, method, mode):
             figure = getattr(row, method)
             label = f"{result.stage.name} {row.node}"
             delays, slews = found.setdefault((result.stage.driver, row.edge, result.corner.name), ([], []))
-            delays.append(error(figure.delay, delay, label))
+            delays.append(error(figure.delay, delay, label, signed=True))
             slews.append(error(figure.slew, slew, label))
     return dict(sorted(found.items()))
 

@@ -49,7 +49,7 @@ def errors(results, values, method="toric", mode="caps"):
             figure = getattr(row, method)
             reference_delay, reference_slew = measured[row.node]
             label = f"{result.stage.name} {row.node} ({result.stage.driver} {result.stage.input_pin} {result.stage.input_edge}, sink {row.edge})"
-            delays.append(error(figure.delay, reference_delay, label))
+            delays.append(error(figure.delay, reference_delay, label, signed=True))
             slews.append(error(figure.slew, reference_slew, label))
     return delays, slews
 

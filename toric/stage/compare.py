@@ -20,7 +20,19 @@ class Error:
 
     @property
     def percent(self):
+        # A delay of zero is judged against the floor alone: any error above it is an infinite share
+        if self.reference == 0:
+            return math.inf if self.absolute else 0.0
         return 100.0 * self.absolute / abs(self.reference)
+
+
+def signed_percent(value, reference):
+    """(value - reference) as a share of the reference's magnitude in %, so that a value above a negative delay
+    prints as positive; against a reference of zero any difference is infinite."""
+    difference = value - reference
+    if reference == 0:
+        return math.copysign(math.inf, difference) if difference else 0.0
+    return 100.0 * difference / abs(reference)
 
 
 def floor_seconds(path=LIMITS):
@@ -32,11 +44,13 @@ def floor_seconds(path=LIMITS):
         raise NetError(f"{path}: no readable arc_error_ps in [limits]: {error}") from error
 
 
-def error(value, reference, label):
+def error(value, reference, label, signed=False):
+    """The error of value against reference. A slew must be positive; a delay (signed) may be zero or negative,
+    as a slow input edge puts the output's 50 % crossing before the input's."""
     for number in (value, reference):
-        if not isinstance(number, (int, float)) or not math.isfinite(number):
+        if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
             raise NetError(f"{label}: {number!r} is not a finite time")
-    if reference <= 0:
+    if reference <= 0 and not signed:
         raise NetError(f"{label}: reference {reference!r} s is not positive")
     return Error(float(value), float(reference), label)
 

@@ -21,14 +21,11 @@ from toric.liberty.reader import TABLE_NAMES, LibertyError, Table, read_library
 from toric.net.network import NetError
 from toric.spice import deck, runner
 from toric.spice.pool import Pool
-from toric.corners import liberty_path
+from toric.corners import ladder, liberty_path
 from toric.stage.models import models_at, same_grid, weighted_table
 
 PROGRAM = "python -m toric.verify.temperature"
 TARGET = "make temperature-check"
-CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hdll__buf_8")
-# Midpoints of the tt ladder's intervals, where linear weighting is furthest from its corners
-TEMPERATURES = (-20.0, 12.5, 37.5, 62.5, 87.5, 112.5)
 PS_PER_NS = 1e3
 TIME_UNIT = "1ns"
 LOAD_UNIT = (1.0, "pf")
@@ -41,6 +38,16 @@ class CheckError(Exception):
 
 ERRORS = (CheckError, NetError, LibertyError, kit.KitError, runner.SpiceError, deck.DeckError,
           netlist.NetlistError, OSError, ValueError)
+
+
+def midpoints(corners=None):
+    """The middle of every interval of the tt ladder at the grid corner's supply, where linear weighting in
+    temperature is furthest from its corners."""
+    corners = kit.load_corners() if corners is None else corners
+    if AXIS_CORNER not in corners:
+        raise CheckError(f"the configuration has no corner {AXIS_CORNER}, whose supply the ladder is taken at")
+    found = ladder(corners[AXIS_CORNER], corners)
+    return [(low.temp + high.temp) / 2 for low, high in zip(found, found[1:])]
 
 
 # Judging
@@ -423,8 +430,9 @@ def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog=PROGRAM, description="Measure driver tables interpolated in temperature "
                                                               "against direct ngspice runs at every grid point.")
-    parser.add_argument("--cells", nargs="+", default=list(CELLS))
-    parser.add_argument("--temps", nargs="+", type=float, default=list(TEMPERATURES))
+    parser.add_argument("--cells", nargs="+", help="full kit cell names; default the limits file's fourteen")
+    parser.add_argument("--temps", nargs="+", type=float,
+                        help="temperatures in C; default the middle of every interval of the tt ladder")
     parser.add_argument("--libs", type=Path, default=Path("libs"))
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--build", type=Path, default=Path("build"))
@@ -438,9 +446,10 @@ def main(argv=None):
         stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         commit = commit_text() if options.report else None
         bound = read_bound()
+        cells = options.cells or kit.load_cells()
+        temperatures = options.temps or midpoints()
         # Resolve the folders, since every ngspice run starts in a run folder of its own
-        run = measure(options.cells, options.temps, options.libs.resolve(), options.build.resolve(), options.jobs,
-                      bound, log)
+        run = measure(cells, temperatures, options.libs.resolve(), options.build.resolve(), options.jobs, bound, log)
     except ERRORS as error:
         print(f"temperature check: error: {error}", file=sys.stderr)
         return 2

@@ -66,7 +66,7 @@ A stage is a driver cell, its switching input and input slew, and the RC net tha
 | `make stage-report` | writes `reports/stage.md`: the worst and median error per driver, output edge and corner for each method, set and reference, with the worst sinks named; the listing of every sink goes to `build/reports/stage_sinks.md`, which is not committed |
 | `make playback` | plays every driver's model data back in ngspice against its transistor netlist, one point per cell and input edge at tt_025C_1v80 (also run by `make test`) |
 | `make stage-speed` | prints Toric's mean and median time per held-out stage on one core, the reference's, and their ratio; `make stage-speed SPEED=--toric-only` times Toric alone (`python -m toric.verify.stage_speed --stages FILE...` times given stage files) |
-| `make temperature-check` | writes `reports/temperature.md`: every grid point of every table of the inv_2 and buf_8 pairs, interpolated between ladder corners at -20, 12.5, 37.5, 62.5, 87.5 and 112.5 °C, against direct ngspice runs, with the worst error per table and temperature; a point misses when it is off by more than 5 % and 2 ps (not run by CI) |
+| `make temperature-check` | writes `reports/temperature.md`: every grid point of every table of the fourteen cells, interpolated between ladder corners at the middle of each interval of the ladder (-20, 12.5, 37.5, 62.5, 87.5 and 112.5 °C), against direct ngspice runs, with the worst error per table and temperature; a point misses when it is off by more than 5 % and 2 ps (not run by CI) |
 
 A stage runs at the corner's temperature unless `--temp` gives another. Driver tables are chosen by process and supply. At tt and 1.80 V Toric keeps a ladder of corners at -40, 0, 25, 50, 75, 100 and 125 °C, so that no table is interpolated over more than 40 °C. A temperature on a ladder corner takes that corner's files alone. Between two ladder corners the driver's tables, its drive data and the sinks' pin capacitances are interpolated linearly between the two that bracket it, among the corners whose files exist for that cell, the film tables are taken at that temperature, and the stage's heading names both corners and their weights. If a corner is left out for a cell and its bracket would then span more than 40 °C, the stage stops with an error that names the pending row of that corner (`toric:liberty:CELL/CORNER/present`). The stage bench leaves such a stage out of its figures as a listed miss while that row stands in `signoff/pending`, and fails otherwise. Outside -40 to 125 °C the nearest pair is extended, the film, wire and MIM values come from direct ngspice runs at that temperature (one session per table, in `--build`), and the heading marks both as an extrapolation of the models. At ss_n40C_1v44 and ff_100C_1v95 a stage runs at the corner's own temperature only.
 
