@@ -28,7 +28,7 @@ run: venv
 test: venv
 	$(VENV)/bin/python -m pytest -v
 
-# All fourteen drivers at all five corners, then one library per kit library and corner for Yosys
+# All fourteen drivers at every corner of signoff/toric.toml, then one library per kit library and corner for Yosys
 libs: venv
 	$(VENV)/bin/toric characterize --corner all --cells all --out libs
 	$(VENV)/bin/python -m toric.liberty.merge --libs libs --out build/merged

@@ -44,7 +44,7 @@ First review
      - ``[[rebuilt]]`` compares a library's list of groups first, so a CI rebuild of inv_2 alone could never equal a committed library of six cells.
      - high
      - One whole one-cell library per cell and corner. ``[[rebuilt]]`` names the inv_2 files.
-     - Built. ``[[rebuilt]]`` in every CI run, after ``make sample``, which rebuilds the inv_2 pair at all nine corners because a cell's grid is grown over all of them (U4).
+     - Built. ``[[rebuilt]]`` in every CI run, after ``make sample``, which rebuilds the inv_2 pair at every corner because a cell's grid is grown over all of them (U4).
    * - R7
      - Films whose model lacks end resistance or stray capacitance give 0/0 in a relative error.
      - medium
@@ -239,8 +239,8 @@ A set of 36 nets written outside the project was run through ``toric stage`` at 
    * - V5
      - A ladder corner left out for one cell would widen its interpolation in temperature without a word.
      - medium
-     - The bracketing pair among the corners whose file the cell has, a ladder temperature alone at weight 1, and a bracket wider than 40 °C raised as a listed miss under the key ``toric:liberty:CELL/CORNER/present`` of each corner left out (``Models.parts_of``). The stage bench leaves such a stage out of its figures only while that key stands in ``signoff/pending``, and fails otherwise.
-     - ``tests/test_verify_stage.py``: in a copy with hdll inv_2 left out at tt_075C_1v80, the stage computes at 50 °C from tt_050C_1v80 alone and is a listed miss at 62.5 and 75 °C; an unlisted key and a missing pending file fail. ``tests/test_temperature.py``: brackets past a missing corner at both ends of the ladder and past 125 °C, and a configuration whose corners lie 41 °C apart refused.
+     - The bracketing pair among the corners whose file the cell has, a ladder temperature alone at weight 1, and a bracket wider than 25 °C, the ladder's widest interval, raised as a listed miss under the key ``toric:liberty:CELL/CORNER/present`` of each corner left out (``Models.parts_of``). The stage bench leaves such a stage out of its figures only while that key stands in ``signoff/pending``, and fails otherwise.
+     - ``tests/test_verify_stage.py``: in a copy with hdll inv_2 left out at tt_075C_1v80, the stage computes at 50 °C from tt_050C_1v80 alone and is a listed miss at 62.5 and 75 °C; an unlisted key and a missing pending file fail. ``tests/test_temperature.py``: brackets past a missing corner at both ends of the ladder and past 125 °C, and a configuration whose corners lie 26 °C apart refused.
    * - W1
      - hdll clkbuf_4, A rising at 0.077 ns, into about 3.4 kΩ of poly and li and 8.7 fF: the sink slew is 7.7 % low at tt_025C_1v80.
      - high
@@ -412,3 +412,21 @@ Found while building the fit at characterisation
      - high
      - The fit grid starts as the Liberty grid, and wherever a fit cell's centre misses 0.5 %, its intervals are halved, along the axis whose own edge misses by more than half as much (both where neither does), as the characteriser grows its grid, up to four halvings. Every one of the 54 inner-stage cells and corners then holds.
      - The summary of ``make fits``, with each cell's largest split and worst error; ``tests/test_fitting.py``: the halving rule on a grid.
+
+Found after the fourth revision
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - U15
+     - hd nand3_1, 1.5 ns input into 1 fF at -20 °C: +2.63 ps (+8.8 %), the 40 °C chord missing the bend.
+     - high
+     - Ladder corner tt_n20C_1v80; no interval over 25 °C.
+     - ``tests/test_temperature_stages.py``; ``make temperature-check`` on all fourteen cells.

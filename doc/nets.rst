@@ -146,7 +146,7 @@ Toric reads a net or stage completely before it computes anything and writes not
      - stage file
    * - a temperature outside -40 to 125 °C with no build folder for direct runs, a process with no film tables, a sink cell or pin with no Liberty at a corner used
      - when the network is built
-   * - a temperature other than the corner's own at ss_n40C_1v44 or ff_100C_1v95, tables of the two tt corners on different grids, a cell whose file is missing at a ladder corner so that its bracket would span more than 40 °C (the message names the pending row ``toric:liberty:CELL/CORNER/present`` under which the stage is a listed miss)
+   * - a temperature other than the corner's own at ss_n40C_1v44 or ff_100C_1v95, tables of the two tt corners on different grids, a cell whose file is missing at a ladder corner so that its bracket would span more than 25 °C (the message names the pending row ``toric:liberty:CELL/CORNER/present`` under which the stage is a listed miss)
      - when the driver's models are read
 
 Running a stage
@@ -158,7 +158,7 @@ Running a stage
    $ .venv/bin/toric stage tests/cases/tune/t*.toml --corner tt_025C_1v80 --check --jobs 4
    $ .venv/bin/toric stage examples/poly_fanout.toml --corner tt_025C_1v80 --temp 62.5 --check
 
-``toric stage`` computes each stage at the corner's temperature with the corner's Liberty (``libs/CORNER/CELL.lib``), the driver's model data and source fit beside it (``CELL.drive.csv`` or, for a driver with an inner stage, ``CELL.inner.csv`` and ``CELL.stage.csv``, and ``CELL.fit.csv``) and the film tables of the corner's process. With ``--temp`` it runs at another temperature. Driver tables are chosen by process and supply, and at tt and 1.80 V the ladder of corners at -40, 0, 25, 50, 75, 100 and 125 °C holds them in temperature. A temperature on a ladder corner takes that corner alone. Between two ladder corners the driver's tables, its model data, its source fits and the sinks' pin capacitances are interpolated linearly between the two that bracket it, among the corners whose files the cell has, and outside -40 to 125 °C the nearest two are extended. The line "driver tables" names the corners and weights used. At ss_n40C_1v44 and ff_100C_1v95 a stage runs at the corner's own temperature only. For each stage it prints the pi model of the net, the effective capacitance and the source, then one row per sink. Many stage files given at once are computed in one process, which reads each model file once.
+``toric stage`` computes each stage at the corner's temperature with the corner's Liberty (``libs/CORNER/CELL.lib``), the driver's model data and source fit beside it (``CELL.drive.csv`` or, for a driver with an inner stage, ``CELL.inner.csv`` and ``CELL.stage.csv``, and ``CELL.fit.csv``) and the film tables of the corner's process. With ``--temp`` it runs at another temperature. Driver tables are chosen by process and supply, and at tt and 1.80 V the ladder of corners at -40, -20, 0, 25, 50, 75, 100 and 125 °C holds them in temperature. A temperature on a ladder corner takes that corner alone. Between two ladder corners the driver's tables, its model data, its source fits and the sinks' pin capacitances are interpolated linearly between the two that bracket it, among the corners whose files the cell has, and outside -40 to 125 °C the nearest two are extended. The line "driver tables" names the corners and weights used. At ss_n40C_1v44 and ff_100C_1v95 a stage runs at the corner's own temperature only. For each stage it prints the pi model of the net, the effective capacitance and the source, then one row per sink. Many stage files given at once are computed in one process, which reads each model file once.
 
 .. list-table::
    :header-rows: 1

@@ -50,7 +50,7 @@ def stage_file(tmp_path, driver):
 def assert_names_limits_corners(stderr):
     assert "'no_such_corner'" in stderr and "the configuration has" in stderr
     corners = kit.load_corners()
-    assert len(corners) == 9
+    assert len(corners) == 10
     for name in corners:
         assert name in stderr
 

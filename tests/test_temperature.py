@@ -126,9 +126,9 @@ def bilinear(table, i, j, slew, load):
 
 # (temperature, lower corner, upper corner, weight of the upper one by hand): the middle of the first and
 # last intervals, and just inside each end of one in between
-INTERVALS = [(-20.0, "tt_n40C_1v80", "tt_000C_1v80", 20 / 40), (112.5, "tt_100C_1v80", "tt_125C_1v80", 12.5 / 25),
+INTERVALS = [(-30.0, "tt_n40C_1v80", "tt_n20C_1v80", 10 / 20), (112.5, "tt_100C_1v80", "tt_125C_1v80", 12.5 / 25),
              (50.001, "tt_050C_1v80", "tt_075C_1v80", 0.001 / 25), (74.999, "tt_050C_1v80", "tt_075C_1v80", 24.999 / 25)]
-INTERVAL_IDS = ["-20 C", "112.5 C", "50.001 C", "74.999 C"]
+INTERVAL_IDS = ["-30 C", "112.5 C", "50.001 C", "74.999 C"]
 # (slew ns, load pF, cell of the grid): off the grid in the first interval of both axes, and in the last
 POINTS = [(0.05, 0.004, 0, 0), (0.4, 0.03, 1, 1)]
 
@@ -207,7 +207,7 @@ def test_same_files_give_the_same_drive_object(libs):
     ("tt_125C_1v80", -40.0, "tt_n40C_1v80"), ("tt_n40C_1v80", -40.0, "tt_n40C_1v80"),
     ("tt_025C_1v80", 0.0, "tt_000C_1v80"), ("tt_025C_1v80", 50.0, "tt_050C_1v80"),
     ("tt_n40C_1v80", 75.0, "tt_075C_1v80"), ("tt_125C_1v80", 100.0, "tt_100C_1v80"),
-    ("tt_075C_1v80", 75.0, "tt_075C_1v80"),
+    ("tt_075C_1v80", 75.0, "tt_075C_1v80"), ("tt_025C_1v80", -20.0, "tt_n20C_1v80"),
 ])
 def test_corner_temperature_takes_that_corner_alone(libs, name, temperature, own):
     models = at(temperature, name, libs)
@@ -245,11 +245,11 @@ def test_ss_and_ff_run_at_their_own_temperature(name, temperature):
 
 @pytest.mark.parametrize("temperature, lower, upper, extrapolated", [
     (130.0, "tt_100C_1v80", "tt_125C_1v80", True),
-    (-45.0, "tt_n40C_1v80", "tt_000C_1v80", True),
+    (-45.0, "tt_n40C_1v80", "tt_n20C_1v80", True),
     (125.001, "tt_100C_1v80", "tt_125C_1v80", True),
-    (-40.001, "tt_n40C_1v80", "tt_000C_1v80", True),
+    (-40.001, "tt_n40C_1v80", "tt_n20C_1v80", True),
     (124.999, "tt_100C_1v80", "tt_125C_1v80", False),
-    (-39.999, "tt_n40C_1v80", "tt_000C_1v80", False),
+    (-39.999, "tt_n40C_1v80", "tt_n20C_1v80", False),
 ])
 def test_extrapolation_is_flagged_and_uses_the_nearest_interval(libs, temperature, lower, upper, extrapolated):
     models = at(temperature, folder=libs)
@@ -370,7 +370,7 @@ def test_garbled_corner_file_fails(libs):
 # A ladder corner left out for one cell
 
 @pytest.mark.parametrize("temperature, gap", [(62.5, "tt_075C_1v80"), (75.0, "tt_075C_1v80"), (80.0, "tt_075C_1v80"),
-                                              (-20.0, "tt_n40C_1v80"), (-40.0, "tt_n40C_1v80"),
+                                              (-30.0, "tt_n40C_1v80"), (-40.0, "tt_n40C_1v80"),
                                               (130.0, "tt_125C_1v80")])
 def test_bracket_past_a_missing_corner_is_a_listed_miss(libs, temperature, gap):
     (libs / gap / f"{CELL}.lib").unlink()
@@ -401,19 +401,19 @@ def test_cell_without_a_far_corner_keeps_its_pair(libs, temperature, parts):
 
 def test_pair_just_inside_the_widest_bracket_stands(tmp_path):
     # A configuration whose corners lie exactly MAX_BRACKET apart interpolates, one a little wider refuses
-    corners = {name: CORNERS[name] for name in ("tt_n40C_1v80", "tt_000C_1v80")}
-    corners["tt_041C_1v80"] = Corner("tt_041C_1v80", "tt", 1.8, MAX_BRACKET + 1.0)
-    assert CORNERS["tt_000C_1v80"].temp - CORNERS["tt_n40C_1v80"].temp == MAX_BRACKET
-    parts, _ = parts_at(Corner("tt_n40C_1v80", "tt", 1.8, -10.0), corners)
-    assert parts == (("tt_n40C_1v80", 0.25), ("tt_000C_1v80", 0.75))
+    corners = {name: CORNERS[name] for name in ("tt_025C_1v80", "tt_050C_1v80")}
+    corners["tt_076C_1v80"] = Corner("tt_076C_1v80", "tt", 1.8, 50.0 + MAX_BRACKET + 1.0)
+    assert CORNERS["tt_050C_1v80"].temp - CORNERS["tt_025C_1v80"].temp == MAX_BRACKET == 25.0
+    parts, _ = parts_at(Corner("tt_025C_1v80", "tt", 1.8, 43.75), corners)
+    assert parts == (("tt_025C_1v80", 0.25), ("tt_050C_1v80", 0.75))
     with pytest.raises(NetError) as caught:
-        parts_at(Corner("tt_n40C_1v80", "tt", 1.8, 40.5), corners)
+        parts_at(Corner("tt_025C_1v80", "tt", 1.8, 75.5), corners)
     print(f"\n{caught.value}")
-    assert "41 C apart" in str(caught.value) and "never interpolated over more than 40 C" in str(caught.value)
+    assert "26 C apart" in str(caught.value) and "never interpolated over more than 25 C" in str(caught.value)
 
 
 @pytest.mark.parametrize("temperature, lower, upper", [(62.5, "tt_050C_1v80", "tt_075C_1v80"),
-                                                       (-0.001, "tt_n40C_1v80", "tt_000C_1v80"),
+                                                       (-0.001, "tt_n20C_1v80", "tt_000C_1v80"),
                                                        (0.001, "tt_000C_1v80", "tt_025C_1v80")])
 def test_corner_picker_ignores_the_order_of_corners(temperature, lower, upper):
     corner = Corner("tt_025C_1v80", "tt", 1.8, temperature)
@@ -611,15 +611,14 @@ def test_cli_stage_past_the_tables_is_marked(tmp_path, capsys):
 # Second source: one table entry against ngspice at that temperature
 
 # The middle grid point, and the grid point where the first run of this test missed when 75 C lay between
-# the corners at 25 and 125 C; at 75 C the ladder corner now stands alone, and 62.5 C lies between two
+# the corners at 25 and 125 C; at 75 C the ladder corner now stands alone, and 62.5 C lies between two. At -20 C,
+# where the chord between -40 and 0 C missed at a 1.5 ns input, the ladder corner tt_n20C_1v80 now stands alone
 SECOND_SOURCE_POINTS = [
     pytest.param(75.0, None, id="75 C middle"),
     pytest.param(75.0, (0.35839, 0.0070337), id="75 C bend"),
     pytest.param(62.5, None, id="62.5 C middle"),
     pytest.param(62.5, (0.35839, 0.0070337), id="62.5 C bend"),
-    pytest.param(-20.0, (1.5, 0.0018754), id="-20 C slow input", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss misses:temperature:hd-inv_2-n20C in signoff/pending: between tt_n40C_1v80 "
-                            "and tt_000C_1v80, 40 C apart, the delay bends in temperature at a 1.5 ns input")),
+    pytest.param(-20.0, (1.5, 0.0018754), id="-20 C slow input"),
 ]
 
 

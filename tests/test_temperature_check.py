@@ -248,7 +248,7 @@ def test_default_cells_and_temperatures(monkeypatch):
     assert temperature.main([]) == 2
     print(f"\n{taken}")
     assert taken["cells"] == kit.load_cells() and len(taken["cells"]) == 14
-    assert taken["temperatures"] == [-20.0, 12.5, 37.5, 62.5, 87.5, 112.5]
+    assert taken["temperatures"] == [-30.0, -10.0, 12.5, 37.5, 62.5, 87.5, 112.5]
 
 
 def test_midpoints_of_an_uneven_ladder():

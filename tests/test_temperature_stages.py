@@ -13,16 +13,13 @@ from toric.stage.compare import floor_seconds
 FIXTURES = Path(__file__).parent / "fixtures" / "temperature"
 CASES = ("hd_nand3_1_slow_small", "hd_nand2_1_slow_small")
 CORNER = "tt_025C_1v80"
-# Between tt_n40C_1v80 and tt_000C_1v80: the middle and the middles of either half
+# The ladder corner tt_n20C_1v80 and the middles of the intervals on either side of it
 TEMPERATURES = (-30.0, -20.0, -10.0)
 BOUND_PCT = 5.0
 PS = 1e-12
 
 # Stages that still miss: (case, temperature) -> the row in signoff/pending
-MISSES = {
-    ("hd_nand3_1_slow_small", -20.0): "misses:temperature:nand-slow-small-n20C",
-    ("hd_nand2_1_slow_small", -20.0): "misses:temperature:nand-slow-small-n20C",
-}
+MISSES = {}
 
 
 @functools.cache

@@ -70,8 +70,8 @@ def test_held_out_folder_reads():
 
 # A ladder corner left out for one cell (V5)
 
-LADDER = ("tt_n40C_1v80", "tt_000C_1v80", "tt_025C_1v80", "tt_050C_1v80", "tt_075C_1v80", "tt_100C_1v80",
-          "tt_125C_1v80")
+LADDER = ("tt_n40C_1v80", "tt_n20C_1v80", "tt_000C_1v80", "tt_025C_1v80", "tt_050C_1v80", "tt_075C_1v80",
+          "tt_100C_1v80", "tt_125C_1v80")
 PAIR = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hdll__inv_2")
 LEFT_OUT = "toric:liberty:sky130_fd_sc_hdll__inv_2/tt_075C_1v80/present"
 
@@ -107,7 +107,7 @@ def test_stage_past_a_left_out_corner_is_a_listed_miss(tmp_path, ladder_copy, te
     assert len(results) == computed_count and len(misses) == 1 - computed_count
     if misses:
         assert misses[0][1].keys == (LEFT_OUT,)
-        assert "more than 40 C" in str(misses[0][1])
+        assert "more than 25 C" in str(misses[0][1])
     else:
         assert results[0].models_label == "tt_050C_1v80 at 50 C"
 
@@ -179,4 +179,4 @@ def test_listed_miss_comes_back_from_a_worker(tmp_path, ladder_copy, workers):
     results, misses = computed([stage], corner, models_at(corner, ladder_copy), tmp_path / "build", pending, workers)
     print(f"\nmisses {[str(error) for _, error in misses]}")
     assert not results and len(misses) == 1
-    assert misses[0][1].keys == (LEFT_OUT,) and "more than 40 C" in str(misses[0][1])
+    assert misses[0][1].keys == (LEFT_OUT,) and "more than 25 C" in str(misses[0][1])

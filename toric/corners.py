@@ -17,8 +17,9 @@ PF = 1e-12
 VDD_TOLERANCE = 1e-9
 # Only this process has corners at more than one temperature, so only its tables are interpolated
 LADDER_PROCESS = "tt"
-# Widest interval in C that a cell's tables are interpolated over
-MAX_BRACKET = 40.0
+# Widest interval in C that a cell's tables are interpolated over: the ladder's widest, so that a cell whose
+# file is missing at a ladder corner is a miss there, never a wider interpolation
+MAX_BRACKET = 25.0
 # Name of the sign-off configuration, the first field of its pending keys
 CONFIGURATION = "toric"
 
