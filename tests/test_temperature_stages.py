@@ -18,9 +18,6 @@ TEMPERATURES = (-30.0, -20.0, -10.0)
 BOUND_PCT = 5.0
 PS = 1e-12
 
-# Stages that still miss: (case, temperature) -> the row in signoff/pending
-MISSES = {}
-
 
 @functools.cache
 def checked(temperature, build):
@@ -68,23 +65,14 @@ def misses(rows, floor):
     return missed
 
 
-def params():
-    for case in CASES:
-        for temperature in TEMPERATURES:
-            marks = []
-            if (case, temperature) in MISSES:
-                marks = [pytest.mark.xfail(strict=True,
-                                           reason=f"listed miss {MISSES[(case, temperature)]} in signoff/pending")]
-            yield pytest.param(case, temperature, id=f"{case}-{temperature:g}C", marks=marks)
-
-
 @pytest.fixture(scope="module")
 def build(tmp_path_factory):
     return str(tmp_path_factory.mktemp("temperature_stage_build"))
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("case, temperature", list(params()))
+@pytest.mark.parametrize("temperature", TEMPERATURES, ids=lambda value: f"{value:g}C")
+@pytest.mark.parametrize("case", CASES)
 def test_slow_small_stage_holds_between_corners(case, temperature, build):
     rows = checked(temperature, build)[case]
     for node, toric, gate in rows:

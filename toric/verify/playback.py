@@ -73,7 +73,8 @@ class Verdict:
 def judge(model, transistor, label, floor, bound):
     """The model's delay and slew (s) against the transistors': a miss where an error is above both the
     floor (s) and the bound (%)."""
-    errors = (error(model[0], transistor[0], f"{label} delay", signed=True), error(model[1], transistor[1], f"{label} slew"))
+    errors = (error(model[0], transistor[0], f"{label} delay", signed=True),
+              error(model[1], transistor[1], f"{label} slew"))
     percent, where = worst(errors, floor)
     return Verdict(errors, percent, where, percent > bound)
 
