@@ -134,7 +134,7 @@ The stage sections were reviewed once more after they changed. T1 was run in ngs
      - A held-out case written against the tt load axis leaves the ss table, whose axis ends at a third of the load.
      - high
      - One load axis per cell for all corners, fixed at tt_025C_1v80, and cases bounded by the resulting ``max_capacitance``.
-     - Built. Every cell has one grid at all nine corners (U4), so its ``max_capacitance`` is the same everywhere, and every case is bounded by it (``tests/test_stage_cases.py``). The stage rows pass at ss_n40C_1v44 on the held-out stages.
+     - Built. Every cell has one grid at every corner (U4), so its ``max_capacitance`` is the same everywhere, and every case is bounded by it (``tests/test_stage_cases.py``). The stage rows pass at ss_n40C_1v44 on the held-out stages.
    * - T5
      - The driver's resistance moves the poles, so a net diagonalised once without it is wrong.
      - medium
