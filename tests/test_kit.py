@@ -16,7 +16,7 @@ def test_configuration_merges_locked_and_ladder_corners():
     print(f"\n{corners}")
     assert list(corners)[:5] == ["tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95", "tt_n40C_1v80", "tt_125C_1v80"]
     assert [(corner.process, corner.vdd, corner.temp) for name, corner in corners.items() if name.startswith("tt_")] \
-        == [("tt", 1.8, temperature) for temperature in (25.0, -40.0, 125.0, 0.0, 50.0, 75.0, 100.0, -20.0)]
+        == [("tt", 1.8, temperature) for temperature in (25.0, -40.0, 125.0, -20.0, 0.0, 50.0, 75.0, 100.0)]
     assert corners["ss_n40C_1v44"] == kit.Corner("ss_n40C_1v44", "ss", 1.44, -40.0)
 
 

@@ -2,7 +2,7 @@
 
 Toric (Temperature-Ordered RC Interconnect Calculator) computes the delay of one logic stage, a sky130 hd or hdll driver and the RC net that it drives, at any temperature from -40 to 125 °C. Its models come from its own ngspice runs on the SKY130A kit, and every number that it reports is held against transistor-level ngspice.
 
-This release computes stage delay (use case 1) and film tables over temperature (use case 2) for the fourteen drivers of the specification, seven hd/hdll pairs (inv_2, buf_8, clkbuf_4, nand3_1, mux2_1, a21oi_1 and nand2_1), at the five corners of the specification and the five corners of Toric's own tt ladder. The nand2_1 pair is there because Yosys's ABC maps no design onto a library without a two-input NAND or AND gate. `toric characterize` runs the kit's own cell netlists (the hd SPICE netlist, and the hdll CDL netlist turned into model instances) through ngspice with the continuous device models of `libs.tech/combined`, and writes one whole one-cell library per cell and corner, such as `libs/tt_025C_1v80/sky130_fd_sc_hd__inv_2.lib`, with the cell's DC output current surface beside it. For a cell whose output stage is driven by an inner node (buf_8, clkbuf_4 and mux2_1) it also writes that stage's own current surface and capacitances and the inner node's waveform at every grid point (`CELL.stage.csv` and `CELL.inner.csv`). Arcs come from each cell's function: every side-input state in which an input controls the output gets a timing group with `when` and `sdf_cond`, and an unconditional group holds the slowest state at each point. `toric films` tabulates the sheet resistance, end resistance and stray capacitance of the kit's resistor films, the resistance and capacitance of li and metal 1 wires, and the MIM capacitance, over -40 to 125 °C. `toric stage` computes the delay and slew at every sink of a driver and its RC net, at a corner or at any temperature of the tt ladder. The use cases and parts not built yet are listed in `signoff/pending`.
+This release computes stage delay (use case 1) and film tables over temperature (use case 2) for the fourteen drivers of the specification, seven hd/hdll pairs (inv_2, buf_8, clkbuf_4, nand3_1, mux2_1, a21oi_1 and nand2_1), at the five corners of the specification and the five corners of its tt ladder. The nand2_1 pair is there because Yosys's ABC maps no design onto a library without a two-input NAND or AND gate. `toric characterize` runs the kit's own cell netlists (the hd SPICE netlist, and the hdll CDL netlist turned into model instances) through ngspice with the continuous device models of `libs.tech/combined`, and writes one whole one-cell library per cell and corner, such as `libs/tt_025C_1v80/sky130_fd_sc_hd__inv_2.lib`, with the cell's DC output current surface beside it. For a cell whose output stage is driven by an inner node (buf_8, clkbuf_4 and mux2_1) it also writes that stage's own current surface and capacitances and the inner node's waveform at every grid point (`CELL.stage.csv` and `CELL.inner.csv`). Arcs come from each cell's function: every side-input state in which an input controls the output gets a timing group with `when` and `sdf_cond`, and an unconditional group holds the slowest state at each point. `toric films` tabulates the sheet resistance, end resistance and stray capacitance of the kit's resistor films, the resistance and capacitance of li and metal 1 wires, and the MIM capacitance, over -40 to 125 °C. `toric stage` computes the delay and slew at every sink of a driver and its RC net, at a corner or at any temperature of the tt ladder. The use cases and parts not built yet are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -22,7 +22,7 @@ You need the tools of this machine kind on `PATH` (ngspice 45, OpenSTA's `sta`, 
 .venv/bin/toric characterize --corner all --cells sky130_fd_sc_hd__inv_2 --out libs --jobs 4
 ```
 
-Cell names are the kit's full names, and `all` takes the fourteen cells or the ten corners of `signoff/toric.toml`: the five of the specification's `signoff/toric.limits.toml`, the four ladder corners that it also holds, and tt_n20C_1v80, which `signoff/toric.toml` adds. Cells run side by side on one pool of `--jobs` ngspice runs, each with one thread and its own run folder under `build/runs/`. Any ngspice error, failed measurement, non-zero exit or analysis at a temperature other than the one asked for stops the run with the deck's path.
+Cell names are the kit's full names, and `all` takes the fourteen cells or the ten corners of `signoff/toric.toml`: the five of the specification's `signoff/toric.limits.toml` and the five ladder corners that it also holds. Cells run side by side on one pool of `--jobs` ngspice runs, each with one thread and its own run folder under `build/runs/`. Any ngspice error, failed measurement, non-zero exit or analysis at a temperature other than the one asked for stops the run with the deck's path.
 
 A cell has one grid at all ten corners, so that its `max_capacitance` is the same everywhere and its tables can be interpolated in temperature point by point. The grid starts at 8 by 8. Its load axis begins at zero load and ends where the output slew at tt_025C_1v80 reaches 1.5 ns, and its input slew axis runs from 0.01 to 1.5 ns. Toric checks every table between points, at the centres of the diagonal and of the last interval of both axes. Where a centre misses 1.5 % at any corner, the middle of each of the cell's two edges is simulated as well, and the axis whose own edge misses by more than half as much gets a point in that interval (both axes where neither does). The grid of every corner then grows together. A run without tt_025C_1v80 takes its grid from that corner's file in `--out`. The summary gives each cell's grid, worst error between points, transient count and time at every corner, and the totals.
 
@@ -68,13 +68,13 @@ A stage is a driver cell, its switching input and input slew, and the RC net tha
 | `make stage-speed` | prints Toric's mean and median time per held-out stage on one core, the reference's, and their ratio; `make stage-speed SPEED=--toric-only` times Toric alone (`python -m toric.verify.stage_speed --stages FILE...` times given stage files) |
 | `make temperature-check` | writes `reports/temperature.md`: every grid point of every table of the fourteen cells, interpolated between ladder corners at the middle of each interval of the ladder (-30, -10, 12.5, 37.5, 62.5, 87.5 and 112.5 °C), against direct ngspice runs, with the worst error per table and temperature; a point misses when it is off by more than 5 % and 2 ps (not run by CI) |
 
-A stage runs at the corner's temperature unless `--temp` gives another. Driver tables are chosen by process and supply. At tt and 1.80 V Toric keeps a ladder of corners at -40, -20, 0, 25, 50, 75, 100 and 125 °C, so that no table is interpolated over more than 25 °C. The corner at -20 °C is Toric's own, beside the eight of the limits file, because between -40 and 0 °C the delay of slow inputs into small loads bends most in temperature. A temperature on a ladder corner takes that corner's files alone. Between two ladder corners the driver's tables, its drive data and the sinks' pin capacitances are interpolated linearly between the two that bracket it, among the corners whose files exist for that cell, the film tables are taken at that temperature, and the stage's heading names both corners and their weights. If a corner is left out for a cell and its bracket would then span more than 25 °C, the stage stops with an error that names the pending row of that corner (`toric:liberty:CELL/CORNER/present`). The stage bench leaves such a stage out of its figures as a listed miss while that row stands in `signoff/pending`, and fails otherwise. Outside -40 to 125 °C the nearest pair is extended, the film, wire and MIM values come from direct ngspice runs at that temperature (one session per table, in `--build`), and the heading marks both as an extrapolation of the models. At ss_n40C_1v44 and ff_100C_1v95 a stage runs at the corner's own temperature only.
+A stage runs at the corner's temperature unless `--temp` gives another. Driver tables are chosen by process and supply. At tt and 1.80 V the limits file holds a ladder of corners at -40, -20, 0, 25, 50, 75, 100 and 125 °C, so that no table is interpolated over more than 25 °C. A temperature on a ladder corner takes that corner's files alone. Between two ladder corners the driver's tables, its drive data and the sinks' pin capacitances are interpolated linearly between the two that bracket it, among the corners whose files exist for that cell, the film tables are taken at that temperature, and the stage's heading names both corners and their weights. If a corner is left out for a cell and its bracket would then span more than 25 °C, the stage stops with an error that names the pending row of that corner (`toric:liberty:CELL/CORNER/present`). The stage bench leaves such a stage out of its figures as a listed miss while that row stands in `signoff/pending`, and fails otherwise. Outside -40 to 125 °C the nearest pair is extended, the film, wire and MIM values come from direct ngspice runs at that temperature (one session per table, in `--build`), and the heading marks both as an extrapolation of the models. At ss_n40C_1v44 and ff_100C_1v95 a stage runs at the corner's own temperature only.
 
 ```
 .venv/bin/toric stage examples/poly_fanout.toml --corner tt_025C_1v80 --temp 62.5 --check
 ```
 
-Sign-off holds the held-out stages to `stage_delay_error_pct` and `stage_slew_error_pct`, each at most 5 %, at all ten corners, at -20 and 62.5 °C at tt_025C_1v80 (`stage_delay_error_between_pct` and `stage_slew_error_between_pct`, of the limits file), and at -30, -10 and 12.5 °C (`stage_delay_error_ladder_pct` and `stage_slew_error_ladder_pct`, of `signoff/toric.toml`). -20 °C is a ladder corner; -30 and -10 °C are the middles of the two halves of -40 to 0 °C, where the delay bends most in temperature, and 12.5 °C the middle of the coldest 25 °C interval, where `make temperature-check` finds the largest error of the 25 °C intervals. Every tt corner gives the same figures at a temperature it is given, so the rows between ladder corners run at one. The held-out set y01 to y28 gives every driver two stages at input slews of 0.8 to 1.5 ns, where a straight line between 25 and 125 °C missed. Its bench, `toric/verify/stage.py`, computes every stage of `tests/cases/heldout/` at the corner and temperature that sign-off gives it, on worker processes of the same pool that runs ngspice, and runs the gate's reference with sign-off's own model header, grouping stages whose stop times lie within a factor of four into one ngspice session each. A figure is the worst relative error among the sinks whose error is above 2 ps. The tune stages never enter these figures. Stages written outside the project at a review stand in `tests/fixtures/review/`, and `tests/test_review_cases.py` runs each of them with `--check` at every corner. A case that misses 5 % or 2 ps stands in `signoff/pending` as `misses:stage:review-CASE` with its measured error, and its test is an expected failure.
+Sign-off holds the held-out stages to `stage_delay_error_pct` and `stage_slew_error_pct`, each at most 5 %, at all ten corners, at -30, -10 and 62.5 °C at tt_025C_1v80 (`stage_delay_error_between_pct` and `stage_slew_error_between_pct`, of the limits file), and at 12.5 °C (`stage_delay_error_ladder_pct` and `stage_slew_error_ladder_pct`, of `signoff/toric.toml`). -30 and -10 °C are the middles of the two intervals between -40 and 0 °C, where the delay bends most in temperature, and 12.5 °C the middle of the interval where `make temperature-check` finds the largest error of the tables. Every tt corner gives the same figures at a temperature it is given, so the rows between ladder corners run at one. The held-out set y01 to y28 gives every driver two stages at input slews of 0.8 to 1.5 ns, where a straight line between 25 and 125 °C missed. Its bench, `toric/verify/stage.py`, computes every stage of `tests/cases/heldout/` at the corner and temperature that sign-off gives it, on worker processes of the same pool that runs ngspice, and runs the gate's reference with sign-off's own model header, grouping stages whose stop times lie within a factor of four into one ngspice session each. A figure is the worst relative error among the sinks whose error is above 2 ps. The tune stages never enter these figures. Stages written outside the project at a review stand in `tests/fixtures/review/`, and `tests/test_review_cases.py` runs each of them with `--check` at every corner. A case that misses 5 % or 2 ps stands in `signoff/pending` as `misses:stage:review-CASE` with its measured error, and its test is an expected failure.
 
 `reports/pairs.md` (`make pairs`) compares the hd and hdll cell of each pair at equal input slew and load and gives the largest difference in delay and in slew at every corner.
 

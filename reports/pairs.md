@@ -171,6 +171,39 @@ Each row gives the largest difference between the hd and hdll tables of one pair
 | nand2_1 | slew | % | -8.30 | -10.68 | 128.61 | 117.94 | A to Y | unconditional | fall_transition | 1500 | 0 |
 | nand2_1 | slew | ps | +6.19 | +76.57 | 1237.24 | 1313.82 | A to Y | unconditional | fall_transition | 733.2 | 141.5 |
 
+## tt_n20C_1v80
+
+| Pair | Quantity | Largest in | hdll - hd (%) | hdll - hd (ps) | hd (ps) | hdll (ps) | Arc | When | Table | Input slew (ps) | Load (fF) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| inv_2 | delay | % | +142.16 | +56.86 | -37.76 | 19.10 | A to Y | unconditional | cell_fall | 1500 | 1.9058 |
+| inv_2 | delay | ps | -13.13 | -149.18 | 1136.28 | 987.10 | A to Y | unconditional | cell_rise | 10 | 284.9 |
+| inv_2 | slew | % | -14.05 | -222.92 | 1587.00 | 1364.08 | A to Y | unconditional | rise_transition | 29.262 | 284.9 |
+| inv_2 | slew | ps | -14.05 | -222.92 | 1587.03 | 1364.11 | A to Y | unconditional | rise_transition | 358.39 | 284.9 |
+| buf_8 | delay | % | +39.52 | +59.30 | 150.03 | 209.33 | A to X | unconditional | cell_rise | 1500 | 0 |
+| buf_8 | delay | ps | -12.33 | -143.76 | 1165.57 | 1021.81 | A to X | unconditional | cell_rise | 10 | 1138 |
+| buf_8 | slew | % | -14.02 | -222.33 | 1586.06 | 1363.73 | A to X | unconditional | rise_transition | 10 | 1138 |
+| buf_8 | slew | ps | -14.02 | -222.33 | 1586.06 | 1363.73 | A to X | unconditional | rise_transition | 10 | 1138 |
+| clkbuf_4 | delay | % | +21.39 | +53.68 | 250.92 | 304.61 | A to X | unconditional | cell_rise | 1500 | 0 |
+| clkbuf_4 | delay | ps | -11.62 | -138.33 | 1190.38 | 1052.05 | A to X | unconditional | cell_rise | 10 | 569.1 |
+| clkbuf_4 | slew | % | -13.99 | -221.91 | 1586.57 | 1364.66 | A to X | unconditional | rise_transition | 20.458 | 569.1 |
+| clkbuf_4 | slew | ps | -13.99 | -221.91 | 1586.57 | 1364.66 | A to X | unconditional | rise_transition | 20.458 | 569.1 |
+| nand3_1 | delay | % | +150.05 | +60.02 | -32.97 | 27.05 | A to Y | unconditional | cell_fall | 1500 | 0 |
+| nand3_1 | delay | ps | -13.15 | -146.51 | 1114.33 | 967.82 | C to Y | unconditional | cell_rise | 10 | 136.9 |
+| nand3_1 | slew | % | -14.20 | -6.80 | 47.89 | 41.09 | C to Y | unconditional | rise_transition | 59.865 | 2.0339 |
+| nand3_1 | slew | ps | -14.10 | -218.08 | 1546.52 | 1328.44 | C to Y | unconditional | rise_transition | 1048.7 | 136.9 |
+| mux2_1 | delay | % | +29.29 | +51.89 | 177.18 | 229.07 | A1 to X | unconditional | cell_rise | 1500 | 0 |
+| mux2_1 | delay | ps | -10.17 | -167.62 | 1648.44 | 1480.82 | S to X | unconditional | cell_rise | 1500 | 142.3 |
+| mux2_1 | slew | % | -14.01 | -222.35 | 1586.93 | 1364.57 | A1 to X | `A0&S` | rise_transition | 10 | 142.3 |
+| mux2_1 | slew | ps | -14.01 | -222.35 | 1586.93 | 1364.57 | A1 to X | `A0&S` | rise_transition | 10 | 142.3 |
+| a21oi_1 | delay | % | +176.73 | +70.69 | 21.07 | 91.76 | A1 to Y | unconditional | cell_fall | 1500 | 0 |
+| a21oi_1 | delay | ps | -8.36 | -154.90 | 1852.95 | 1698.06 | A2 to Y | unconditional | cell_rise | 1500 | 70.41 |
+| a21oi_1 | slew | % | -10.82 | -126.29 | 1166.87 | 1040.57 | B1 to Y | `!A1&!A2` | rise_transition | 41.854 | 70.41 |
+| a21oi_1 | slew | ps | -10.53 | -167.56 | 1591.24 | 1423.68 | B1 to Y | unconditional | rise_transition | 733.2 | 70.41 |
+| nand2_1 | delay | % | +146.19 | +58.48 | -31.35 | 27.13 | A to Y | unconditional | cell_fall | 1500 | 0.5 |
+| nand2_1 | delay | ps | -13.13 | -149.65 | 1139.35 | 989.70 | B to Y | unconditional | cell_rise | 10 | 141.5 |
+| nand2_1 | slew | % | -14.07 | -223.26 | 1586.93 | 1363.67 | B to Y | unconditional | rise_transition | 59.865 | 141.5 |
+| nand2_1 | slew | ps | -14.07 | -223.26 | 1586.93 | 1363.67 | B to Y | unconditional | rise_transition | 59.865 | 141.5 |
+
 ## tt_000C_1v80
 
 | Pair | Quantity | Largest in | hdll - hd (%) | hdll - hd (ps) | hd (ps) | hdll (ps) | Arc | When | Table | Input slew (ps) | Load (fF) |
@@ -303,39 +336,6 @@ Each row gives the largest difference between the hd and hdll tables of one pair
 | nand2_1 | slew | % | -7.44 | -9.20 | 123.71 | 114.51 | A to Y | unconditional | fall_transition | 1500 | 0 |
 | nand2_1 | slew | ps | +6.25 | +74.01 | 1183.69 | 1257.70 | A to Y | unconditional | fall_transition | 733.2 | 141.5 |
 
-## tt_n20C_1v80
-
-| Pair | Quantity | Largest in | hdll - hd (%) | hdll - hd (ps) | hd (ps) | hdll (ps) | Arc | When | Table | Input slew (ps) | Load (fF) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| inv_2 | delay | % | +142.16 | +56.86 | -37.76 | 19.10 | A to Y | unconditional | cell_fall | 1500 | 1.9058 |
-| inv_2 | delay | ps | -13.13 | -149.18 | 1136.28 | 987.10 | A to Y | unconditional | cell_rise | 10 | 284.9 |
-| inv_2 | slew | % | -14.05 | -222.92 | 1587.00 | 1364.08 | A to Y | unconditional | rise_transition | 29.262 | 284.9 |
-| inv_2 | slew | ps | -14.05 | -222.92 | 1587.03 | 1364.11 | A to Y | unconditional | rise_transition | 358.39 | 284.9 |
-| buf_8 | delay | % | +39.52 | +59.30 | 150.03 | 209.33 | A to X | unconditional | cell_rise | 1500 | 0 |
-| buf_8 | delay | ps | -12.33 | -143.76 | 1165.57 | 1021.81 | A to X | unconditional | cell_rise | 10 | 1138 |
-| buf_8 | slew | % | -14.02 | -222.33 | 1586.06 | 1363.73 | A to X | unconditional | rise_transition | 10 | 1138 |
-| buf_8 | slew | ps | -14.02 | -222.33 | 1586.06 | 1363.73 | A to X | unconditional | rise_transition | 10 | 1138 |
-| clkbuf_4 | delay | % | +21.39 | +53.68 | 250.92 | 304.61 | A to X | unconditional | cell_rise | 1500 | 0 |
-| clkbuf_4 | delay | ps | -11.62 | -138.33 | 1190.38 | 1052.05 | A to X | unconditional | cell_rise | 10 | 569.1 |
-| clkbuf_4 | slew | % | -13.99 | -221.91 | 1586.57 | 1364.66 | A to X | unconditional | rise_transition | 20.458 | 569.1 |
-| clkbuf_4 | slew | ps | -13.99 | -221.91 | 1586.57 | 1364.66 | A to X | unconditional | rise_transition | 20.458 | 569.1 |
-| nand3_1 | delay | % | +150.05 | +60.02 | -32.97 | 27.05 | A to Y | unconditional | cell_fall | 1500 | 0 |
-| nand3_1 | delay | ps | -13.15 | -146.51 | 1114.33 | 967.82 | C to Y | unconditional | cell_rise | 10 | 136.9 |
-| nand3_1 | slew | % | -14.20 | -6.80 | 47.89 | 41.09 | C to Y | unconditional | rise_transition | 59.865 | 2.0339 |
-| nand3_1 | slew | ps | -14.10 | -218.08 | 1546.52 | 1328.44 | C to Y | unconditional | rise_transition | 1048.7 | 136.9 |
-| mux2_1 | delay | % | +29.29 | +51.89 | 177.18 | 229.07 | A1 to X | unconditional | cell_rise | 1500 | 0 |
-| mux2_1 | delay | ps | -10.17 | -167.62 | 1648.44 | 1480.82 | S to X | unconditional | cell_rise | 1500 | 142.3 |
-| mux2_1 | slew | % | -14.01 | -222.35 | 1586.93 | 1364.57 | A1 to X | `A0&S` | rise_transition | 10 | 142.3 |
-| mux2_1 | slew | ps | -14.01 | -222.35 | 1586.93 | 1364.57 | A1 to X | `A0&S` | rise_transition | 10 | 142.3 |
-| a21oi_1 | delay | % | +176.73 | +70.69 | 21.07 | 91.76 | A1 to Y | unconditional | cell_fall | 1500 | 0 |
-| a21oi_1 | delay | ps | -8.36 | -154.90 | 1852.95 | 1698.06 | A2 to Y | unconditional | cell_rise | 1500 | 70.41 |
-| a21oi_1 | slew | % | -10.82 | -126.29 | 1166.87 | 1040.57 | B1 to Y | `!A1&!A2` | rise_transition | 41.854 | 70.41 |
-| a21oi_1 | slew | ps | -10.53 | -167.56 | 1591.24 | 1423.68 | B1 to Y | unconditional | rise_transition | 733.2 | 70.41 |
-| nand2_1 | delay | % | +146.19 | +58.48 | -31.35 | 27.13 | A to Y | unconditional | cell_fall | 1500 | 0.5 |
-| nand2_1 | delay | ps | -13.13 | -149.65 | 1139.35 | 989.70 | B to Y | unconditional | cell_rise | 10 | 141.5 |
-| nand2_1 | slew | % | -14.07 | -223.26 | 1586.93 | 1363.67 | B to Y | unconditional | rise_transition | 59.865 | 141.5 |
-| nand2_1 | slew | ps | -14.07 | -223.26 | 1586.93 | 1363.67 | B to Y | unconditional | rise_transition | 59.865 | 141.5 |
-
 ## Coverage
 
 | Corner | Pair | Groups compared | Table points compared | Groups in one cell only |
@@ -375,6 +375,13 @@ Each row gives the largest difference between the hd and hdll tables of one pair
 | tt_125C_1v80 | mux2_1 | 9 | 7524 | none |
 | tt_125C_1v80 | a21oi_1 | 8 | 21280 | none |
 | tt_125C_1v80 | nand2_1 | 4 | 7920 | none |
+| tt_n20C_1v80 | inv_2 | 1 | 2816 | none |
+| tt_n20C_1v80 | buf_8 | 1 | 988 | none |
+| tt_n20C_1v80 | clkbuf_4 | 1 | 1092 | none |
+| tt_n20C_1v80 | nand3_1 | 6 | 10368 | none |
+| tt_n20C_1v80 | mux2_1 | 9 | 7524 | none |
+| tt_n20C_1v80 | a21oi_1 | 8 | 21280 | none |
+| tt_n20C_1v80 | nand2_1 | 4 | 7920 | none |
 | tt_000C_1v80 | inv_2 | 1 | 2816 | none |
 | tt_000C_1v80 | buf_8 | 1 | 988 | none |
 | tt_000C_1v80 | clkbuf_4 | 1 | 1092 | none |
@@ -403,13 +410,6 @@ Each row gives the largest difference between the hd and hdll tables of one pair
 | tt_100C_1v80 | mux2_1 | 9 | 7524 | none |
 | tt_100C_1v80 | a21oi_1 | 8 | 21280 | none |
 | tt_100C_1v80 | nand2_1 | 4 | 7920 | none |
-| tt_n20C_1v80 | inv_2 | 1 | 2816 | none |
-| tt_n20C_1v80 | buf_8 | 1 | 988 | none |
-| tt_n20C_1v80 | clkbuf_4 | 1 | 1092 | none |
-| tt_n20C_1v80 | nand3_1 | 6 | 10368 | none |
-| tt_n20C_1v80 | mux2_1 | 9 | 7524 | none |
-| tt_n20C_1v80 | a21oi_1 | 8 | 21280 | none |
-| tt_n20C_1v80 | nand2_1 | 4 | 7920 | none |
 
 ## Liberty files read
 
@@ -485,6 +485,20 @@ Each row gives the largest difference between the hd and hdll tables of one pair
 | `tt_125C_1v80/sky130_fd_sc_hdll__a21oi_1.lib` | sky130_fd_sc_hdll__a21oi_1 at tt_125C_1v80, generated by Toric from its own ngspice runs. | 12 | 5574ee28424a |
 | `tt_125C_1v80/sky130_fd_sc_hd__nand2_1.lib` | sky130_fd_sc_hd__nand2_1 at tt_125C_1v80, generated by Toric from its own ngspice runs. | 13 | 9c709cfa63b8 |
 | `tt_125C_1v80/sky130_fd_sc_hdll__nand2_1.lib` | sky130_fd_sc_hdll__nand2_1 at tt_125C_1v80, generated by Toric from its own ngspice runs. | 14 | af78eae27477 |
+| `tt_n20C_1v80/sky130_fd_sc_hd__inv_2.lib` | sky130_fd_sc_hd__inv_2 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 1 | b8da7cf91948 |
+| `tt_n20C_1v80/sky130_fd_sc_hdll__inv_2.lib` | sky130_fd_sc_hdll__inv_2 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 2 | 6578b9791aba |
+| `tt_n20C_1v80/sky130_fd_sc_hd__buf_8.lib` | sky130_fd_sc_hd__buf_8 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 15 | 4149deb7d8f9 |
+| `tt_n20C_1v80/sky130_fd_sc_hdll__buf_8.lib` | sky130_fd_sc_hdll__buf_8 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 16 | 671f798be96b |
+| `tt_n20C_1v80/sky130_fd_sc_hd__clkbuf_4.lib` | sky130_fd_sc_hd__clkbuf_4 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 17 | 8349baec0284 |
+| `tt_n20C_1v80/sky130_fd_sc_hdll__clkbuf_4.lib` | sky130_fd_sc_hdll__clkbuf_4 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 18 | efde2f181957 |
+| `tt_n20C_1v80/sky130_fd_sc_hd__nand3_1.lib` | sky130_fd_sc_hd__nand3_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 19 | 203d69ccbb06 |
+| `tt_n20C_1v80/sky130_fd_sc_hdll__nand3_1.lib` | sky130_fd_sc_hdll__nand3_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 20 | 9d1affc4020b |
+| `tt_n20C_1v80/sky130_fd_sc_hd__mux2_1.lib` | sky130_fd_sc_hd__mux2_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 21 | 73a4cc395913 |
+| `tt_n20C_1v80/sky130_fd_sc_hdll__mux2_1.lib` | sky130_fd_sc_hdll__mux2_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 22 | d41af0b74c43 |
+| `tt_n20C_1v80/sky130_fd_sc_hd__a21oi_1.lib` | sky130_fd_sc_hd__a21oi_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 23 | 9d99d7e5f542 |
+| `tt_n20C_1v80/sky130_fd_sc_hdll__a21oi_1.lib` | sky130_fd_sc_hdll__a21oi_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 24 | def82b5c9579 |
+| `tt_n20C_1v80/sky130_fd_sc_hd__nand2_1.lib` | sky130_fd_sc_hd__nand2_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 25 | bb9600e0fe73 |
+| `tt_n20C_1v80/sky130_fd_sc_hdll__nand2_1.lib` | sky130_fd_sc_hdll__nand2_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 26 | cb3df345563b |
 | `tt_000C_1v80/sky130_fd_sc_hd__inv_2.lib` | sky130_fd_sc_hd__inv_2 at tt_000C_1v80, generated by Toric from its own ngspice runs. | 1 | d36591504aa5 |
 | `tt_000C_1v80/sky130_fd_sc_hdll__inv_2.lib` | sky130_fd_sc_hdll__inv_2 at tt_000C_1v80, generated by Toric from its own ngspice runs. | 2 | b9caeda142e1 |
 | `tt_000C_1v80/sky130_fd_sc_hd__buf_8.lib` | sky130_fd_sc_hd__buf_8 at tt_000C_1v80, generated by Toric from its own ngspice runs. | 3 | 904fc0e9e97f |
@@ -541,20 +555,6 @@ Each row gives the largest difference between the hd and hdll tables of one pair
 | `tt_100C_1v80/sky130_fd_sc_hdll__a21oi_1.lib` | sky130_fd_sc_hdll__a21oi_1 at tt_100C_1v80, generated by Toric from its own ngspice runs. | 12 | d0ba3cc42cc9 |
 | `tt_100C_1v80/sky130_fd_sc_hd__nand2_1.lib` | sky130_fd_sc_hd__nand2_1 at tt_100C_1v80, generated by Toric from its own ngspice runs. | 13 | 862bb6364ef1 |
 | `tt_100C_1v80/sky130_fd_sc_hdll__nand2_1.lib` | sky130_fd_sc_hdll__nand2_1 at tt_100C_1v80, generated by Toric from its own ngspice runs. | 14 | 584bbd479fd3 |
-| `tt_n20C_1v80/sky130_fd_sc_hd__inv_2.lib` | sky130_fd_sc_hd__inv_2 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 15 | e217c982c724 |
-| `tt_n20C_1v80/sky130_fd_sc_hdll__inv_2.lib` | sky130_fd_sc_hdll__inv_2 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 16 | 79b9995823a7 |
-| `tt_n20C_1v80/sky130_fd_sc_hd__buf_8.lib` | sky130_fd_sc_hd__buf_8 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 17 | 4149deb7d8f9 |
-| `tt_n20C_1v80/sky130_fd_sc_hdll__buf_8.lib` | sky130_fd_sc_hdll__buf_8 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 18 | 671f798be96b |
-| `tt_n20C_1v80/sky130_fd_sc_hd__clkbuf_4.lib` | sky130_fd_sc_hd__clkbuf_4 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 19 | 8349baec0284 |
-| `tt_n20C_1v80/sky130_fd_sc_hdll__clkbuf_4.lib` | sky130_fd_sc_hdll__clkbuf_4 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 20 | efde2f181957 |
-| `tt_n20C_1v80/sky130_fd_sc_hd__nand3_1.lib` | sky130_fd_sc_hd__nand3_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 21 | 203d69ccbb06 |
-| `tt_n20C_1v80/sky130_fd_sc_hdll__nand3_1.lib` | sky130_fd_sc_hdll__nand3_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 22 | 9d1affc4020b |
-| `tt_n20C_1v80/sky130_fd_sc_hd__mux2_1.lib` | sky130_fd_sc_hd__mux2_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 23 | 73a4cc395913 |
-| `tt_n20C_1v80/sky130_fd_sc_hdll__mux2_1.lib` | sky130_fd_sc_hdll__mux2_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 24 | d41af0b74c43 |
-| `tt_n20C_1v80/sky130_fd_sc_hd__a21oi_1.lib` | sky130_fd_sc_hd__a21oi_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 25 | 9d99d7e5f542 |
-| `tt_n20C_1v80/sky130_fd_sc_hdll__a21oi_1.lib` | sky130_fd_sc_hdll__a21oi_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 26 | def82b5c9579 |
-| `tt_n20C_1v80/sky130_fd_sc_hd__nand2_1.lib` | sky130_fd_sc_hd__nand2_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 27 | bb9600e0fe73 |
-| `tt_n20C_1v80/sky130_fd_sc_hdll__nand2_1.lib` | sky130_fd_sc_hdll__nand2_1 at tt_n20C_1v80, generated by Toric from its own ngspice runs. | 28 | cb3df345563b |
 
 The commands named in those headers:
 
@@ -572,20 +572,18 @@ The commands named in those headers:
 12. `toric characterize --corner all --cells sky130_fd_sc_hdll__a21oi_1`
 13. `toric characterize --corner all --cells sky130_fd_sc_hd__nand2_1`
 14. `toric characterize --corner all --cells sky130_fd_sc_hdll__nand2_1`
-15. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hd__inv_2`
-16. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hdll__inv_2`
-17. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hd__buf_8`
-18. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hdll__buf_8`
-19. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hd__clkbuf_4`
-20. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hdll__clkbuf_4`
-21. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hd__nand3_1`
-22. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hdll__nand3_1`
-23. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hd__mux2_1`
-24. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hdll__mux2_1`
-25. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hd__a21oi_1`
-26. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hdll__a21oi_1`
-27. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hd__nand2_1`
-28. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hdll__nand2_1`
+15. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hd__buf_8`
+16. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hdll__buf_8`
+17. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hd__clkbuf_4`
+18. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hdll__clkbuf_4`
+19. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hd__nand3_1`
+20. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hdll__nand3_1`
+21. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hd__mux2_1`
+22. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hdll__mux2_1`
+23. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hd__a21oi_1`
+24. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hdll__a21oi_1`
+25. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hd__nand2_1`
+26. `toric characterize --corner tt_n20C_1v80 --cells sky130_fd_sc_hdll__nand2_1`
 
 ## Pair whose delays differ most
 
