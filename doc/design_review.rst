@@ -39,7 +39,7 @@ First review
      - One session for all held-out cases makes every case pay for the slowest one, up to an hour on 2 cores.
      - high
      - Cases are grouped by stop time within a factor of four, each group in one session with its own step.
-     - Built. ``toric/stage/reference.py::group_stages`` groups by stop time within a factor of four and at most six stages, and each group is one session with at most 20,000 steps. ``tests/test_net_reference.py`` covers the ratio and the size just inside and just past, unsorted input and a lone 60 ns stage. The bench prints its sessions, transients and run time.
+     - Built. ``toric/stage/reference.py::group_stages`` groups by stop time within a factor of four and at most six stages, and each group is one session whose largest step is a 20,000th of its window, halted once every sink is past its last crossing. ``tests/test_net_reference.py`` covers the ratio and the size just inside and just past, unsorted input and a lone 60 ns stage. The bench prints its sessions, transients and run time.
    * - R6
      - ``[[rebuilt]]`` compares a library's list of groups first, so a CI rebuild of inv_2 alone could never equal a committed library of six cells.
      - high

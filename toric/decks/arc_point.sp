@@ -4,6 +4,7 @@ alterparam tramp = {{tramp}}
 alterparam cload = {{cload}}
 reset
 set temp = {{temp}}
+{{stop}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran t50_{{index}} when v({{output}})={{v50}} {{edge}}=1
 meas tran t20_{{index}} when v({{output}})={{v20}} {{edge}}=1
@@ -14,3 +15,4 @@ print delay_{{index}}
 print slew_{{index}}
 {{inner}}
 destroy all
+delete all

@@ -23,6 +23,9 @@ cload {{output}} 0 {cload}
 .control
 set num_threads=1
 set numdgt=11
+* Each point halts its transient once the output, and the inner node where the cell has one, is past its
+* last level, and clears that condition (delete all) after its measures. The halt ends the same analysis
+* to tstop early, so every time point and crossing up to there is that of a run to the end.
 {{points}}
 .endc
 .end

@@ -24,6 +24,9 @@ vvnb vnb 0 0
 set num_threads=1
 set numdgt=11
 set temp = {{temp}}
+* Halt once the far sink on both sides is past its last crossing. It is the same analysis to tstop, halted,
+* so every time point and crossing up to there is that of a run to the end.
+{{stop}}
 tran {{step}} {{tstop}} 0 {{step}}
 * Each crossing is printed by meas itself, so that a failed one shows as such.
 {{measures}}

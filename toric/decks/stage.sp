@@ -18,6 +18,9 @@ vvnb vnb 0 0
 set num_threads=1
 set numdgt=11
 {{temperature}}
+* Halt the transient once every sink is past its last crossing. It is the same analysis to tstop, halted,
+* so every time point and crossing up to there is that of a run to the end.
+{{stop}}
 tran {{step}} {{tstop}} 0 {{step}}
 * Each crossing is printed by meas itself, because a let on a failed measure is an error line of its
 * own and would hide that the window was too short.

@@ -176,11 +176,16 @@ class Characterizer:
             tstop = tstart + tramp + margin * (window + 50e-12)
             tmax = max_step(tramp, window)
             tin = deck.spice_number(tstart + 0.5 * tramp)
+            # Halt each transient once the output, and the inner node where the cell has one, is past its last level
+            stop = (f"stop when v({job.output.lower()}) > {deck.spice_number(0.8 * vdd)}" if output_rising
+                    else f"stop when v({job.output.lower()}) < {deck.spice_number(0.2 * vdd)}")
+            if node:
+                stop += " " + inner.stop_condition(node, vdd, job.output_edge)
             blocks.append(deck.render_template(
                 "arc_point.sp", index=index, slew=slew, load=load,
                 tstart=deck.spice_number(tstart), tramp=deck.spice_number(tramp),
                 cload=deck.spice_number(load * 1e-12), temp=self.corner.temp,
-                tstep=deck.spice_number(tmax), tstop=deck.spice_number(tstop), tmax=deck.spice_number(tmax),
+                stop=stop, tstep=deck.spice_number(tmax), tstop=deck.spice_number(tstop), tmax=deck.spice_number(tmax),
                 output=job.output.lower(), edge="rise" if output_rising else "fall",
                 v50=deck.spice_number(0.5 * vdd), v20=deck.spice_number(0.2 * vdd),
                 v80=deck.spice_number(0.8 * vdd), tin=tin,

@@ -75,6 +75,16 @@ def measures(index, node, vdd, output_edge, tin):
     return "\n".join(lines)
 
 
+def stop_condition(node, vdd, output_edge):
+    """An ngspice stop condition that holds once the inner node is past the last of its INNER_LEVELS.
+
+    The node starts beyond every level, so by then it has crossed each of them once."""
+    share = max(INNER_LEVELS)
+    if inner_edge(output_edge) == "rise":
+        return f"when v({INSTANCE}.{node}) > {deck.spice_number(share * vdd)}"
+    return f"when v({INSTANCE}.{node}) < {deck.spice_number((1.0 - share) * vdd)}"
+
+
 def measure_names(index):
     return [f"inner_{index}_{position}" for position in range(len(INNER_LEVELS))]
 

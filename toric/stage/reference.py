@@ -244,16 +244,30 @@ def stage_block(index, stage, caps, mode, vdd):
     if mode == "caps" and set(caps) != set(nodes):
         raise NetError(f"{what}: capacitances given for {sorted(caps)}, sinks are {sorted(nodes)}")
 
-    # Measure each sink's crossings
+    # Measure each sink's crossings, and stop once the sink is past the last level that its edge crosses
     measures = []
     probes = {}
+    stops = []
     for number, sink in enumerate(stage.sinks):
         probe = SinkProbe(f"{prefix}_{number}", edge, RAMP_START + tramp / 2)
         for share, name in zip(SHARES, probe.names):
             level = deck.spice_number(vdd * share / 100)
             measures.append(f"meas tran {name} when v({node[sink.node]})={level} {edge}=1")
         probes[sink.node] = probe
-    return "\n".join(lines), "\n".join(measures), probes
+        stops.append(stop_condition(node[sink.node], edge, vdd))
+    return "\n".join(lines), "\n".join(measures), probes, stops
+
+
+def stop_condition(node, edge, vdd):
+    """An ngspice stop condition that holds once a sink of this edge is past the last of its crossings.
+
+    A rising sink starts below every level, so by the time it is above the highest it has crossed each
+    of them rising once; a falling sink likewise below the lowest."""
+    if edge == "rise":
+        return f"when v({node}) > {deck.spice_number(vdd * max(SHARES) / 100)}"
+    if edge == "fall":
+        return f"when v({node}) < {deck.spice_number(vdd * min(SHARES) / 100)}"
+    raise NetError(f"sink edge {edge!r} is neither rise nor fall")
 
 
 # Session
@@ -262,8 +276,10 @@ def stage_deck(stages, sink_caps, stop_times, corner, header, mode, build, stret
                temperature_from_header=False):
     """One deck for a group of stages; returns its text and {stage: {node: SinkProbe}}.
 
-    The transient stops at stretch times the group's longest stop time. With temperature_from_header
-    it runs at the header's own .temp (a sign-off header).
+    The transient runs to stretch times the group's longest stop time, with a STEPS-th of that as its
+    largest step, and halts as soon as every sink is past the last level that it crosses. The halt ends the
+    same analysis early, so every time point and crossing up to there is that of a run to the end. With
+    temperature_from_header it runs at the header's own .temp (a sign-off header).
     """
     if mode not in MODES:
         raise NetError(f"reference mode {mode!r} is neither caps nor cells")
@@ -272,12 +288,13 @@ def stage_deck(stages, sink_caps, stop_times, corner, header, mode, build, stret
     stop_time = stretch * max(check_stop_time(stage.name, stop_times.get(stage.name)) for stage in stages)
 
     # Build each stage
-    blocks, measures, probes = [], [], {}
+    blocks, measures, probes, stops = [], [], {}, []
     for index, stage in enumerate(stages):
         caps = sink_caps.get(stage.name, {}) if mode == "caps" else None
-        block, measure, probes[stage.name] = stage_block(index, stage, caps, mode, corner.vdd)
+        block, measure, probes[stage.name], conditions = stage_block(index, stage, caps, mode, corner.vdd)
         blocks.append(block)
         measures.append(measure)
+        stops += conditions
 
     # Name every included file by its absolute path, since ngspice runs in a worker's own folder
     header = Path(header).resolve()
@@ -301,7 +318,8 @@ def stage_deck(stages, sink_caps, stop_times, corner, header, mode, build, stret
     text = deck.render_template(
         "stage.sp", title=title, header=header, cells="\n".join(includes), vdd=corner.vdd,
         stages="\n\n".join(blocks), options=SIMULATOR_OPTIONS, temperature=temperature,
-        step=deck.spice_number(step), tstop=deck.spice_number(stop_time), measures="\n".join(measures))
+        stop="stop " + " ".join(stops), step=deck.spice_number(step), tstop=deck.spice_number(stop_time),
+        measures="\n".join(measures))
     return text, probes
 
 

@@ -238,6 +238,7 @@ def playback_deck(result, corner, header, cell_netlist):
         vdd=corner.vdd, net="\n".join(net_lines), cell=cell_block(stage, origin, corner.vdd),
         model=model_block(result, origin), options=SIMULATOR_OPTIONS, temp=f"{corner.temp:.10g}",
         step=deck.spice_number(stop / reference.STEPS), tstop=deck.spice_number(stop),
+        stop="stop " + " ".join(reference.stop_condition(f"{side}_{SINK}", edge, corner.vdd) for side in SIDES),
         measures="\n".join(measures))
     return text, probes
 

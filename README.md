@@ -74,7 +74,7 @@ A stage runs at the corner's temperature unless `--temp` gives another. Driver t
 .venv/bin/toric stage examples/poly_fanout.toml --corner tt_025C_1v80 --temp 62.5 --check
 ```
 
-Sign-off holds the held-out stages to `stage_delay_error_pct` and `stage_slew_error_pct`, each at most 5 %, at all ten corners, at -30, -10 and 62.5 °C at tt_025C_1v80 (`stage_delay_error_between_pct` and `stage_slew_error_between_pct`, of the limits file), and at 12.5 °C (`stage_delay_error_ladder_pct` and `stage_slew_error_ladder_pct`, of `signoff/toric.toml`). -30 and -10 °C are the middles of the two intervals between -40 and 0 °C, where the delay bends most in temperature, and 12.5 °C the middle of the interval where `make temperature-check` finds the largest error of the tables. Every tt corner gives the same figures at a temperature it is given, so the rows between ladder corners run at one. The held-out set y01 to y28 gives every driver two stages at input slews of 0.8 to 1.5 ns, where a straight line between 25 and 125 °C missed. Its bench, `toric/verify/stage.py`, computes every stage of `tests/cases/heldout/` at the corner and temperature that sign-off gives it, on worker processes of the same pool that runs ngspice, and runs the gate's reference with sign-off's own model header, grouping stages whose stop times lie within a factor of four into one ngspice session each. A figure is the worst relative error among the sinks whose error is above 2 ps. The tune stages never enter these figures. Stages written outside the project at a review stand in `tests/fixtures/review/`, and `tests/test_review_cases.py` runs each of them with `--check` at every corner. A case that misses 5 % or 2 ps stands in `signoff/pending` as `misses:stage:review-CASE` with its measured error, and its test is an expected failure.
+Sign-off holds the held-out stages to `stage_delay_error_pct` and `stage_slew_error_pct`, each at most 5 %, at all ten corners, at -30, -10 and 62.5 °C at tt_025C_1v80 (`stage_delay_error_between_pct` and `stage_slew_error_between_pct`, of the limits file), and at 12.5 °C (`stage_delay_error_ladder_pct` and `stage_slew_error_ladder_pct`, of `signoff/toric.toml`). -30 and -10 °C are the middles of the two intervals between -40 and 0 °C, where the delay bends most in temperature, and 12.5 °C the middle of the interval where `make temperature-check` finds the largest error of the tables. Every tt corner gives the same figures at a temperature it is given, so the rows between ladder corners run at one. The held-out set y01 to y28 gives every driver two stages at input slews of 0.8 to 1.5 ns, where a straight line between 25 and 125 °C missed. Its bench, `toric/verify/stage.py`, computes every stage of `tests/cases/heldout/` at the corner and temperature that sign-off gives it, on worker processes of the same pool that runs ngspice, and runs the gate's reference with sign-off's own model header, grouping stages whose stop times lie within a factor of four into one ngspice session each, which halts once every sink is past its last crossing. A figure is the worst relative error among the sinks whose error is above 2 ps. The tune stages never enter these figures. Stages written outside the project at a review stand in `tests/fixtures/review/`, and `tests/test_review_cases.py` runs each of them with `--check` at every corner. A case that misses 5 % or 2 ps stands in `signoff/pending` as `misses:stage:review-CASE` with its measured error, and its test is an expected failure.
 
 `reports/pairs.md` (`make pairs`) compares the hd and hdll cell of each pair at equal input slew and load and gives the largest difference in delay and in slew at every corner.
 
