@@ -430,3 +430,8 @@ Found after the fourth revision
      - high
      - Ladder corner tt_n20C_1v80; no interval over 25 °C.
      - ``tests/test_temperature_stages.py``; ``make temperature-check`` on all fourteen cells.
+   * - U16
+     - CI on two cores took 3956 s against 60 minutes after corner tt_n20C_1v80.
+     - low
+     - Reference, characteriser and playback transients halt once every measured node is past its last crossing.
+     - ``tests/test_halt.py``; timed ``.ci/run``.
