@@ -7,7 +7,7 @@ import pytest
 from toric import kit
 from toric.liberty import characterize, inner
 from toric.net.network import NetError
-from toric.spice import header, runner
+from toric.spice import deck, header, runner
 from toric.spice.pool import Pool
 from toric.stage import reference
 
@@ -38,6 +38,13 @@ def test_sink_condition_takes_the_last_level_of_its_edge():
     assert reference.stop_condition("n1", "fall", 1.8) == "when v(n1) < 3.6000000000e-01"
     with pytest.raises(NetError, match="neither rise nor fall"):
         reference.stop_condition("n1", "up", 1.8)
+
+
+def test_condition_points_the_way_of_the_edge():
+    assert deck.past("n1", "rise", 0.9) == "when v(n1) > 9.0000000000e-01"
+    assert deck.past("n1", "fall", 0.9) == "when v(n1) < 9.0000000000e-01"
+    with pytest.raises(deck.DeckError, match="neither rise nor fall"):
+        deck.past("n1", "", 0.9)
 
 
 def test_inner_condition_follows_the_inverted_edge():

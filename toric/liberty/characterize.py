@@ -177,8 +177,7 @@ class Characterizer:
             tmax = max_step(tramp, window)
             tin = deck.spice_number(tstart + 0.5 * tramp)
             # Halt each transient once the output, and the inner node where the cell has one, is past its last level
-            stop = (f"stop when v({job.output.lower()}) > {deck.spice_number(0.8 * vdd)}" if output_rising
-                    else f"stop when v({job.output.lower()}) < {deck.spice_number(0.2 * vdd)}")
+            stop = "stop " + deck.past(job.output.lower(), job.output_edge, (0.8 if output_rising else 0.2) * vdd)
             if node:
                 stop += " " + inner.stop_condition(node, vdd, job.output_edge)
             blocks.append(deck.render_template(

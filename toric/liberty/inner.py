@@ -79,10 +79,9 @@ def stop_condition(node, vdd, output_edge):
     """An ngspice stop condition that holds once the inner node is past the last of its INNER_LEVELS.
 
     The node starts beyond every level, so by then it has crossed each of them once."""
+    edge = inner_edge(output_edge)
     share = max(INNER_LEVELS)
-    if inner_edge(output_edge) == "rise":
-        return f"when v({INSTANCE}.{node}) > {deck.spice_number(share * vdd)}"
-    return f"when v({INSTANCE}.{node}) < {deck.spice_number((1.0 - share) * vdd)}"
+    return deck.past(f"{INSTANCE}.{node}", edge, (share if edge == "rise" else 1.0 - share) * vdd)
 
 
 def measure_names(index):

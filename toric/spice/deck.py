@@ -42,3 +42,12 @@ def render_template(name, **values):
 
 def spice_number(value):
     return f"{value:.10e}"
+
+
+def past(node, edge, volts):
+    """An ngspice stop condition that holds while the node is beyond volts in the direction of its edge."""
+    if edge == "rise":
+        return f"when v({node}) > {spice_number(volts)}"
+    if edge == "fall":
+        return f"when v({node}) < {spice_number(volts)}"
+    raise DeckError(f"edge {edge!r} is neither rise nor fall")

@@ -263,11 +263,9 @@ def stop_condition(node, edge, vdd):
 
     A rising sink starts below every level, so by the time it is above the highest it has crossed each
     of them rising once; a falling sink likewise below the lowest."""
-    if edge == "rise":
-        return f"when v({node}) > {deck.spice_number(vdd * max(SHARES) / 100)}"
-    if edge == "fall":
-        return f"when v({node}) < {deck.spice_number(vdd * min(SHARES) / 100)}"
-    raise NetError(f"sink edge {edge!r} is neither rise nor fall")
+    if edge not in ("rise", "fall"):
+        raise NetError(f"sink edge {edge!r} is neither rise nor fall")
+    return deck.past(node, edge, vdd * (max(SHARES) if edge == "rise" else min(SHARES)) / 100)
 
 
 # Session
