@@ -7,20 +7,15 @@ import pytest
 from toric import kit
 from toric.liberty import characterize, inner
 from toric.net.network import NetError
-from toric.spice import deck, header, runner
+from toric.spice import deck, runner
 from toric.spice.pool import Pool
 from toric.stage import reference
 
-from test_net_reference import HDLL_INV, caps_of, net, stage
+from test_net_reference import HDLL_INV, caps_of, models, net, stage
 
 CORNER = kit.corner("tt_025C_1v80")
 HD_BUF = "sky130_fd_sc_hd__buf_8"
 STOP = re.compile(r"^stop( when \S+ [<>] \S+)+$")
-
-
-@pytest.fixture(scope="module")
-def models(tmp_path_factory):
-    return header.write_header("tt", tmp_path_factory.mktemp("headers"))
 
 
 def conditions(line):
